@@ -1,0 +1,88 @@
+opamp_ac: PTAT loop gain by double injection at the op-amp output
+
+* SUPPLY AND ENABLE
+VDD vdd_src 0 {vdd}
+RDD vdd_src vdda 1
+VEN en_src 0 {vdd}
+REN en_src en 1k
+
+* PTAT BIAS
+* VPROBE and IPROBE break the loop between the op-amp output and PG for AC only
+* (Middlebrook's voltage and current injection), so the bias keeps its own
+* operating point and each side stays loaded by the other.
+XCORE vdda 0 en pg va vb ir ia m e f icmp irdy ioa m ptat_core
+XOPAMP vdda 0 en ioa vb va out ptat_opamp
+XLEG vdda 0 en vcm e f vbe_leg
+VPROBE pg out dc 0 ac 1
+IPROBE 0 pg dc 0 ac 0
+
+* LOADS AS IN THE HOLD STATE
+XMDUMP 0 0 ir vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+VSENSE ia vcm 0
+XMCMP icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRDY irdy irdy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* RUNNING STATE
+* The zero-current state and stuck start-up states are DC solutions too, so the
+* operating point is steered to the running one and then checked.
+.nodeset v(xcore.t)={vdd} v(xcore.su)=0 v(xcore.sub)={vdd} v(xcore.z)={vdd} v(xcore.gm)=0
++ v(xcore.dd)={vdd} v(va)=0.7 v(vb)=0.7 v(pg)={vdd-1.25} v(ioa)=0.6 v(xopamp.n1)={vdd-0.6}
++ v(xopamp.o1)={vdd-0.6} v(xopamp.ts)=0.25 v(vcm)=0.9 v(e)=0.7
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let iunit = i(VSENSE)
+let tkelvin = 273.15 + $temp
+let iexpect = 0.5e-6*tkelvin/300
+if abs(iunit - iexpect) > 0.3*iexpect
+  echo "opamp_ac: the bias is not at its running point"
+  quit 1
+end
+let i_unit_ua = iunit*1e6
+print i_unit_ua
+
+* VOLTAGE INJECTION
+ac dec 40 10 1g
+let tv = -v(out)/v(pg)
+
+* CURRENT INJECTION
+alter @VPROBE[acmag] = 0
+alter @IPROBE[acmag] = 1
+ac dec 40 10 1g
+let ti = i(VPROBE)/(1 - i(VPROBE))
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+
+* FIGURES
+let gain = db(tloop)
+let phase = 180/pi*cph(tloop)
+let dc_gain_db = gain[0]
+let nf = length(gain)
+let k = 0
+let ncross = 0
+let pm_deg = 360
+let ugf_hz = 0
+while k < nf - 1
+  if gain[k] >= 0 and gain[k+1] < 0
+    let a = gain[k]/(gain[k] - gain[k+1])
+    let fx = frequency[k] + a*(frequency[k+1] - frequency[k])
+    let px = phase[k] + a*(phase[k+1] - phase[k])
+    if 180 + px < pm_deg
+      let pm_deg = 180 + px
+      let ugf_hz = real(fx)
+    end
+    let ncross = ncross + 1
+  end
+  let k = k + 1
+end
+if ncross = 0
+  echo "opamp_ac: the loop gain never crosses unity"
+  quit 1
+end
+let pm_deg = real(pm_deg)
+let dc_gain_db = real(dc_gain_db)
+print pm_deg ugf_hz dc_gain_db ncross
+.endc
+.end

@@ -1,0 +1,429 @@
+phase logic flip sequence, pair types and power-down
+
+* SUPPLY AND INPUTS
+Vsupply supply 0 {vdd}
+Rsupply supply vddd 1
+Ven en_drive 0 pwl(0 0 200n 0 200.2n {vdd} 10600n {vdd} 10600.2n 0)
+Ren en_drive en 1k
+* RDY drops again in mid-run to show that the ready latch holds.
+Vrdy rdy_drive 0 pwl(0 0 500n 0 500.2n {vdd} 6000n {vdd} 6000.2n 0)
+Rrdy rdy_drive rdy 1k
+* Phases of 1.0 us (U) and 0.9 us (D). The short pulses 6 ns after the edges at 3400 ns
+* and 6200 ns fall inside the blanking and must not reach PHASE.
+Vcmp cmp_drive 0 pwl(0 0 1500n 0 1500.2n {vdd} 2400n {vdd} 2400.2n 0
++ 3400n 0 3400.2n {vdd} 3406n {vdd} 3406.2n 0 3409n 0 3409.2n {vdd}
++ 4300n {vdd} 4300.2n 0 5300n 0 5300.2n {vdd}
++ 6200n {vdd} 6200.2n 0 6207n 0 6207.2n {vdd} 6210n {vdd} 6210.2n 0
++ 7200n 0 7200.2n {vdd} 8100n {vdd} 8100.2n 0 9100n 0 9100.2n {vdd} 10000n {vdd} 10000.2n 0)
+Rcmp cmp_drive cmp 1k
+
+* DEVICE UNDER TEST
+Xdut vddd 0 en rdy cmp phase type rpn rqn rdn aln adn mln mdn eln edn
++ qm qe qen pv pvn nv nvn nq nqn rst phase_logic
+
+* LOADS
+Cphase phase 0 20f
+Ctype type 0 20f
+Crpn rpn 0 3f
+Crqn rqn 0 3f
+Crdn rdn 0 3f
+Caln aln 0 3f
+Cadn adn 0 3f
+Cmln mln 0 3f
+Cmdn mdn 0 3f
+Celn eln 0 3f
+Cedn edn 0 3f
+Cqm qm 0 10f
+Cqe qe 0 30f
+Cqen qen 0 30f
+Cpv pv 0 30f
+Cpvn pvn 0 30f
+Cnv nv 0 3f
+Cnvn nvn 0 3f
+Cnq nq 0 3f
+Cnqn nqn 0 3f
+Crst rst 0 5f
+
+* KLU halves the run time. An xmu below 0.5 damps the trapezoidal ringing that would
+* otherwise swamp the nanoamp power-down current.
+.option klu xmu=0.4
+
+.control
+set num_threads=1
+save v(vddd) v(en) v(rdy) v(cmp) v(phase) v(type) v(rpn) v(rqn) v(rdn) v(aln) v(adn)
++ v(mln) v(mdn) v(eln) v(edn) v(qm) v(qe) v(qen) v(pv) v(pvn) v(nv) v(nvn) v(nq) v(nqn)
++ v(rst) v(xdut.open) v(xdut.sel) i(vsupply)
+tran 10n 11.6u
+
+* SETUP
+meas tran supply find v(vddd) at=100n > /dev/null
+let vh = 0.5*supply
+let rail = 0.1
+* pair types 1 to 6, 1 for a Vbe pair
+compose types values 0 0 1 0 1 0
+compose mid_u values 1000n 2900n 4800n 6700n 8600n 10300n
+compose mid_d values 1950n 3850n 5750n 7650n 9550n
+let order_faults = 0
+let type_faults = 0
+let state_faults = 0
+let margin = 1
+let blank_min = 1
+let blank_max = 0
+let flip_max = 0
+let latch_max = 0
+
+* RELEASE
+let t0 = -1
+meas tran t0 when v(rdy)=vh rise=1 > /dev/null
+let ta = t0 - 1n
+let tb = t0 + 300n
+let found = t0 gt 0
+foreach s rdn eln qe
+  let r_$s = -1
+  meas tran r_$s when v($s)=vh rise=1 from=ta to=tb > /dev/null
+  let found = found * (r_$s gt 0)
+end
+foreach s rst rpn edn qen
+  let f_$s = -1
+  meas tran f_$s when v($s)=vh fall=1 from=ta to=tb > /dev/null
+  let found = found * (f_$s gt 0)
+end
+let r_open = -1
+meas tran r_open when v(xdut.open)=vh rise=1 from=ta to=tb > /dev/null
+let found = found * (r_open gt 0)
+let order_faults = order_faults + not found
+foreach s rqn qm mln mdn aln adn pv pvn nq nqn nv nvn phase type
+  meas tran high max v($s) from=ta to=tb > /dev/null
+  meas tran low min v($s) from=ta to=tb > /dev/null
+  let order_faults = order_faults + ((high - low) gt vh)
+end
+let floor_on = (r_qe + f_qen - abs(r_qe - f_qen))/2
+* RST off, floor to E, I_R to P, dump off, I_E dumped, blanking ends
+compose early values $&f_rst $&floor_on $&f_rpn $&r_rdn $&f_rpn $&f_edn
+compose late values $&floor_on $&f_rpn $&r_rdn $&r_open $&f_edn $&r_eln
+let gaps = late - early
+let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
+
+* U TO D EDGES
+let k = 0
+while k lt 5
+  let n = k + 1
+  let kind = types[k]
+  let following = types[k + 1]
+  let t0 = -1
+  meas tran t0 when v(phase)=vh rise=$&n > /dev/null
+  let ta = t0 - 2n
+  let tb = t0 + 300n
+  if kind eq 1
+    set rises = ( rpn rdn aln pv nq nvn mdn )
+    set falls = ( rdn rqn adn pvn nqn nv qm mln )
+    set statics = ( qe qen eln edn rst type )
+  else
+    set rises = ( rpn rdn aln pv nq nvn qen edn )
+    set falls = ( rdn rqn adn pvn nqn nv qe eln )
+    set statics = ( qm mln mdn rst type )
+  end
+  let found = t0 gt 0
+  foreach s $rises
+    let r_$s = -1
+    meas tran r_$s when v($s)=vh rise=1 from=ta to=tb > /dev/null
+    let found = found * (r_$s gt 0)
+  end
+  foreach s $falls
+    let f_$s = -1
+    meas tran f_$s when v($s)=vh fall=1 from=ta to=tb > /dev/null
+    let found = found * (f_$s gt 0)
+  end
+  let r_open = -1
+  let f_open = -1
+  meas tran f_open when v(xdut.open)=vh fall=1 from=ta to=tb > /dev/null
+  meas tran r_open when v(xdut.open)=vh rise=1 from=ta to=tb > /dev/null
+  let found = found * (f_open gt 0) * (r_open gt 0)
+  let order_faults = order_faults + not found + ((f_open - t0) gt 2n)
+  foreach s $statics
+    meas tran high max v($s) from=ta to=tb > /dev/null
+    meas tran low min v($s) from=ta to=tb > /dev/null
+    let order_faults = order_faults + ((high - low) gt vh)
+  end
+  if kind eq 1
+    let floor_off = f_qm
+    let leg_back = f_mln
+    let leg_free = r_mdn
+  else
+    let floor_off = (f_qe + r_qen + abs(f_qe - r_qen))/2
+    let leg_back = f_eln
+    let leg_free = r_edn
+  end
+  let input_off = (f_nv + r_nvn + abs(f_nv - r_nvn))/2
+  let plate_on = (r_pv + f_pvn - abs(r_pv - f_pvn))/2
+  let input_on = (r_nq + f_nqn - abs(r_nq - f_nqn))/2
+  let old_off = (floor_off + input_off + abs(floor_off - input_off))/2
+  let first_on = (plate_on + input_on - abs(plate_on - input_on))/2
+  let last_on = (plate_on + input_on + abs(plate_on - input_on))/2
+
+  * dump on, P off, old switches open, new switches close, Q on, dump off, blanking ends
+  compose early values $&f_rdn $&r_rpn $&r_rpn $&old_off $&last_on $&f_rqn $&r_rdn
+  compose late values $&r_rpn $&floor_off $&input_off $&first_on $&f_rqn $&r_rdn $&r_open
+  let gaps = late - early
+  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
+  * old floor leg back before its switch opens, I_A dumped once I_R is on Q
+  compose early values $&f_rdn $&leg_back $&leg_back $&f_rqn $&f_adn $&f_adn
+  compose late values $&leg_back $&floor_off $&leg_free $&f_adn $&r_aln $&r_open
+  let gaps = late - early
+  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
+
+  * floor select moves only here, after the floor switch has opened
+  if following ne kind
+    let t_sel = -1
+    if following eq 1
+      meas tran t_sel when v(xdut.sel)=vh rise=1 from=ta to=tb > /dev/null
+    else
+      meas tran t_sel when v(xdut.sel)=vh fall=1 from=ta to=tb > /dev/null
+    end
+    compose early values $&floor_off $&t_sel
+    compose late values $&t_sel $&r_open
+    let gaps = late - early
+    let order_faults = order_faults + not (t_sel gt 0) + length(gaps)*mean(gaps le 0)
+    let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
+  else
+    meas tran high max v(xdut.sel) from=ta to=tb > /dev/null
+    meas tran low min v(xdut.sel) from=ta to=tb > /dev/null
+    let order_faults = order_faults + ((high - low) gt vh)
+  end
+
+  let ts = t0 - 20n
+  let t_cmp = -1
+  meas tran t_cmp when v(cmp)=vh rise=1 from=ts to=t0 > /dev/null
+  let order_faults = order_faults + not (t_cmp gt 0)
+  if found
+    let blank = r_open - t0
+    let flip = f_rqn - t0
+    let blank_min = (blank_min + blank - abs(blank_min - blank))/2
+    let blank_max = (blank_max + blank + abs(blank_max - blank))/2
+    let flip_max = (flip_max + flip + abs(flip_max - flip))/2
+  end
+  let latch = t0 - t_cmp
+  let latch_max = (latch_max + latch + abs(latch_max - latch))/2
+  let k = k + 1
+end
+
+* D TO U EDGES
+let k = 0
+while k lt 5
+  let n = k + 1
+  let kind = types[k + 1]
+  let previous = types[k]
+  let t0 = -1
+  meas tran t0 when v(phase)=vh fall=$&n > /dev/null
+  let ta = t0 - 2n
+  let tb = t0 + 300n
+  if kind eq 1
+    set rises = ( rqn rdn pvn nqn nv adn qm mln )
+    set falls = ( rdn rpn pv nq nvn aln mdn )
+    set statics = ( qe qen eln edn rst )
+  else
+    set rises = ( rqn rdn pvn nqn nv adn qe eln )
+    set falls = ( rdn rpn pv nq nvn aln qen edn )
+    set statics = ( qm mln mdn rst )
+  end
+  let found = t0 gt 0
+  foreach s $rises
+    let r_$s = -1
+    meas tran r_$s when v($s)=vh rise=1 from=ta to=tb > /dev/null
+    let found = found * (r_$s gt 0)
+  end
+  foreach s $falls
+    let f_$s = -1
+    meas tran f_$s when v($s)=vh fall=1 from=ta to=tb > /dev/null
+    let found = found * (f_$s gt 0)
+  end
+  let r_open = -1
+  let f_open = -1
+  meas tran f_open when v(xdut.open)=vh fall=1 from=ta to=tb > /dev/null
+  meas tran r_open when v(xdut.open)=vh rise=1 from=ta to=tb > /dev/null
+  let found = found * (f_open gt 0) * (r_open gt 0)
+  let order_faults = order_faults + not found + ((f_open - t0) gt 2n)
+  foreach s $statics
+    meas tran high max v($s) from=ta to=tb > /dev/null
+    meas tran low min v($s) from=ta to=tb > /dev/null
+    let order_faults = order_faults + ((high - low) gt vh)
+  end
+  meas tran high max v(xdut.sel) from=ta to=tb > /dev/null
+  meas tran low min v(xdut.sel) from=ta to=tb > /dev/null
+  let order_faults = order_faults + ((high - low) gt vh)
+  if kind eq 1
+    let floor_on = r_qm
+    let leg_dump = f_mdn
+    let leg_off = r_mln
+  else
+    let floor_on = (r_qe + f_qen - abs(r_qe - f_qen))/2
+    let leg_dump = f_edn
+    let leg_off = r_eln
+  end
+  let plate_off = (f_pv + r_pvn + abs(f_pv - r_pvn))/2
+  let input_off = (f_nq + r_nqn + abs(f_nq - r_nqn))/2
+  let input_on = (r_nv + f_nvn - abs(r_nv - f_nvn))/2
+  let old_off = (plate_off + input_off + abs(plate_off - input_off))/2
+  let first_on = (floor_on + input_on - abs(floor_on - input_on))/2
+  let last_on = (floor_on + input_on + abs(floor_on - input_on))/2
+
+  * dump on, Q off, old switches open, new switches close, P on, dump off, blanking ends
+  compose early values $&f_rdn $&r_rqn $&r_rqn $&old_off $&last_on $&f_rpn $&r_rdn
+  compose late values $&r_rqn $&plate_off $&input_off $&first_on $&f_rpn $&r_rdn $&r_open
+  let gaps = late - early
+  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
+  * I_A back before P leaves VCM, the new floor leg dumped once I_R is on P
+  compose early values $&f_rdn $&f_aln $&f_aln $&f_rpn $&leg_dump $&leg_dump
+  compose late values $&f_aln $&plate_off $&r_adn $&leg_dump $&leg_off $&r_open
+  let gaps = late - early
+  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
+
+  * TYPE moves only here, at the edge that opens the pair
+  if kind ne previous
+    let t_type = -1
+    if kind eq 1
+      meas tran t_type when v(type)=vh rise=1 from=ta to=tb > /dev/null
+    else
+      meas tran t_type when v(type)=vh fall=1 from=ta to=tb > /dev/null
+    end
+    let type_faults = type_faults + not ((t_type gt ta) and ((t_type - t0) lt 5n))
+  else
+    meas tran high max v(type) from=ta to=tb > /dev/null
+    meas tran low min v(type) from=ta to=tb > /dev/null
+    let type_faults = type_faults + ((high - low) gt vh)
+  end
+
+  let ts = t0 - 20n
+  let t_cmp = -1
+  meas tran t_cmp when v(cmp)=vh fall=1 from=ts to=t0 > /dev/null
+  let order_faults = order_faults + not (t_cmp gt 0)
+  if found
+    let blank = r_open - t0
+    let flip = f_rpn - t0
+    let blank_min = (blank_min + blank - abs(blank_min - blank))/2
+    let blank_max = (blank_max + blank + abs(blank_max - blank))/2
+    let flip_max = (flip_max + flip + abs(flip_max - flip))/2
+  end
+  let latch = t0 - t_cmp
+  let latch_max = (latch_max + latch + abs(latch_max - latch))/2
+  let k = k + 1
+end
+
+* PHASE HOLDS BETWEEN EDGES
+* This also catches a CMP pulse that got through the blanking.
+compose low_from values 503n 2403n 4303n 6203n 8103n 10003n
+compose low_to values 1499n 3399n 5299n 7199n 9099n 10599n
+compose high_from values 1503n 3403n 5303n 7203n 9103n
+compose high_to values 2399n 4299n 6199n 8099n 9999n
+let k = 0
+while k lt 6
+  let ta = low_from[k]
+  let tb = low_to[k]
+  meas tran high max v(phase) from=ta to=tb > /dev/null
+  let order_faults = order_faults + (high gt vh)
+  if k lt 5
+    let ta = high_from[k]
+    let tb = high_to[k]
+    meas tran low min v(phase) from=ta to=tb > /dev/null
+    let order_faults = order_faults + (low lt vh)
+  end
+  let k = k + 1
+end
+
+* STEERING OVERLAPS
+let live = v(en) gt vh
+let order_faults = order_faults + vecmax(live and (v(rpn) lt vh) and (v(rqn) lt vh))
+let order_faults = order_faults + vecmax(live and (v(rpn) gt vh) and (v(rqn) gt vh) and (v(rdn) gt vh))
+let order_faults = order_faults + vecmax(live and (v(aln) gt vh) and (v(adn) gt vh))
+let order_faults = order_faults + vecmax(live and (v(mln) gt vh) and (v(mdn) gt vh))
+let order_faults = order_faults + vecmax(live and (v(eln) gt vh) and (v(edn) gt vh))
+
+* PAIR STATES
+let k = 0
+while k lt 6
+  let kind = types[k]
+  let wrong = 0
+  let ts = mid_u[k]
+  if kind eq 1
+    set highs = ( qm qen mln edn type )
+    set lows = ( qe mdn eln )
+  else
+    set highs = ( qe eln mdn )
+    set lows = ( qm qen mln edn type )
+  end
+  foreach s $highs
+    meas tran level find v($s) at=ts > /dev/null
+    let wrong = wrong + (level lt (supply - rail))
+  end
+  foreach s $lows
+    meas tran level find v($s) at=ts > /dev/null
+    let wrong = wrong + (level gt rail)
+  end
+  foreach s rqn rdn pvn nqn nv adn
+    meas tran level find v($s) at=ts > /dev/null
+    let state_faults = state_faults + (level lt (supply - rail))
+  end
+  foreach s rpn pv nq nvn rst aln phase
+    meas tran level find v($s) at=ts > /dev/null
+    let state_faults = state_faults + (level gt rail)
+  end
+  if k lt 5
+    let ts = mid_d[k]
+    meas tran level find v(type) at=ts > /dev/null
+    let wrong = wrong + ((level gt vh) ne kind)
+    foreach s rpn rdn pv nq nvn qen aln mdn edn phase
+      meas tran level find v($s) at=ts > /dev/null
+      let state_faults = state_faults + (level lt (supply - rail))
+    end
+    foreach s rqn pvn nqn nv qm qe rst adn mln eln
+      meas tran level find v($s) at=ts > /dev/null
+      let state_faults = state_faults + (level gt rail)
+    end
+  end
+  let type_faults = type_faults + (wrong gt 0)
+  let k = k + 1
+end
+
+* HOLD AND POWER-DOWN STATES
+* EN is low at 150 ns and 10.9 us, and the oscillator waits for RDY at 400 ns.
+compose holds values 150n 400n 10900n
+let k = 0
+while k lt 3
+  let ts = holds[k]
+  foreach s rpn rqn adn mdn edn qen pvn nqn nv rst
+    meas tran level find v($s) at=ts > /dev/null
+    let state_faults = state_faults + (level lt (supply - rail))
+  end
+  foreach s rdn aln mln eln qm qe pv nq nvn phase type
+    meas tran level find v($s) at=ts > /dev/null
+    let state_faults = state_faults + (level gt rail)
+  end
+  let k = k + 1
+end
+
+* FIGURES
+meas tran idd avg i(vsupply) from=11.4u to=11.6u > /dev/null
+let idd_off_na = -idd*1e9
+let blank_ns = blank_min*1e9
+let blank_max_ns = blank_max*1e9
+let flip_ns = flip_max*1e9
+let latch_ns = latch_max*1e9
+let order_margin_ns = margin*1e9
+echo "order_faults = $&order_faults"
+echo "type_faults = $&type_faults"
+echo "state_faults = $&state_faults"
+echo "order_margin_ns = $&order_margin_ns"
+if blank_max gt 0
+  echo "blank_ns = $&blank_ns"
+  echo "blank_max_ns = $&blank_max_ns"
+  echo "flip_ns = $&flip_ns"
+end
+echo "latch_ns = $&latch_ns"
+echo "idd_off_na = $&idd_off_na"
+.endc
+.end

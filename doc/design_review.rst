@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases by hand calculation and ran no simulation. A second reading of
+the plan and the specification added the cases R1 to R3. Each row gives the failing
+case, its severity, the fix that the design carries (or why there is none) and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss, -40 C, 1.62 V, enable after a long power-down. E rises at once and VCM
+       charges slowly, so the first U ramp starts above VCM and the loop chatters at
+       its own delay. The first real pair ends near 14 to 17 us.
+     - serious
+     - The oscillator is held (P and Q at VSS, I_R on its dump) until ready_detect
+       sees VCM above F = E + 2 dVbe, where F is E plus I_E through two units of R.
+       The ready latch then stays set until EN falls. VCM and F are pulled to VSS in
+       power-down, so every start is the discharged case.
+     - convert at every corner, from power-down with VCM discharged (first_pair);
+       bias_start
+   * - 2
+     - ss, -40 C, 1.62 V, PTAT U phase. A standard-threshold gate at E (0.86 V) is
+       nearly off, and I_R times its resistance is 4.5 % of the PTAT swing.
+     - serious
+     - The floor switch to E is an nfet_01v8_lvt and pfet_01v8_lvt transmission
+       gate sized for I_R times Ron under 0.1 % of 4 dVbe. The switch to M is an
+       NMOS with 1.4 V of drive.
+     - switch_drop at every corner (project row floor_switch_drop); function at
+       ss_1v62_m40c
+   * - 3
+     - Make-before-break steering of I_R joins P and Q across the capacitor at every
+       U-to-D edge and loses 0.5 to 1.4 mV per D phase.
+     - serious
+     - I_R moves plate, dump, plate, and is never on P and Q at once. Make-before-break
+       is used only between a current and its dump.
+     - phase_sequence (order_faults at every corner); convert; spread
+   * - 4
+     - TYPE changing on the U-to-D edge makes a controller that tags a pair at its
+       closing edge swap T_be and T_ptat (X near 1.1 instead of 14).
+     - serious
+     - TYPE is a flip-flop clocked on the PHASE falling edge that opens a pair. The
+       measurement labels each pair from TYPE at the PHASE rising edge inside it.
+     - phase_sequence (type_faults); convert through the TYPE pin; tests
+       figures-3; the controller's own bench is not built yet
+   * - 5
+     - Whole-pair averages of VCM, M and E carry the leg sources' mismatch, because
+       the legs step at every flip (spread 0.5 to 0.8 % against the 0.1 % row).
+     - serious
+     - VCM and M are taken over the last tenth of Vbe U phases, VCM and E over the
+       last tenth of PTAT U phases.
+     - convert and spread (scripts/conversion.tcl); tests figures-1
+   * - 6
+     - The additive error from loop delay and injection (2 s t_d) moves X by about
+       0.7 % at 5 ns, more than the 0.5 % agreement row allows if the model leaves
+       it out.
+     - serious
+     - The model will carry the delay from comparator_delay and the injection per
+       corner.
+     - model_agreement, pending until the model exists; comparator_delay prints t_d
+       now
+   * - 7
+     - At the D-to-U flip the comparator is only s t_d past its threshold while
+       charge sharing moves P - Q about 11 mV the wrong way, so it can re-trip and
+       lock into short D phases.
+     - serious
+     - PHASE passes through a latch that is closed for a blanking interval after
+       every edge, longer than the flip sequence. The comparator input switches
+       move inside it.
+     - phase_sequence (a CMP glitch inside the blanking is ignored); convert at
+       every corner; spread, whose samples carry both signs of offset
+   * - 8
+     - A 0.5 pF VCM capacitor gives a settling time constant twice the tenth of a
+       PTAT phase that the plan allows.
+     - minor
+     - C_dv is about 0.2 pF.
+     - convert (function rows, first_pair)
+   * - 9
+     - In power-down a PTAT-biased comparator leaves the Schmitt trigger's input at a
+       leakage-set level and draws tens of uA at ff, 125 C.
+     - minor
+     - Every node is held at a rail in power-down, the comparator output at VSS.
+     - current (powerdown_current)
+   * - 10
+     - A whole run holds about 1,400 us of transient and fits 30 minutes only at
+       10 CPU seconds per simulated microsecond or less.
+     - minor
+     - Every bench's run time is measured and kept in the README.
+     - README, bench run times
+   * - R1
+     - ss, 1.62 V: at -40 C only, source I_A loses saturation and X is 1.6 % high.
+       A model with one parameter set per corner either misses it or applies it at
+       every temperature, where the trim removes it.
+     - serious
+     - The model must take its parameters from block runs at -40, 0, 27, 100 and
+       125 C at each corner's process and supply and interpolate them in error_c.
+     - model_temperature_points on the pending list until the model exists
+   * - R2
+     - A 50 MHz clock at typical makes one PTAT plus one Vbe pair exactly 423
+       clocks, so every pair of a type is rounded the same way and X is wrong by up
+       to 1.3 % for any n_pairs.
+     - serious
+     - The controller must state a minimum clock frequency and n_pairs, and error_c
+       must come from the controller's counts over all clock phases.
+     - controller_clock_phase on the pending list until the controller exists
+   * - R3
+     - ff, 125 C: pair 2 still carries the bias's settling tail and comes out 0.7 %
+       long. The bench skips it and passes on pair 4, while a controller that
+       discards only pair 1 counts pairs 2 and 3.
+     - serious
+     - A pair counts as valid only when it and every later pair lie within 0.1 % of
+       their settled durations. The convert bench prints the index of that pair.
+     - convert (project row first_pair_counted: valid_from_pair at most 2 at every
+       corner); tests figures-5 to figures-8

@@ -1,0 +1,58 @@
+# Prints the figures of a bench run as 'name = value' lines for signoff.
+# Usage: tclsh scripts/figures.tcl convert|spread|current|supply [DIRECTORY]
+
+source [file join [file dirname [info script]] conversion.tcl]
+
+proc print_figures {figures names} {
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            puts [format "%s = %.6g" $name [dict get $figures $name]]
+        }
+    }
+}
+
+set mode [lindex $argv 0]
+if {[llength $argv] > 1} {
+    set directory [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set directory $env(SIGNOFF_DIR)
+} else {
+    puts stderr "figures: no directory given and SIGNOFF_DIR is not set"
+    exit 2
+}
+
+if {[catch {
+    switch -- $mode {
+        convert {
+            set table [waveform::read [file join $directory convert.dat]]
+            print_figures [conversion::figures $table] {t_valid_us valid_from_pair
+                ratio_error_pct x t_be_us t_ptat_us v_be_mv v_ptat_mv}
+        }
+        spread {
+            set table [waveform::read [file join $directory spread.dat]]
+            print_figures [conversion::figures $table 1] {ratio x t_be_us t_ptat_us}
+        }
+        current {
+            set table [waveform::read [file join $directory current.dat]]
+            print_figures [conversion::supply_current $table] {idd_on_ua idd_off_ua}
+        }
+        supply {
+            set xValues {}
+            foreach case {0 1 2 3 4} {
+                set table [waveform::read [file join $directory supply_case$case.dat]]
+                set x($case) [dict get [conversion::figures $table 1] x]
+            }
+            set figures [conversion::supply_shift [list $x(0) $x(1) $x(2)] $x(3) $x(4) 20.0]
+            dict set figures x_1v62 $x(0)
+            dict set figures x_1v80 $x(1)
+            dict set figures x_1v98 $x(2)
+            print_figures $figures {shift_c dxdt_per_c x_1v62 x_1v80 x_1v98}
+        }
+        default {
+            error "figures: unknown mode '$mode'"
+        }
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,117 @@
+.subckt phase_logic VDDD VSS EN RDY CMP PHASE TYPE RPN RQN RDN ALN ADN MLN MDN ELN EDN
++ QM QE QEN PV PVN NV NVN NQ NQN RST
+
+* READY HOLD
+* The latch is transparent while RDY is high with EN as its data, so it sets once both
+* are high and keeps that state whatever RDY does later. EN low clears it at once.
+Xready EN RDY EN VSS VSS VDDD VDDD run sky130_fd_sc_hd__dlrtp_1 $ light internal load
+
+* PHASE LATCH
+Xlatch CMP open run VSS VSS VDDD VDDD state sky130_fd_sc_hd__dlrtp_1 $ light internal load
+Xphase state VSS VSS VDDD VDDD PHASE sky130_fd_sc_hd__buf_2 $ 20 fF pin load
+
+* MODE DECODE
+Xup0 state run VSS VSS VDDD VDDD up0 sky130_fd_sc_hd__nor2b_1 $ light internal load
+Xdown0 state run VSS VSS VDDD VDDD down0 sky130_fd_sc_hd__and2_1 $ light internal load
+
+* FLIP TAPS
+* Two delay cells per step: up0/down0, up2/down2, up4/down4 and up6/down6 start steps 1
+* to 4. The delay cell is clkdlybuf4s50 because the ss model of dlygate4sd3 at -40 C is
+* faster than typical and leaks about 18 nA per cell.
+Xup1 up0 VSS VSS VDDD VDDD up1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.25 to 0.55 ns per cell
+Xup2 up1 VSS VSS VDDD VDDD up2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xup3 up2 VSS VSS VDDD VDDD up3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xup4 up3 VSS VSS VDDD VDDD up4 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xup5 up4 VSS VSS VDDD VDDD up5 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xup6 up5 VSS VSS VDDD VDDD up6 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xdown1 down0 VSS VSS VDDD VDDD down1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xdown2 down1 VSS VSS VDDD VDDD down2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xdown3 down2 VSS VSS VDDD VDDD down3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xdown4 down3 VSS VSS VDDD VDDD down4 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xdown5 down4 VSS VSS VDDD VDDD down5 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xdown6 down5 VSS VSS VDDD VDDD down6 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+
+* BLANKING
+* Every edge of up0 (release, U to D, D to U) closes the latch and starts a gated ring.
+* The ripple counter ends the blanking after eight ring periods by copying up0 into
+* settled, which also stops the ring and clears the counter.
+Xopen up0 settled VSS VSS VDDD VDDD open sky130_fd_sc_hd__xnor2_1 $ light internal load
+Xblank open VSS VSS VDDD VDDD blank sky130_fd_sc_hd__inv_1 $ light internal load
+Xring0 blank ring4 VSS VSS VDDD VDDD ring0 sky130_fd_sc_hd__nand2_1 $ light internal load
+Xring1 ring0 VSS VSS VDDD VDDD ring1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ four cells set the ring period
+Xring2 ring1 VSS VSS VDDD VDDD ring2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xring3 ring2 VSS VSS VDDD VDDD ring3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xring4 ring3 VSS VSS VDDD VDDD ring4 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xcount0 ring4 count0n blank VSS VSS VDDD VDDD count0 count0n sky130_fd_sc_hd__dfrbp_1 $ light internal load
+Xcount1 count0n count1n blank VSS VSS VDDD VDDD count1 count1n sky130_fd_sc_hd__dfrbp_1 $ same
+Xcount2 count1n count2n blank VSS VSS VDDD VDDD count2 count2n sky130_fd_sc_hd__dfrbp_1 $ same
+Xcount3 count2n count3n blank VSS VSS VDDD VDDD count3 count3n sky130_fd_sc_hd__dfrbp_1 $ same
+Xsettled count3 up0 run VSS VSS VDDD VDDD settled sky130_fd_sc_hd__dfrtp_1 $ light internal load
+
+* RAMP STEERING
+* A plate switch opens only once the dump switch is on, and the dump switch opens only
+* once a plate switch is on, so I_R is never left floating.
+Xpidle up0 up6 VSS VSS VDDD VDDD pidle sky130_fd_sc_hd__nand2_1 $ light internal load
+Xqidle down0 down6 VSS VSS VDDD VDDD qidle sky130_fd_sc_hd__nand2_1 $ light internal load
+Xrdn pidle qidle RPN RQN VSS VSS VDDD VDDD RDN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
+Xrpn up0 up6 RDN up2 VSS VSS VDDD VDDD RPN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
+Xrqn down0 down6 RDN down2 VSS VSS VDDD VDDD RQN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
+
+* LEG STEERING
+* Each leg source follows the ramp switch that feeds its leg. The cross-coupled pairs
+* turn the dump on before the leg off and the leg on before the dump off.
+Xaln RQN ADN VSS VSS VDDD VDDD ALN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xadn ALN RQN VSS VSS VDDD VDDD ADN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
+Xmtake RPN sel VSS VSS VDDD VDDD mtake sky130_fd_sc_hd__nor2b_1 $ light internal load
+Xmln MDN mtake VSS VSS VDDD VDDD MLN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
+Xmdn mtake MLN VSS VSS VDDD VDDD MDN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xetake RPN sel VSS VSS VDDD VDDD etake sky130_fd_sc_hd__nor2_1 $ light internal load
+Xeln EDN etake VSS VSS VDDD VDDD ELN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
+Xedn etake ELN VSS VSS VDDD VDDD EDN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+
+* PLATE AND INPUT SWITCHES
+Xqm up2 up4 sel VSS VSS VDDD VDDD QM sky130_fd_sc_hd__and3_1 $ 10 fF gate
+* QEN follows QE one delay cell later in both directions. The NMOS of the floor gate
+* to E carries most of its channel charge, so its dummies, driven by QEN, must turn on
+* only after the main NMOS is off.
+Xqe up2 up4 seln VSS VSS VDDD VDDD QE sky130_fd_sc_hd__and3_2 $ 60 fF gate
+Xqen up3 up5 seln VSS VSS VDDD VDDD QEN sky130_fd_sc_hd__nand3_2 $ 60 fF gate
+Xpvn down2 down4 VSS VSS VDDD VDDD PVN sky130_fd_sc_hd__nand2_2 $ 30 fF gate
+Xpv PVN VSS VSS VDDD VDDD PV sky130_fd_sc_hd__inv_2 $ 30 fF gate
+Xnqn down2 down4 VSS VSS VDDD VDDD NQN sky130_fd_sc_hd__nand2_1 $ 3 fF gate
+Xnq NQN VSS VSS VDDD VDDD NQ sky130_fd_sc_hd__inv_1 $ 3 fF gate
+Xnv down2 down4 VSS VSS VDDD VDDD NV sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xnvn NV VSS VSS VDDD VDDD NVN sky130_fd_sc_hd__inv_1 $ 3 fF gate
+* RST rises only after the floor switches have opened, to avoid pulling E or M to VSS.
+Xrst up0 down0 up4 down4 VSS VSS VDDD VDDD RST sky130_fd_sc_hd__nor4_1 $ 5 fF gate
+
+* FLOOR SELECT AND TYPE
+* SEL and the first-pair flag are clocked at step 3 of every U-to-D edge, after the
+* floor switch has opened. TYPE takes SEL at the PHASE falling edge that opens a pair.
+Xfirst down4 run run VSS VSS VDDD VDDD first_done sky130_fd_sc_hd__dfrtp_1 $ light internal load
+Xnext first_done seln VSS VSS VDDD VDDD selnext sky130_fd_sc_hd__and2_1 $ light internal load
+Xsel down4 selnext run VSS VSS VDDD VDDD sel seln sky130_fd_sc_hd__dfrbp_1 $ light internal load
+Xtype state sel run VSS VSS VDDD VDDD TYPE sky130_fd_sc_hd__dfrtn_1 $ 20 fF pin load
+
+* WIRE LOADS
+Cwrun run VSS 2f
+Cwstate state VSS 2f
+Cwup0 up0 VSS 3f
+Cwup2 up2 VSS 3f
+Cwup4 up4 VSS 3f
+Cwup6 up6 VSS 2f
+Cwdown0 down0 VSS 3f
+Cwdown2 down2 VSS 3f
+Cwdown4 down4 VSS 3f
+Cwdown6 down6 VSS 2f
+Cwopen open VSS 2f
+Cwblank blank VSS 2f
+Cwring4 ring4 VSS 2f
+Cwsettled settled VSS 1f
+Cwpidle pidle VSS 1f
+Cwqidle qidle VSS 1f
+Cwmtake mtake VSS 1f
+Cwetake etake VSS 1f
+Cwsel sel VSS 2f
+Cwseln seln VSS 1f
+.ends

@@ -1,0 +1,65 @@
+.subckt readout_core VDDA VSS VCM M E IR IA IM IE DIP DIN TAIL
++ RPN RQN RDN ALN ADN MLN MDN ELN EDN QM QE QEN PV PVN NV NVN NQ NQN RST
+
+* COMPARATOR INPUT PAIR
+* gate P is the positive input, INN the switched negative input
+XPAIRP DIP P TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt for headroom at VCM 0.75 V hot
+XPAIRN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XPAIRP
+
+* SPLIT CAPACITOR
+* Two 1.25 pF halves with their plates reversed, so P and Q carry equal bottom-plate loads.
+XCAPA P Q sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ top plate P
+XCAPB Q P sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ top plate Q
+CBOTQ Q VSS 16f $ met3 bottom plate of XCAPA, 625 um2 area and 100 um edge
+CBOTP P VSS 16f $ met3 bottom plate of XCAPB
+
+* RAMP CURRENT STEERING
+* The switches sit in series with a cascoded source, so only their charge matters: minimum size.
+XRP IR RPN P VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum charge on P
+XRQ IR RQN Q VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum charge on Q
+XRD IR RDN VSS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ dump, holds IR near one Vsg
+
+* LEG SOURCE STEERING
+XAL IA ALN VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ in series with a cascode
+XAD IA ADN VSS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XML IM MLN M VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMD IM MDN VSS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XEL IE ELN E VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XED IE EDN VSS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* FLOOR SWITCHES
+* M sits below 0.25 V, so an NMOS alone has 1.4 V of drive.
+XQM Q QM M VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 ohm, 0.15 mV at I_R
+* E reaches 0.86 V at ss, -40 C, 1.62 V, where the lvt NMOS carries most of I_R.
+* Half-size dummies on both sides, driven the other way, take back the channel
+* charge that the gate leaves on Q and E when it opens at the end of a PTAT U phase.
+XQEN Q QE E VSS sky130_fd_pr__nfet_01v8_lvt w=34 l=0.15 as=9.86 ad=9.86 ps=68.58 pd=68.58 $ Ron under 0.1 % of 4*dVbe at ss cold
+XQEP Q QEN E VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ helps where E is highest, cold
+XQENDQ Q QEN Q VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 as=4.93 ad=4.93 ps=34.58 pd=34.58 $ dummy, half of XQEN
+XQEPDQ Q QE Q VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
+XQENDE E QEN E VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 as=4.93 ad=4.93 ps=34.58 pd=34.58 $ dummy, half of XQEN
+XQEPDE E QE E VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
+
+* PLATE P TO VCM
+* Its drop during D is constant and does not enter the swing, and P moves only a few mV
+* when it closes, so minimum devices settle it well inside the flip.
+XPVN P PV VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, leaves P little charge when it opens
+XPVP P PVN VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ carries VCM near 1 V cold
+
+* COMPARATOR NEGATIVE INPUT
+* Gate load only, so minimum transmission gates.
+XNVN INN NV VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNVP INN NVN VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNQN INN NQ Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNQP INN NQN Q VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* HOLD RESET
+XRSTP P RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSTQ Q RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* WIRE LOADS
+CWP P VSS 4f
+CWQ Q VSS 4f
+CWINN INN VSS 2f
+CWIR IR VSS 3f
+.ends readout_core
