@@ -72,3 +72,43 @@ The op-amp takes its bias from the same mirror that it drives, so a plain output
 formed a positive loop that held the PTAT loop's phase margin near 30 degrees. The
 sink is degenerated with a resistor, which gave 63 degrees or more at every corner and
 temperature (opamp_ac).
+
+Supply sensitivity of the PTAT D phase
+--------------------------------------
+
+supply at every corner gave a shift of 1.33 to 1.39 C against the 1.0 C row. The
+swings do not move with the supply. T_ptat falls by 0.9 % from 1.62 to 1.98 V while
+T_be falls by 0.15 %, so the PTAT U-to-D flip carries an additive error that grows
+with the supply. Three attempts were recorded, each the supply bench's cases at 1.62
+and 1.98 V at tt_1v80_27c:
+
+- floor switch NMOS 28 um with 14 um dummies on both sides: 1.33 C, ratio error
+  0.87 % (the whole supply run, every corner 1.33 to 1.39 C);
+- the Q-side NMOS dummy cut to 8.5 um: 0.82 C, ratio error 2.2 %;
+- no Q-side NMOS dummy: 0.14 C, ratio error 3.2 %.
+
+The Q-side dummy takes back charge in proportion to VDD minus Q, so it cancels the
+flip's error at one supply only, while the error that it cancels barely moves with the
+supply. The design keeps the 17 um dummy, which holds function_typical with margin,
+and the row stays pending. A gate drive for the floor switch and its dummy that
+swings by a fixed level above E, not by VDD, is the next step.
+
+Wrong pair type after a decision edge
+-------------------------------------
+
+The first whole signoff run gave two pairs whose floor and TYPE disagreed: at
+ss_1v62_m40c pair 4 ran a Vbe-length U phase with TYPE low, and at tt_1v80_27c spread
+sample 11 TYPE rose 1.8 ns before a U-to-D edge. TYPE and SEL only move on edges of
+the PHASE latch, so the latch output must have pulsed. The flip sequence started from
+the latch output itself, and moving I_R to the dump pulls the ramp plate down by a
+fraction of a mV (seen in a debug run at tt_1v80_27c) while the comparator is only
+s·t_d past its threshold and the latch is still transparent. Debug reruns of the same
+deck at ss_1v62_m40c with 5 and 20 ns step limits did not repeat the failure, so the
+mechanism was not caught in a waveform.
+
+- The flip sequence now starts one delay cell after the latch output (up1, down1), and
+  every later step moved one cell with it, so the latch is closed before any switch
+  moves. The extra loop delay is 0.25 to 1.1 ns.
+- phase_sequence then showed the leg make-before-break pairs with no overlap left at
+  ff_1v98_125c. Each pair now reads the other through a buffer, which gives at least
+  0.09 ns of margin at every corner.

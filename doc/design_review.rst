@@ -73,8 +73,9 @@ test or run that covers it.
        lock into short D phases.
      - serious
      - PHASE passes through a latch that is closed for a blanking interval after
-       every edge, longer than the flip sequence. The comparator input switches
-       move inside it.
+       every edge, longer than the flip sequence. The flip sequence starts one delay
+       cell after the latch output, so the latch has closed before any switch moves,
+       and the comparator input switches move inside the blanking.
      - phase_sequence (a CMP glitch inside the blanking is ignored); convert at
        every corner; spread, whose samples carry both signs of offset
    * - 8

@@ -15,8 +15,8 @@ Xup0 state run VSS VSS VDDD VDDD up0 sky130_fd_sc_hd__nor2b_1 $ light internal l
 Xdown0 state run VSS VSS VDDD VDDD down0 sky130_fd_sc_hd__and2_1 $ light internal load
 
 * FLIP TAPS
-* Two delay cells per step: up0/down0, up2/down2, up4/down4 and up6/down6 start steps 1
-* to 4. The delay cell is clkdlybuf4s50 because the ss model of dlygate4sd3 at -40 C is
+* Two delay cells per step: up1/down1, up3/down3, up5/down5 and up7/down7 start steps 1
+* to 4, one cell after the latch output so that the latch has closed first. The delay cell is clkdlybuf4s50 because the ss model of dlygate4sd3 at -40 C is
 * faster than typical and leaks about 18 nA per cell.
 Xup1 up0 VSS VSS VDDD VDDD up1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.25 to 0.55 ns per cell
 Xup2 up1 VSS VSS VDDD VDDD up2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
@@ -24,12 +24,14 @@ Xup3 up2 VSS VSS VDDD VDDD up3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xup4 up3 VSS VSS VDDD VDDD up4 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xup5 up4 VSS VSS VDDD VDDD up5 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xup6 up5 VSS VSS VDDD VDDD up6 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xup7 up6 VSS VSS VDDD VDDD up7 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown1 down0 VSS VSS VDDD VDDD down1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown2 down1 VSS VSS VDDD VDDD down2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown3 down2 VSS VSS VDDD VDDD down3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown4 down3 VSS VSS VDDD VDDD down4 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown5 down4 VSS VSS VDDD VDDD down5 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown6 down5 VSS VSS VDDD VDDD down6 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xdown7 down6 VSS VSS VDDD VDDD down7 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 
 * BLANKING
 * Every edge of up0 (release, U to D, D to U) closes the latch and starts a gated ring.
@@ -50,60 +52,71 @@ Xsettled count3 up0 run VSS VSS VDDD VDDD settled sky130_fd_sc_hd__dfrtp_1 $ lig
 
 * RAMP STEERING
 * A plate switch opens only once the dump switch is on, and the dump switch opens only
-* once a plate switch is on, so I_R is never left floating.
-Xpidle up0 up6 VSS VSS VDDD VDDD pidle sky130_fd_sc_hd__nand2_1 $ light internal load
-Xqidle down0 down6 VSS VSS VDDD VDDD qidle sky130_fd_sc_hd__nand2_1 $ light internal load
+* once a plate switch is on, so I_R is never left floating. The steering starts from
+* up1 and down1, one delay cell after the latch output, because moving I_R to the dump
+* pulls the ramp plate down by a fraction of a mV, and the comparator, only s*t_d past
+* its threshold, must not see that while the latch is still transparent.
+Xpidle up1 up7 VSS VSS VDDD VDDD pidle sky130_fd_sc_hd__nand2_1 $ light internal load
+Xqidle down1 down7 VSS VSS VDDD VDDD qidle sky130_fd_sc_hd__nand2_1 $ light internal load
 Xrdn pidle qidle RPN RQN VSS VSS VDDD VDDD RDN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
-Xrpn up0 up6 RDN up2 VSS VSS VDDD VDDD RPN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
-Xrqn down0 down6 RDN down2 VSS VSS VDDD VDDD RQN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
+Xrpn up1 up7 RDN up3 VSS VSS VDDD VDDD RPN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
+Xrqn down1 down7 RDN down3 VSS VSS VDDD VDDD RQN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
 
 * LEG STEERING
 * Each leg source follows the ramp switch that feeds its leg. The cross-coupled pairs
-* turn the dump on before the leg off and the leg on before the dump off.
-Xaln RQN ADN VSS VSS VDDD VDDD ALN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
-Xadn ALN RQN VSS VSS VDDD VDDD ADN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
+* turn the dump on before the leg off and the leg on before the dump off. Each pair
+* reads the other through a buffer, because one gate of overlap shrank to nothing at
+* ff, 1.98 V, 125 C.
+Xaln RQN adn_late VSS VSS VDDD VDDD ALN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xadn aln_late RQN VSS VSS VDDD VDDD ADN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
+Xalnb ALN VSS VSS VDDD VDDD aln_late sky130_fd_sc_hd__buf_1 $ overlap delay
+Xadnb ADN VSS VSS VDDD VDDD adn_late sky130_fd_sc_hd__buf_1 $ overlap delay
 Xmtake RPN sel VSS VSS VDDD VDDD mtake sky130_fd_sc_hd__nor2b_1 $ light internal load
-Xmln MDN mtake VSS VSS VDDD VDDD MLN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
-Xmdn mtake MLN VSS VSS VDDD VDDD MDN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xmln mdn_late mtake VSS VSS VDDD VDDD MLN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
+Xmdn mtake mln_late VSS VSS VDDD VDDD MDN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xmlnb MLN VSS VSS VDDD VDDD mln_late sky130_fd_sc_hd__buf_1 $ overlap delay
+Xmdnb MDN VSS VSS VDDD VDDD mdn_late sky130_fd_sc_hd__buf_1 $ overlap delay
 Xetake RPN sel VSS VSS VDDD VDDD etake sky130_fd_sc_hd__nor2_1 $ light internal load
-Xeln EDN etake VSS VSS VDDD VDDD ELN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
-Xedn etake ELN VSS VSS VDDD VDDD EDN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xeln edn_late etake VSS VSS VDDD VDDD ELN sky130_fd_sc_hd__nor2b_1 $ 3 fF gate
+Xedn etake eln_late VSS VSS VDDD VDDD EDN sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xelnb ELN VSS VSS VDDD VDDD eln_late sky130_fd_sc_hd__buf_1 $ overlap delay
+Xednb EDN VSS VSS VDDD VDDD edn_late sky130_fd_sc_hd__buf_1 $ overlap delay
 
 * PLATE AND INPUT SWITCHES
-Xqm up2 up4 sel VSS VSS VDDD VDDD QM sky130_fd_sc_hd__and3_1 $ 10 fF gate
+Xqm up3 up5 sel VSS VSS VDDD VDDD QM sky130_fd_sc_hd__and3_1 $ 10 fF gate
 * QEN follows QE one delay cell later in both directions. The NMOS of the floor gate
 * to E carries most of its channel charge, so its dummies, driven by QEN, must turn on
 * only after the main NMOS is off.
-Xqe up2 up4 seln VSS VSS VDDD VDDD QE sky130_fd_sc_hd__and3_2 $ 60 fF gate
-Xqen up3 up5 seln VSS VSS VDDD VDDD QEN sky130_fd_sc_hd__nand3_2 $ 60 fF gate
-Xpvn down2 down4 VSS VSS VDDD VDDD PVN sky130_fd_sc_hd__nand2_2 $ 30 fF gate
+Xqe up3 up5 seln VSS VSS VDDD VDDD QE sky130_fd_sc_hd__and3_2 $ 60 fF gate
+Xqen up4 up6 seln VSS VSS VDDD VDDD QEN sky130_fd_sc_hd__nand3_2 $ 60 fF gate
+Xpvn down3 down5 VSS VSS VDDD VDDD PVN sky130_fd_sc_hd__nand2_2 $ 30 fF gate
 Xpv PVN VSS VSS VDDD VDDD PV sky130_fd_sc_hd__inv_2 $ 30 fF gate
-Xnqn down2 down4 VSS VSS VDDD VDDD NQN sky130_fd_sc_hd__nand2_1 $ 3 fF gate
+Xnqn down3 down5 VSS VSS VDDD VDDD NQN sky130_fd_sc_hd__nand2_1 $ 3 fF gate
 Xnq NQN VSS VSS VDDD VDDD NQ sky130_fd_sc_hd__inv_1 $ 3 fF gate
-Xnv down2 down4 VSS VSS VDDD VDDD NV sky130_fd_sc_hd__nor2_1 $ 3 fF gate
+Xnv down3 down5 VSS VSS VDDD VDDD NV sky130_fd_sc_hd__nor2_1 $ 3 fF gate
 Xnvn NV VSS VSS VDDD VDDD NVN sky130_fd_sc_hd__inv_1 $ 3 fF gate
 * RST rises only after the floor switches have opened, to avoid pulling E or M to VSS.
-Xrst up0 down0 up4 down4 VSS VSS VDDD VDDD RST sky130_fd_sc_hd__nor4_1 $ 5 fF gate
+Xrst up0 down0 up5 down5 VSS VSS VDDD VDDD RST sky130_fd_sc_hd__nor4_1 $ 5 fF gate
 
 * FLOOR SELECT AND TYPE
-* SEL and the first-pair flag are clocked at step 3 of every U-to-D edge, after the
-* floor switch has opened. TYPE takes SEL at the PHASE falling edge that opens a pair.
-Xfirst down4 run run VSS VSS VDDD VDDD first_done sky130_fd_sc_hd__dfrtp_1 $ light internal load
+* SEL and the first-pair flag are clocked at step 3 (down5) of every U-to-D edge, after
+* the floor switch has opened. TYPE takes SEL at the PHASE falling edge that opens a pair.
+Xfirst down5 run run VSS VSS VDDD VDDD first_done sky130_fd_sc_hd__dfrtp_1 $ light internal load
 Xnext first_done seln VSS VSS VDDD VDDD selnext sky130_fd_sc_hd__and2_1 $ light internal load
-Xsel down4 selnext run VSS VSS VDDD VDDD sel seln sky130_fd_sc_hd__dfrbp_1 $ light internal load
+Xsel down5 selnext run VSS VSS VDDD VDDD sel seln sky130_fd_sc_hd__dfrbp_1 $ light internal load
 Xtype state sel run VSS VSS VDDD VDDD TYPE sky130_fd_sc_hd__dfrtn_1 $ 20 fF pin load
 
 * WIRE LOADS
 Cwrun run VSS 2f
 Cwstate state VSS 2f
 Cwup0 up0 VSS 3f
-Cwup2 up2 VSS 3f
-Cwup4 up4 VSS 3f
-Cwup6 up6 VSS 2f
+Cwup3 up3 VSS 3f
+Cwup5 up5 VSS 3f
+Cwup7 up7 VSS 2f
 Cwdown0 down0 VSS 3f
-Cwdown2 down2 VSS 3f
-Cwdown4 down4 VSS 3f
-Cwdown6 down6 VSS 2f
+Cwdown3 down3 VSS 3f
+Cwdown5 down5 VSS 3f
+Cwdown7 down7 VSS 2f
 Cwopen open VSS 2f
 Cwblank blank VSS 2f
 Cwring4 ring4 VSS 2f
