@@ -89,9 +89,11 @@ and 1.98 V at tt_1v80_27c:
 
 The Q-side dummy takes back charge in proportion to VDD minus Q, so it cancels the
 flip's error at one supply only, while the error that it cancels barely moves with the
-supply. The design keeps the 17 um dummy, which holds function_typical with margin,
-and the row stays pending. A gate drive for the floor switch and its dummy that
-swings by a fixed level above E, not by VDD, is the next step.
+supply. The switch was then widened to 34 um with 17 um dummies for the floor drop at
+ss, -40 C (0.107 % at 28 um), and the whole run in a clean clone gave 1.52 to 1.57 C.
+The design keeps the half-size dummy, which holds function_typical with margin, and
+the row stays pending. A gate drive for the floor switch and its dummy that swings
+by a fixed level above E, not by VDD, is the next step.
 
 Wrong pair type after a decision edge
 -------------------------------------

@@ -103,7 +103,10 @@ test or run that covers it.
      - serious
      - The model must take its parameters from block runs at -40, 0, 27, 100 and
        125 C at each corner's process and supply and interpolate them in error_c.
-     - model_temperature_points on the pending list until the model exists
+       On the transistors the case does not arise: I_R stays within 0.011 % from
+       0.15 to 1.05 V at every corner, and I_R and I_A agree within 0.007 %.
+     - source_flat at every corner (project row ramp_source_flatness);
+       model_temperature_points on the pending list until the model exists
    * - R2
      - A 50 MHz clock at typical makes one PTAT plus one Vbe pair exactly 423
        clocks, so every pair of a type is rounded the same way and X is wrong by up

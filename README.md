@@ -30,12 +30,47 @@ sky130_fd_sc_hd cells for the phase logic.
 
 ## Results
 
-Rows of signoff/rumble_flip.limits.toml and of the project's own configuration. Every
-figure is from `signoff sim signoff/rumble_flip.toml BENCH` on 2026-12-23, on the
-schematic (no block is drawn yet, so rows written for the extracted core are judged
-on the schematic with its estimated parasitics). Rows not met stand in signoff/pending.
+Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
+project). Rows not met or not built stand in signoff/pending with their figures.
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/rumble_flip.toml` through `.ci/run`
+in a clean clone on 2026-12-23 (23 minutes on 8 cores), except the comparator rows and
+ramp_source_flatness, which were added after that run and come from `signoff sim
+signoff/rumble_flip.toml comparator_delay` and `... source_flat` on the same day. Every row was judged on the schematic: no block is
+drawn yet, so rows that the specification sets on the extracted core (first_pair,
+ratio_spread) stand on the schematic with its estimated wire and bottom-plate loads.
+The worst value over the corners is given.
+
+| Row | Limit | Figure | Worst corner | Status |
+|---|---|---|---|---|
+| first_pair | <= 10 us | 6.35 us | ss_1v62_m40c | met (schematic) |
+| supply_current | <= 40 uA | 22.3 uA | tt_1v80_27c | met |
+| powerdown_current | <= 1 uA | 0.0065 uA | ff_1v98_125c | met |
+| ratio_spread | sigma/mean <= 0.1 % | 0.108 % | tt_1v80_27c, 30 samples | pending (schematic) |
+| supply_sensitivity | <= 1.0 C | 1.57 C | ss_1v62_m40c, 27 C | pending |
+| opamp_phase_margin | >= 55 deg | 63.3 deg | ff_1v98_125c, 27 C | met |
+| inaccuracy | <= 2.0 C | not built | | pending (model) |
+| inaccuracy_stretch | <= 1.5 C | not built | | stretch, printed only |
+| model_agreement | <= 0.5 % | not built | | pending (model) |
+| function_typical | <= 2.0 % | 0.79 % | tt_1v80_27c | met |
+| function | <= 3.0 % | 2.05 % | ss_1v62_m40c | met |
+| bias_startup | <= 5 us | 2.57 us | ss_1v62_m40c | met |
+| logic_bench, logic_reset | 0 | not built | | pending (controller) |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | not built | | pending (controller) |
+| floor_switch_drop (project) | <= 0.1 % | 0.088 % | ss_1v62_m40c | met |
+| floor_switch_drop_m (project) | <= 0.1 % | 0.075 % | ff_1v98_125c | met |
+| first_pair_counted (project) | pair <= 2 | 2 | every corner | met |
+| flip_order (project) | 0 | 0 | every corner | met |
+| pair_labels (project) | 0 | 0 | every corner | met |
+| comparator_delay_typical (project) | <= 10 ns | 7.4 ns | tt_1v80_27c | met |
+| comparator_delay (project) | <= 15 ns | 11.4 ns | ss_1v62_m40c | met |
+| comparator_recovery (project) | 1 | 1 | every corner | met |
+| ramp_source_flatness (project) | <= 0.05 % | 0.011 % | ff_1v98_125c | met |
+
+Other figures of the same run at tt_1v80_27c: X = 13.47, T_be = 7.04 us, T_ptat =
+2.09 us, Vbe swing 693 mV, PTAT swing 204 mV, unit current 0.509 uA. The last line
+of that run was SIGNOFF FAIL only because a pending row (inaccuracy_stretch, a row
+that gates nothing) had nothing under it, which was then removed.
 
 ## Commands
 
@@ -58,9 +93,22 @@ uses (make, tcl, tcllib) and needs nothing in HOME.
 
 ## Bench run times
 
-CPU time of one ngspice run, single thread, on this machine.
+Wall time of each ngspice run in the clean-clone run above, with eight runs sharing
+the eight cores, so it is close to the CPU time of a single-threaded run. The time
+per simulated microsecond is what the architecture's run-time budget (10 s/us) is held
+against.
 
-RUN_TIMES
+| Bench | Runs | Simulated | Time per run | Per simulated us |
+|---|---|---|---|---|
+| convert | 3 corners | 18 to 52 us | 287 to 344 s | 6.6 to 15.9 s |
+| current | tt, ff | 25 us | 222 to 339 s | 8.9 to 13.6 s |
+| spread | 30 samples at tt | 14 us | 158 s mean | 11.3 s |
+| supply | 3 corners, 5 short conversions each | 60 to 88 us | 598 to 618 s | 6.9 to 10.3 s |
+| phase_sequence | 3 corners | 11.6 us | 104 to 122 s | 9.0 to 10.5 s |
+| bias_start, opamp_ac, switch_drop, comparator_delay, source_flat | 3 corners (opamp_ac at 3 temperatures each) | | 0 to 3 s | |
+
+The fast corner costs the most per microsecond because it holds the most flips. The
+whole sign-off run took 23 minutes.
 
 ## Layout of the project
 
