@@ -28,8 +28,8 @@ XMC7 VA ENB X7 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 XMC8 VB ENB X8 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
 
 * BIPOLAR PAIR AND R
-XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 $ same device as Q2, the 7:1 ratio is in the currents
+XQ2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit of current
 XR1 VB R1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm segments
 XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm segments
 XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm segments

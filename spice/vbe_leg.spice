@@ -5,7 +5,7 @@ XMENP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 
 * VBE DEVICE
-XQ3 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40 $ same device as Q1 and Q2, three units
 
 * RS, FOUR UNITS
 XRS1 VCM RS1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment, 25 kohm
