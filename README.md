@@ -34,9 +34,8 @@ Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (
 project). Rows not met or not built stand in signoff/pending with their figures.
 
 The figures below are from `signoff run signoff/rumble_flip.toml` through `.ci/run`
-in a clean clone on 2026-12-23 (23 minutes on 8 cores), except the comparator rows and
-ramp_source_flatness, which were added after that run and come from `signoff sim
-signoff/rumble_flip.toml comparator_delay` and `... source_flat` on the same day. Every row was judged on the schematic: no block is
+in a clean clone on 2026-12-23 (20 minutes on 8 cores), whose last line was SIGNOFF
+OPEN. Every row was judged on the schematic: no block is
 drawn yet, so rows that the specification sets on the extracted core (first_pair,
 ratio_spread) stand on the schematic with its estimated wire and bottom-plate loads.
 The worst value over the corners is given.
@@ -67,10 +66,8 @@ The worst value over the corners is given.
 | comparator_recovery (project) | 1 | 1 | every corner | met |
 | ramp_source_flatness (project) | <= 0.05 % | 0.011 % | ff_1v98_125c | met |
 
-Other figures of the same run at tt_1v80_27c: X = 13.47, T_be = 7.04 us, T_ptat =
-2.09 us, Vbe swing 693 mV, PTAT swing 204 mV, unit current 0.509 uA. The last line
-of that run was SIGNOFF FAIL only because a pending row (inaccuracy_stretch, a row
-that gates nothing) had nothing under it, which was then removed.
+Other figures of the same run at tt_1v80_27c: X = 13.48, T_be = 7.06 us, T_ptat =
+2.09 us, Vbe swing 693 mV, PTAT swing 204 mV, unit current 0.509 uA.
 
 ## Commands
 
@@ -93,7 +90,8 @@ uses (make, tcl, tcllib) and needs nothing in HOME.
 
 ## Bench run times
 
-Wall time of each ngspice run in the clean-clone run above, with eight runs sharing
+Wall time of each ngspice run in a clean-clone run of the same circuit (23 minutes in
+all), with eight runs sharing
 the eight cores, so it is close to the CPU time of a single-threaded run. The time
 per simulated microsecond is what the architecture's run-time budget (10 s/us) is held
 against.
@@ -107,8 +105,7 @@ against.
 | phase_sequence | 3 corners | 11.6 us | 104 to 122 s | 9.0 to 10.5 s |
 | bias_start, opamp_ac, switch_drop, comparator_delay, source_flat | 3 corners (opamp_ac at 3 temperatures each) | | 0 to 3 s | |
 
-The fast corner costs the most per microsecond because it holds the most flips. The
-whole sign-off run took 23 minutes.
+The fast corner costs the most per microsecond because it holds the most flips.
 
 ## Layout of the project
 
