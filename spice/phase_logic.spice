@@ -16,8 +16,9 @@ Xdown0 state run VSS VSS VDDD VDDD down0 sky130_fd_sc_hd__and2_1 $ light interna
 
 * FLIP TAPS
 * Two delay cells per step: up1/down1, up3/down3, up5/down5 and up7/down7 start steps 1
-* to 4, one cell after the latch output so that the latch has closed first. The delay cell is clkdlybuf4s50 because the ss model of dlygate4sd3 at -40 C is
-* faster than typical and leaks about 18 nA per cell.
+* to 4, one cell after the latch output so that the latch has closed first. The delay
+* cell is clkdlybuf4s50 because the ss model of dlygate4sd3 at -40 C is faster than
+* typical and leaks about 18 nA per cell.
 Xup1 up0 VSS VSS VDDD VDDD up1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.25 to 0.55 ns per cell
 Xup2 up1 VSS VSS VDDD VDDD up2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xup3 up2 VSS VSS VDDD VDDD up3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
