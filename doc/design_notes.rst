@@ -114,3 +114,50 @@ mechanism was not caught in a waveform.
 - phase_sequence then showed the leg make-before-break pairs with no overlap left at
   ff_1v98_125c. Each pair now reads the other through a buffer, which gives at least
   0.09 ns of margin at every corner.
+
+Comparator delay under mismatch
+-------------------------------
+
+comparator_delay with 30 mismatch samples at tt_1v80_27c gave a t_delay_ns sigma
+of 0.69 ns on a mean of 8.0 ns. Stage offsets of 20 mV, placed by hand at the
+inputs of stages 2, 3 and 4, moved the mean of the two edges by less than 0.03 ns,
+because an offset shifts both edges by the same time in opposite directions. The
+delay instead followed the comparator's own current (correlation -0.85). Every
+tail mirrored a single 1 um by 1 um unit, so one draw of its threshold moved all
+the stage currents together.
+
+- The bias unit and every tail finger are now 1 um by 4 um, which gave 0.51 ns.
+- The pfet_01v8_lvt loads and output mirrors went from L = 0.5 to 0.35 um, and
+  stages 3 and 4 from three and four units to four and six. Stage 4 and the
+  output stage were the slowest per unit of current.
+
+The sigma of the mean delay is the figure that matters. The difference of the two
+edges is twice the input pair's offset over the ramp slope (about 80 ns of sigma),
+so the bench does not print it.
+
+With these changes the delay sigma became 0.29 ns on a mean of 5.5 ns (30 samples),
+but spread at tt_1v80_27c moved only from 0.108 % to 0.104 % (30 samples), so most
+of what is left of ratio_spread comes from elsewhere than the comparator delay.
+
+Output inverter at ss, -40 C
+----------------------------
+
+After the changes above, the stages up to stage 4 had crossed 2.7 ns after the
+input at ss_1v62_m40c, -40 C, and the comparator output took another 3.7 ns on the
+rising edge and 8 ns on the falling one. The output inverter's pfet_01v8 at L =
+0.25 um has so high a threshold there that its trip sits far from the middle of the
+y swing. A wider pfet at the same L did not help, and L = 0.15 um cut the delay at
+that corner from 10.1 to 8.2 ns.
+
+The short pfet then leaked 147 nA in power-down at ff_1v98_125c, with its gate at
+VDDA and OUT at VSS. It now sits under a header driven by enb, like the output
+mirrors, and the comparator and ready detector together draw 2.3 nA there.
+
+Control vectors after a second transient
+----------------------------------------
+
+comparator_delay runs one transient to settle the bias and measure VCM and I_R/C,
+and a second one for the test. The first version computed its times with let
+after the first transient, and every measure of the second one failed with "no
+such variable", because those vectors stayed in the first transient's plot. The
+times are now kept in the const plot.
