@@ -114,3 +114,245 @@ mechanism was not caught in a waveform.
 - phase_sequence then showed the leg make-before-break pairs with no overlap left at
   ff_1v98_125c. Each pair now reads the other through a buffer, which gives at least
   0.09 ns of margin at every corner.
+
+Settling of M after the PTAT-to-Vbe flip
+----------------------------------------
+
+M has no decoupling capacitor. At the flip that opens a Vbe pair, Q is tied to M
+while it still sits near VCM, and the charge on the plate bottom capacitances pulls M
+up. The waveforms of convert (v(xdut.m)) show how far M has come back by the trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M before
+     - M peak
+     - M 200 ns after
+     - Within 10 uV of its plateau
+     - Vbe U phase
+   * - ss_1v62_m40c
+     - 0.1582 V
+     - 0.732 V
+     - 0.192 V
+     - 0.8 us
+     - 6.39 us
+   * - tt_1v80_27c
+     - 0.2039 V
+     - 0.836 V
+     - 0.222 V
+     - 0.7 us
+     - 3.46 us
+
+The bump decays with a time constant near 70 ns, so it is gone by the middle of the
+phase. Two smaller effects remain, and neither is a settling error:
+
+- M in a Vbe U phase sits 1.5 mV (ss_1v62_m40c) below its value in PTAT phases,
+  because the leg then carries I_R less the share that charges the bottom
+  capacitance of P. The reference ratio takes M from the same phases, so the
+  figures follow it.
+- M dips by up to 0.4 mV in the last tenth of the phase while the comparator input
+  pair turns on and its gate capacitance takes ramp current. The mean over the last
+  tenth differs from M at the trip by 93 uV at ss_1v62_m40c and 33 uV at
+  tt_1v80_27c, which is 0.011 % and 0.005 % of the Vbe swing.
+
+A copy of the circuit with a 0.5 pF MIM capacitor from M to VSS (as on E) was run
+through convert at both corners. The bump fell to 0.30 V, but M then settled with
+4R times the capacitor (about 0.4 us) and came within 0.1 mV only 3 us into the
+phase at ss_1v62_m40c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M
+     - ratio_error_pct
+     - t_valid_us
+   * - ss_1v62_m40c
+     - no capacitor
+     - 2.048
+     - 6.348
+   * - ss_1v62_m40c
+     - 0.5 pF
+     - 2.054
+     - 6.348
+   * - tt_1v80_27c
+     - no capacitor
+     - 0.787
+     - 4.951
+   * - tt_1v80_27c
+     - 0.5 pF
+     - 0.803
+     - 4.951
+
+The capacitor buys nothing and costs settling margin, so M stays without one.
+
+Start-up under mismatch
+-----------------------
+
+The PTAT core has a zero-current state and a half-started state besides the running
+one, so start-up is also checked under mismatch. bias_start gave t_settle_us of
+2.10 us at tt_1v80_27c, 2.57 us at ss_1v62_m40c and 1.97 us at ff_1v98_125c, so the
+row bias_startup_mismatch runs 30 samples at ss_1v62_m40c.
+
+Every sample started, with t_settle_us from 2.16 to 2.67 us (sample 15 the worst)
+against the 5 us of bias_startup. The unit current spread widely, from 0.282 to
+0.404 uA (sigma 0.025 uA, 7 %). In the lowest sample (sample 2) the loop runs
+normally, with VA 7.6 mV above VB. The loop holds the op-amp inputs apart by its
+offset, which adds straight to dVbe across R, so the spread is op-amp offset and not a
+second DC solution. The ratio X does not depend on the current, but the same offset
+enters VCM - E and so X itself before trim.
+
+Crossing corners
+----------------
+
+The corners of signoff/rumble_flip.limits.toml move process, supply, temperature and
+the passives together. signoff/crossings/crossings.toml adds four corners that cross
+them, and ``make crossings`` runs each block's shortest bench once at each of them,
+two runs at a time, with --samples 0. CI does not run it. The configuration includes
+the locked limits and signoff/rumble_flip.toml, so the benches and the project's rows
+are the same as in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - R and C
+   * - ss_1v62_m40c_rctyp
+     - ss
+     - 1.62 V
+     - -40 C
+     - typical
+   * - ff_1v62_125c
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - ss_1v62_m40c_rclow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_1v98_125c_rchigh
+     - ff
+     - 1.98 V
+     - 125 C
+     - high
+
+The two corners of passives against transistors sit at their own process extreme of
+supply and temperature, because slow devices with low R and C carry the largest unit
+current and the shortest phases where headroom and comparator delay are worst, and
+fast devices with high R and C carry the smallest unit current where leakage is
+largest. The fast, hot corner at low supply keeps the fast corner's low R and C, so
+only the supply crosses.
+
+Figures of the one run of ``make crossings`` (a miss is marked with its limit).
+opamp_ac ran at -40, 27 and 125 C at each corner, and its worst margin is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_m40c_rctyp
+     - ff_1v62_125c
+     - ss_1v62_m40c_rclow
+     - ff_1v98_125c_rchigh
+   * - convert.t_valid_us
+     - 5.09
+     - 4.18
+     - 3.94
+     - 20.16, missed (10)
+   * - convert.valid_from_pair
+     - 2
+     - 2
+     - 2
+     - 5, missed (2)
+   * - convert.ratio_error_pct
+     - 2.42
+     - 0.39
+     - 2.96
+     - 0.36
+   * - convert.x
+     - 19.99
+     - 7.49
+     - 19.87
+     - 7.57
+   * - phase_sequence.order_faults, type_faults
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - phase_sequence.order_margin_ns
+     - 0.21
+     - 0.13
+     - 0.21
+     - 0.09
+   * - bias_start.t_settle_us
+     - 2.14
+     - 1.83
+     - 1.74
+     - 2.57
+   * - bias_start.i_unit_ua
+     - 0.413
+     - 0.738
+     - 0.485
+     - 0.551
+   * - opamp_ac.pm_deg
+     - 68.8
+     - 62.0
+     - 64.0
+     - 72.5
+   * - switch_drop.e_drop_pct
+     - 0.098
+     - 0.014
+     - 0.113, missed (0.1)
+     - 0.007
+   * - switch_drop.m_drop_pct
+     - 0.030
+     - 0.101, missed (0.1)
+     - 0.030
+     - 0.067
+   * - comparator_delay.t_delay_ns
+     - 11.4
+     - 10.0
+     - 11.4
+     - 6.4
+   * - comparator_delay.step_ok
+     - 1
+     - 1
+     - 1
+     - 1
+   * - source_flat.ir_flat_pct
+     - 0.013
+     - 0.379, missed (0.05)
+     - 0.022
+     - 0.010
+
+signoff also printed function_typical and comparator_delay_typical as missed at the
+slow crossings. Those rows are held at tt_1v80_27c only, and --corner puts each row at
+the corner given, so these are not misses.
+
+The misses are open:
+
+- ff_1v98_125c_rchigh, first_pair. TYPE rose 1.2 ns before the U-to-D edge of pair 4
+  (14.33 us), so pair 4, a PTAT pair by its floor and its length (2.85 us), carries
+  the Vbe label and the first valid pair moves to pair 5. This is the same failure as
+  in "Wrong pair type after a decision edge" and lies in phase_logic.
+- ss_1v62_m40c_rclow, floor_switch_drop (0.113 %), and ff_1v62_125c,
+  floor_switch_drop_m (0.101 %). Both are floor switches of readout_core.
+- ff_1v62_125c, ramp_source_flatness. I_R falls by 0.38 % between 0.15 and 1.05 V.
+  The cascodes of ptat_core have their gates at VSS, and their sources sit at only
+  1.21 V for fast devices at 125 C with a 1.62 V supply, so I_R starts to fall above
+  about 0.9 V (a debug copy of source_flat with a slow output ramp). Narrower
+  cascodes (0.5 x 4 um and 0.42 x 6 um) raised the cascode source to 1.33 and 1.43 V
+  but took the L = 8 um mirror, in strong inversion at this corner, out of
+  saturation, and I_R at 1.05 V fell by 1.8 % and 5.5 % from its value at 0.6 V. At
+  125 C the ramp tops out at VCM + Vos, about 0.79 V, where I_R is within 0.012 % of
+  its value at 0.6 V, so the conversion is not affected (ratio_error_pct 0.39 %).
+  Flatness to 1.05 V at this corner would need a cascode gate bias above VSS.
+
+The largest ratio error is 2.96 % at ss_1v62_m40c_rclow, inside the 3.0 % of
+function, where the phases are shortest (T_ptat 1.55 us) and the loop delay counts most.

@@ -65,6 +65,7 @@ The worst value over the corners is given.
 | comparator_delay (project) | <= 15 ns | 11.4 ns | ss_1v62_m40c | met |
 | comparator_recovery (project) | 1 | 1 | every corner | met |
 | ramp_source_flatness (project) | <= 0.05 % | 0.011 % | ff_1v98_125c | met |
+| bias_startup_mismatch (project) | <= 5 us | 2.67 us | ss_1v62_m40c, 30 samples | met (from `signoff sim`, not yet in a whole run) |
 
 Other figures of the same run at tt_1v80_27c: X = 13.48, T_be = 7.06 us, T_ptat =
 2.09 us, Vbe swing 693 mV, PTAT swing 204 mV, unit current 0.509 uA.
@@ -75,6 +76,7 @@ Other figures of the same run at tt_1v80_27c: X = 13.48, T_be = 7.06 us, T_ptat 
 |---|---|
 | `make sim` | one conversion at tt_1v80_27c, printing X, T_be, T_ptat, the swings and the first valid pair (`CORNER=ss_1v62_m40c make sim` for another corner) |
 | `make check` | the project's own tests (`make test`), then `signoff run` on every configuration in signoff/, then the pending list |
+| `make crossings` | each block's shortest bench once at each crossing corner of signoff/crossings/crossings.toml, two runs at a time, with a table in build/crossings/summary.md (not run by CI) |
 
 `make check` is what CI runs through `.ci/run`, which installs the Debian packages it
 uses (make, tcl, tcllib) and needs nothing in HOME.
@@ -115,5 +117,5 @@ The fast corner costs the most per microsecond because it holds the most flips.
 | benches/ | ngspice decks, one a bench |
 | scripts/ | crossing and pair measurements (Tcl) |
 | tests/ | tests of the measurement scripts; test inputs in tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configuration, the pending list, and crossings/ with the crossing corners |
 | doc/ | design review table and design notes |
