@@ -114,3 +114,30 @@ mechanism was not caught in a waveform.
 - phase_sequence then showed the leg make-before-break pairs with no overlap left at
   ff_1v98_125c. Each pair now reads the other through a buffer, which gives at least
   0.09 ns of margin at every corner.
+
+Readout core layout
+-------------------
+
+The core is drawn by layout/readout_core.tcl from the kit's generated devices. The
+input pair is a row of six 1 um fingers (dummy, P, N, N, P, dummy) in its own
+substrate ring. The switches stand in one row, the NMOS in a second substrate ring and
+the PMOS in one n-well with its ring, and their drains and sources rise on metal2 to one
+metal3 track per net. The capacitor halves sit above, XCAPA mirrored and XCAPB turned
+half a turn from it, so that the two top-plate routes on metal4 map onto each other.
+
+- The first extraction gave Q 23 fF of coupling to E, because every finger of the
+  floor switch ran its Q and E stubs side by side up to the top track. The Q and E
+  tracks were moved next to the row and the fingers alternate, which brought it to
+  15.5 fF.
+- Magic counts the metal4 over each MIM as plain metal3 to metal4 overlap, so the
+  extraction adds 116 fF from P to Q to the 2.5 pF of the capacitor. That share is in
+  both phases and does not enter T_be/T_ptat.
+- plate_load (signoff/readout_core.toml) reads the extracted netlist and holds the P
+  and Q loads to VSS within 10 % of each other.
+
+| Net | Extracted to VSS | Schematic estimate before the layout |
+|---|---|---|
+| P | 21.7 fF | 20 fF (CBOTP, CWP) |
+| Q | 20.9 fF | 20 fF (CBOTQ, CWQ) |
+| INN | 6.2 fF | 2 fF |
+| IR | 1.7 fF | 3 fF |

@@ -10,8 +10,6 @@ XPAIRN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=2 as=0.58 ad=0.
 * Two 1.25 pF halves with their plates reversed, so P and Q carry equal bottom-plate loads.
 XCAPA P Q sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ top plate P
 XCAPB Q P sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ top plate Q
-CBOTQ Q VSS 16f $ met3 bottom plate of XCAPA, 625 um2 area and 100 um edge
-CBOTP P VSS 16f $ met3 bottom plate of XCAPB
 
 * RAMP CURRENT STEERING
 * The switches sit in series with a cascoded source, so only their charge matters: minimum size.
@@ -56,10 +54,4 @@ XNQP INN NQN Q VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 * HOLD RESET
 XRSTP P RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, clears P in hold
 XRSTQ Q RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, clears Q in hold
-
-* WIRE LOADS
-CWP P VSS 4f
-CWQ Q VSS 4f
-CWINN INN VSS 2f
-CWIR IR VSS 3f
 .ends readout_core

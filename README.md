@@ -35,10 +35,11 @@ project). Rows not met or not built stand in signoff/pending with their figures.
 
 The figures below are from `signoff run signoff/rumble_flip.toml` through `.ci/run`
 in a clean clone on 2026-12-23 (20 minutes on 8 cores), whose last line was SIGNOFF
-OPEN. Every row was judged on the schematic: no block is
-drawn yet, so rows that the specification sets on the extracted core (first_pair,
-ratio_spread) stand on the schematic with its estimated wire and bottom-plate loads.
-The worst value over the corners is given.
+OPEN. Every row was judged on the schematic. No block was drawn at that time, so rows
+that the specification sets on the extracted core (first_pair, ratio_spread) stand on
+the schematic with the estimated wire and bottom-plate loads that it then carried.
+Those loads have since been taken out of spice/readout_core.spice, and the run has not
+been repeated. The worst value over the corners is given.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
@@ -69,12 +70,30 @@ The worst value over the corners is given.
 Other figures of the same run at tt_1v80_27c: X = 13.48, T_be = 7.06 us, T_ptat =
 2.09 us, Vbe swing 693 mV, PTAT swing 204 mV, unit current 0.509 uA.
 
+### Readout core layout
+
+The readout core is drawn (layout/readout_core.tcl, picture in
+doc/readout_core_layout.png) and signed off alone by `signoff run
+signoff/readout_core.toml`, whose last line was SIGNOFF PASS in 6 s. It is not yet the
+core that signoff/rumble_flip.toml simulates.
+
+| Item | Figure |
+|---|---|
+| Cell | 58.2 x 56.9 um, 3312 um2 |
+| DRC, KLayout deck and Magic | no violation |
+| LVS | 28 devices and 31 ports match |
+| plate_balance (P and Q to VSS, limit 10 %) | 4.1 % |
+| Extracted to VSS | P 21.7 fF, Q 20.9 fF, INN 6.2 fF, IR 1.7 fF |
+| Planted fault cap_halves_same_turn | caught by lvs |
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | one conversion at tt_1v80_27c, printing X, T_be, T_ptat, the swings and the first valid pair (`CORNER=ss_1v62_m40c make sim` for another corner) |
-| `make check` | the project's own tests (`make test`), then `signoff run` on every configuration in signoff/, then the pending list |
+| `make layout` | draws the readout core in batch Magic into build/layout/readout_core.gds |
+| `make picture` | redraws doc/readout_core_layout.png from that GDS |
+| `make check` | the project's own tests (`make test`), the layout, then `signoff run` on every configuration in signoff/, then the pending list |
 
 `make check` is what CI runs through `.ci/run`, which installs the Debian packages it
 uses (make, tcl, tcllib) and needs nothing in HOME.
@@ -87,6 +106,8 @@ uses (make, tcl, tcllib) and needs nothing in HOME.
   on the pending list.
 - ngspice 45 with the sky130A PDK under PDK_ROOT.
 - tclsh 8.6 with tcllib, for the measurement scripts and their tests.
+- Magic 8.3 with the sky130A tech files, for the readout core layout, and KLayout's
+  Python module under `$PYTHON_EXE` for its picture.
 
 ## Bench run times
 
@@ -113,7 +134,8 @@ The fast corner costs the most per microsecond because it holds the most flips.
 |---|---|
 | spice/ | one block a file, and the top-level wiring rumble_flip.spice |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | crossing and pair measurements (Tcl) |
+| scripts/ | crossing and pair measurements, plate loads of the extracted core (Tcl) |
+| layout/ | the Magic script of the readout core and its picture script |
 | tests/ | tests of the measurement scripts; test inputs in tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the locked limits, the configurations and the pending list |
+| doc/ | design review table, design notes and the readout core picture |
