@@ -9,7 +9,8 @@ REN en_src en 1k
 * PTAT BIAS
 * The op-amp takes VB on INP and VA on INN: a rise in the unit current lifts VB
 * above VA by I*R, the op-amp raises PG and the mirror current falls.
-XCORE vdda 0 en pg va vb ir ia m e f icmp irdy ioa m ptat_core
+XCORE vdda 0 en pg va vb ir ia m e f icmp irdy ioa m ig ptat_core
+XQIG 0 0 ig sky130_fd_pr__pnp_05v5_W0p68L0p68
 XOPAMP vdda 0 en ioa vb va pg ptat_opamp
 XLEG vdda 0 en vcm e f vbe_leg
 

@@ -10,7 +10,8 @@ REN en_src en 1k
 * VPROBE and IPROBE break the loop between the op-amp output and PG for AC only
 * (Middlebrook's voltage and current injection), so the bias keeps its own
 * operating point and each side stays loaded by the other.
-XCORE vdda 0 en pg va vb ir ia m e f icmp irdy ioa m ptat_core
+XCORE vdda 0 en pg va vb ir ia m e f icmp irdy ioa m ig ptat_core
+XQIG 0 0 ig sky130_fd_pr__pnp_05v5_W0p68L0p68
 XOPAMP vdda 0 en ioa vb va out ptat_opamp
 XLEG vdda 0 en vcm e f vbe_leg
 VPROBE pg out dc 0 ac 1

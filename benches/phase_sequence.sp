@@ -19,7 +19,7 @@ Rcmp cmp_drive cmp 1k
 
 * DEVICE UNDER TEST
 Xdut vddd 0 en rdy cmp phase type rpn rqn rdn aln adn mln mdn eln edn
-+ qm qe qen pv pvn nv nvn nq nqn rst phase_logic
++ qm qe qen pv pvn nv nvn nq nqn rst qed phase_logic
 
 * LOADS
 Cphase phase 0 20f
@@ -43,6 +43,7 @@ Cnvn nvn 0 3f
 Cnq nq 0 3f
 Cnqn nqn 0 3f
 Crst rst 0 5f
+Cqed qed 0 3f
 
 * KLU halves the run time. An xmu below 0.5 damps the trapezoidal ringing that would
 * otherwise swamp the nanoamp power-down current.
@@ -52,7 +53,7 @@ Crst rst 0 5f
 set num_threads=1
 save v(vddd) v(en) v(rdy) v(cmp) v(phase) v(type) v(rpn) v(rqn) v(rdn) v(aln) v(adn)
 + v(mln) v(mdn) v(eln) v(edn) v(qm) v(qe) v(qen) v(pv) v(pvn) v(nv) v(nvn) v(nq) v(nqn)
-+ v(rst) v(xdut.open) v(xdut.sel) i(vsupply)
++ v(rst) v(qed) v(xdut.open) v(xdut.sel) i(vsupply)
 tran 10n 11.6u
 
 * SETUP
@@ -118,10 +119,10 @@ while k lt 5
   if kind eq 1
     set rises = ( rpn rdn aln pv nq nvn mdn )
     set falls = ( rdn rqn adn pvn nqn nv qm mln )
-    set statics = ( qe qen eln edn rst type )
+    set statics = ( qe qen eln edn rst type qed )
   else
     set rises = ( rpn rdn aln pv nq nvn qen edn )
-    set falls = ( rdn rqn adn pvn nqn nv qe eln )
+    set falls = ( rdn rqn adn pvn nqn nv qe eln qed )
     set statics = ( qm mln mdn rst type )
   end
   let found = t0 gt 0
@@ -158,6 +159,12 @@ while k lt 5
   let input_off = (f_nv + r_nvn + abs(f_nv - r_nvn))/2
   let plate_on = (r_pv + f_pvn - abs(r_pv - f_pvn))/2
   let input_on = (r_nq + f_nqn - abs(r_nq - f_nqn))/2
+  * the cancel step waits for P on VCM
+  if kind eq 0
+    let gap = f_qed - plate_on
+    let order_faults = order_faults + (gap le 0)
+    let margin = (margin + gap - abs(margin - gap))/2
+  end
   let old_off = (floor_off + input_off + abs(floor_off - input_off))/2
   let first_on = (plate_on + input_on - abs(plate_on - input_on))/2
   let last_on = (plate_on + input_on + abs(plate_on - input_on))/2
@@ -223,9 +230,9 @@ while k lt 5
   if kind eq 1
     set rises = ( rqn rdn pvn nqn nv adn qm mln )
     set falls = ( rdn rpn pv nq nvn aln mdn )
-    set statics = ( qe qen eln edn rst )
+    set statics = ( qe qen eln edn rst qed )
   else
-    set rises = ( rqn rdn pvn nqn nv adn qe eln )
+    set rises = ( rqn rdn pvn nqn nv adn qe eln qed )
     set falls = ( rdn rpn pv nq nvn aln qen edn )
     set statics = ( qm mln mdn rst )
   end
@@ -264,6 +271,12 @@ while k lt 5
     let leg_off = r_eln
   end
   let plate_off = (f_pv + r_pvn + abs(f_pv - r_pvn))/2
+  * the cancel step returns only once Q is on E
+  if kind eq 0
+    let gap = r_qed - floor_on
+    let order_faults = order_faults + (gap le 0)
+    let margin = (margin + gap - abs(margin - gap))/2
+  end
   let input_off = (f_nq + r_nqn + abs(f_nq - r_nqn))/2
   let input_on = (r_nv + f_nvn - abs(r_nv - f_nvn))/2
   let old_off = (plate_off + input_off + abs(plate_off - input_off))/2
@@ -351,9 +364,9 @@ while k lt 6
   let ts = mid_u[k]
   if kind eq 1
     set highs = ( qm qen mln edn type )
-    set lows = ( qe mdn eln )
+    set lows = ( qe mdn eln qed )
   else
-    set highs = ( qe eln mdn )
+    set highs = ( qe eln mdn qed )
     set lows = ( qm qen mln edn type )
   end
   foreach s $highs
@@ -380,7 +393,7 @@ while k lt 6
       meas tran level find v($s) at=ts > /dev/null
       let state_faults = state_faults + (level lt (supply - rail))
     end
-    foreach s rqn pvn nqn nv qm qe rst adn mln eln
+    foreach s rqn pvn nqn nv qm qe rst adn mln eln qed
       meas tran level find v($s) at=ts > /dev/null
       let state_faults = state_faults + (level gt rail)
     end
@@ -399,7 +412,7 @@ while k lt 3
     meas tran level find v($s) at=ts > /dev/null
     let state_faults = state_faults + (level lt (supply - rail))
   end
-  foreach s rdn aln mln eln qm qe pv nq nvn phase type
+  foreach s rdn aln mln eln qm qe pv nq nvn phase type qed
     meas tran level find v($s) at=ts > /dev/null
     let state_faults = state_faults + (level gt rail)
   end

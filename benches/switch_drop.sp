@@ -17,7 +17,8 @@ VEN en_source 0 PWL(0 0 0.5u 0 0.5002u {vdd})
 REN en_source en 1k
 
 * BIAS
-XCORE vdda 0 en pg va vb ir ia im ie f icmp irdy ioa m ptat_core
+XCORE vdda 0 en pg va vb ir ia im ie f icmp irdy ioa m ig ptat_core
+XQIG 0 0 ig sky130_fd_pr__pnp_05v5_W0p68L0p68
 XOPAMP vdda 0 en ioa vb va pg ptat_opamp
 XLEG vdda 0 en vcm e f vbe_leg
 XDIODEC icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -38,6 +39,7 @@ VQM qm 0 0
 VQE qe 0 {vdd}
 VQEN qen 0 0
 VPV pv 0 {vdd}
+VQC qc 0 0
 VPVN pvn 0 0
 VNV nv 0 {vdd}
 VNVN nvn 0 0
@@ -46,7 +48,7 @@ VNQN nqn 0 {vdd}
 VRST rst 0 0
 
 XREADOUT vdda 0 vcm m e ir ia im ie 0 0 0
-+ rpn rqn rdn aln adn mln mdn eln edn qm qe qen pv pvn nv nvn nq nqn rst readout_core
++ rpn rqn rdn aln adn mln mdn eln edn qm qe qen pv pvn nv nvn nq nqn rst qc readout_core
 
 .control
 set num_threads=1

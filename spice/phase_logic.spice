@@ -1,5 +1,5 @@
 .subckt phase_logic VDDD VSS EN RDY CMP PHASE TYPE RPN RQN RDN ALN ADN MLN MDN ELN EDN
-+ QM QE QEN PV PVN NV NVN NQ NQN RST
++ QM QE QEN PV PVN NV NVN NQ NQN RST QED
 
 * READY HOLD
 * The latch is transparent while RDY is high with EN as its data, so it sets once both
@@ -96,6 +96,12 @@ Xnqn down3 down5 VSS VSS VDDD VDDD NQN sky130_fd_sc_hd__nand2_1 $ 3 fF gate
 Xnq NQN VSS VSS VDDD VDDD NQ sky130_fd_sc_hd__inv_1 $ 3 fF gate
 Xnv down3 down5 VSS VSS VDDD VDDD NV sky130_fd_sc_hd__nor2_1 $ 3 fF gate
 Xnvn NV VSS VSS VDDD VDDD NVN sky130_fd_sc_hd__inv_1 $ 3 fF gate
+* QED is QE four cells later. It must fall only after P is on VCM, because the
+* charge that the cancel capacitor moves onto a floating P and Q splits in half.
+Xqed1 QE VSS VSS VDDD VDDD qed1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same as the flip taps
+Xqed2 qed1 VSS VSS VDDD VDDD qed2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xqed3 qed2 VSS VSS VDDD VDDD qed3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
+Xqed4 qed3 VSS VSS VDDD VDDD QED sky130_fd_sc_hd__clkdlybuf4s50_1 $ 2 fF gate
 * RST rises only after the floor switches have opened, to avoid pulling E or M to VSS.
 Xrst up0 down0 up5 down5 VSS VSS VDDD VDDD RST sky130_fd_sc_hd__nor4_1 $ 5 fF gate
 

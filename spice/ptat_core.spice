@@ -1,4 +1,4 @@
-.subckt ptat_core VDDA VSS EN PG VA VB IR IA IM IE IF ICMP IRDY IOA M
+.subckt ptat_core VDDA VSS EN PG VA VB IR IA IM IE IF ICMP IRDY IOA M IG
 
 * ENABLE
 * ENB also drives the cascode gates, so the cascodes sit at VSS while enabled
@@ -52,6 +52,8 @@ XMPF XF PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 XMCF IF ENB XF VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
 XMPO XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
 XMCO IOA ENB XO VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMPX XG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
+XMCX IG ENB XG VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
 
 * MATCHED LEG
 XRM1 M RM1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment
@@ -129,6 +131,7 @@ XMUC XC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 XMUY XY EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMUF XF EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMUO XO EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
+XMUX XG EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 
 * WIRE LOADS
 CWPG PG VSS 10f

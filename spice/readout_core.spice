@@ -1,5 +1,5 @@
 .subckt readout_core VDDA VSS VCM M E IR IA IM IE DIP DIN TAIL
-+ RPN RQN RDN ALN ADN MLN MDN ELN EDN QM QE QEN PV PVN NV NVN NQ NQN RST
++ RPN RQN RDN ALN ADN MLN MDN ELN EDN QM QE QEN PV PVN NV NVN NQ NQN RST QC
 
 * COMPARATOR INPUT PAIR
 * gate P is the positive input, INN the switched negative input
@@ -31,14 +31,19 @@ XED IE EDN VSS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 * M sits below 0.25 V, so an NMOS alone has 1.4 V of drive.
 XQM Q QM M VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 ohm, 0.15 mV at I_R
 * E reaches 0.86 V at ss, -40 C, 1.62 V, where the lvt NMOS carries most of I_R.
-* Half-size dummies on both sides, driven the other way, take back the channel
-* charge that the gate leaves on Q and E when it opens at the end of a PTAT U phase.
+* Q floats when the switch opens, so nearly all of the channel charge goes to E, and
+* E has half-size dummies. Q has no nmos dummy, because its charge grows with VDD.
 XQEN Q QE E VSS sky130_fd_pr__nfet_01v8_lvt w=34 l=0.15 as=9.86 ad=9.86 ps=68.58 pd=68.58 $ Ron under 0.1 % of 4*dVbe at ss cold
 XQEP Q QEN E VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ helps where E is highest, cold
-XQENDQ Q QEN Q VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 as=4.93 ad=4.93 ps=34.58 pd=34.58 $ dummy, half of XQEN
-XQEPDQ Q QE Q VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
+*XQEPDQ Q QE Q VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
 XQENDE E QEN E VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 as=4.93 ad=4.93 ps=34.58 pd=34.58 $ dummy, half of XQEN
 XQEPDE E QE E VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
+
+* FLIP CHARGE CANCEL
+* The gate of XQEN leaves a fixed charge on Q when it opens, mostly through overlap.
+* QC steps from VSS to a bias-set level once P is on VCM in a PTAT D phase, and
+* puts back the same charge from a capacitor, whatever VDD is.
+XCQC Q QC sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, cancels about 7 mV of PTAT D phase at 27 C
 
 * PLATE P TO VCM
 * Its drop during D is constant and does not enter the swing, and P moves only a few mV
