@@ -124,3 +124,55 @@ test or run that covers it.
        their settled durations. The convert bench prints the index of that pair.
      - convert (project row first_pair_counted: valid_from_pair at most 2 at every
        corner); tests figures-5 to figures-8
+   * - C1
+     - supply at every corner: the Q-side nmos dummy of the floor switch to E takes
+       back charge in proportion to VDD minus Q, while the charge that it cancels
+       does not move with the supply. X moved 0.9 % from 1.62 to 1.98 V (1.52 to
+       1.57 C).
+     - serious
+     - The Q-side nmos dummy is gone. A 27 fF MIM from Q to QC puts the fixed charge
+       back in every PTAT D phase, after P is on VCM. QC steps to a pnp rail set by
+       one unit current (floor_cancel), so the step follows no supply.
+     - supply at every corner (supply_sensitivity); phase_sequence (QED falls after P
+       is on VCM and rises after Q is on E)
+   * - C2
+     - spread, 30 samples: the comparator's delay moved with its own bias current,
+       because every tail mirrored one 1 um by 1 um device (t_d sigma 0.69 ns).
+     - serious
+     - Bias unit and tails at L = 4 um, shorter loads, stronger later stages. t_d
+       sigma 0.29 ns.
+     - spread (ratio_spread); comparator_delay with 30 samples while designing
+   * - C3
+     - The comparator delay (7.4 ns at typical, 11.4 ns at ss) adds about 4 t_d to
+       every pair and changes with temperature.
+     - serious
+     - Same change as C2. t_d is printed at -40, 27 and 125 C at every corner.
+     - comparator_delay (comparator_delay, comparator_recovery at three
+       temperatures)
+   * - C4
+     - M has no decoupling and settles through 4R after every PTAT-to-Vbe flip.
+     - minor
+     - None. M settles within 10 uV 0.8 us into a 6.4 us Vbe U phase at ss. A 0.5 pF
+       capacitor made the ratio error slightly worse.
+     - convert at ss_1v62_m40c (function)
+   * - C5
+     - The bias core has more than one DC solution, and mismatch could leave a
+       sample in the wrong one.
+     - serious
+     - None needed. All 30 samples start within 2.67 us at ss_1v62_m40c.
+     - bias_start with 30 samples (project row bias_startup_mismatch)
+   * - C6
+     - Crossing corners (make crossings, before C1 to C3): at ff, 1.98 V, 125 C with
+       R and C high, TYPE rose 1.2 ns before a U-to-D edge and pair 4 was labelled
+       Vbe, so first_pair read 20.2 us. Floor switch drop 0.113 % at ss with R and C
+       low, M switch drop 0.101 % and I_R flatness 0.38 % at ff, 1.62 V, 125 C.
+     - serious
+     - Not fixed yet. The TYPE race is the one in the design notes under wrong pair
+       type after a decision edge.
+     - make crossings; listed on the pending list (crossing_runs)
+   * - C7
+     - A steering order that moves I_R from plate to plate joins P and Q across the
+       capacitor (finding 3).
+     - serious
+     - Planted as a fault: the Q steering switch reads the first flip tap twice.
+     - [[fault]] plate_to_plate_steering, caught by flip_order at every corner
