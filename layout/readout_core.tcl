@@ -16,28 +16,24 @@ set rst_l 0.15
 # Widths are totals, split into equal fingers.
 set qen_w 34
 set qen_fingers 4
-set qendq_w 17
-set qendq_fingers 2
 set qende_w 17
 set qende_fingers 2
 set qep_w 8
 set qep_fingers 2
-set qepdq_w 4
-set qepdq_fingers 1
 set qepde_w 4
 set qepde_fingers 1
 set floor_l 0.15
 set qen_gate QE
-set qendq_gate QEN
 set qende_gate QEN
 set qep_gate QEN
-set qepdq_gate QE
 set qepde_gate QE
 set floor_room 2.0        ;# spare width on both sides of the floor group
 
-# CAPACITOR
+# CAPACITORS
 set cap_w 25
 set cap_l 25
+set cancel_w 3.5          ;# XCQC
+set cancel_l 3.5
 
 # OUTPUT
 set out_dir build/layout
@@ -224,12 +220,11 @@ mosfet XNVN nfet_01v8 $tgate_w $tgate_l [next_x $tgate_l] INN VCM NV
 mosfet XNQN nfet_01v8 $tgate_w $tgate_l [next_x $tgate_l] INN Q NQ
 mosfet XQM nfet_01v8 $qm_w $qm_l [next_x $qm_l] Q M QM
 set row_x [expr {$row_x + $floor_room}]
-switch_group XQENDQ nfet_01v8_lvt $qendq_w $floor_l $qendq_fingers Q Q $qendq_gate
 switch_group XQEN nfet_01v8_lvt $qen_w $floor_l $qen_fingers Q E $qen_gate
 switch_group XQENDE nfet_01v8_lvt $qende_w $floor_l $qende_fingers E E $qende_gate
 set nmos_right [close_section]
 set nmos_w [expr {max($rst_w, $tgate_w, $qm_w, double($qen_w) / $qen_fingers,
-    double($qendq_w) / $qendq_fingers, double($qende_w) / $qende_fingers)}]
+    double($qende_w) / $qende_fingers)}]
 set nmos_bottom [expr {-$nmos_w - 1.0}]
 
 # PMOS SWITCHES
@@ -237,7 +232,6 @@ set row_x [expr {$row_x + 0.5}]
 set pmos_left [open_section]
 switch_group XQEPDE pfet_01v8 $qepde_w $floor_l $qepde_fingers E E $qepde_gate
 switch_group XQEP pfet_01v8 $qep_w $floor_l $qep_fingers E Q $qep_gate
-switch_group XQEPDQ pfet_01v8 $qepdq_w $floor_l $qepdq_fingers Q Q $qepdq_gate
 set row_x [expr {$row_x + $floor_room}]
 mosfet XNQP pfet_01v8 $tgate_w $tgate_l [next_x $tgate_l] Q INN NQN
 mosfet XNVP pfet_01v8 $tgate_w $tgate_l [next_x $tgate_l] INN VCM NVN
@@ -254,7 +248,7 @@ mosfet XEL pfet_01v8 $steer_w $steer_l [next_x $steer_l] IE E ELN
 mosfet XED pfet_01v8 $steer_w $steer_l [next_x $steer_l] IE VSS EDN
 set pmos_right [close_section]
 set pmos_w [expr {max($steer_w, $tgate_w, $pvp_w, double($qep_w) / $qep_fingers,
-    double($qepdq_w) / $qepdq_fingers, double($qepde_w) / $qepde_fingers)}]
+    double($qepde_w) / $qepde_fingers)}]
 set pmos_bottom [expr {-$pmos_w - 1.0}]
 set row_right [expr {$pmos_right + 0.5}]
 
@@ -351,11 +345,15 @@ set cap_y [expr {$cap_base + $route_w + 1.0 + $cap_half_h}]
 set cap_center [expr {($row_right) / 2.0}]
 set cap_a_x [expr {$cap_center - $cap_half_w - $cap_gap / 2.0}]
 set cap_b_x [expr {$cap_center + $cap_half_w + $cap_gap / 2.0}]
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $cap_w l $cap_l
-select cell scratch
-set cap_cell [instance list celldef]
-delete
+proc capacitor_cell {w l} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $w l $l
+    select cell scratch
+    set cell [instance list celldef]
+    delete
+    return $cell
+}
+set cap_cell [capacitor_cell $cap_w $cap_l]
 place $cap_cell XCAPA $cap_a_x $cap_y h
 place $cap_cell XCAPB $cap_b_x $cap_y
 
@@ -383,6 +381,29 @@ rect m4 [expr {$leg_x + $route_w / 2.0}] $q_route_y \
     [expr {$cap_a_x - $strip_out}] [expr {$q_route_y + $route_w}]
 rect m4 [expr {$cap_a_x - $strip_in}] [expr {$cap_y - $plate_edge}] \
     [expr {$cap_a_x - $strip_out}] $q_route_y
+
+# CANCEL CAPACITOR
+# XCQC sits below the Q route at the left end, over the pair, where the channel holds
+# only its lower tracks. It is mirrored so that its bottom plate strip (QC) faces out.
+set cancel_half_w [expr {$cancel_w / 2.0 + 0.93}]
+set cancel_half_h [expr {$cancel_l / 2.0 + 0.2}]
+set cancel_x [expr {$cap_a_x - $cap_half_w + 0.6 + $cancel_half_w}]
+set cancel_y [expr {$q_route_y - 0.5 - $cancel_half_h}]
+set cancel_right [expr {$cancel_x + $cancel_half_w}]
+set cancel_bottom [expr {$cancel_y - $cancel_half_h}]
+dict for {net points} $track_points {
+    if {[lindex [lsort -real $points] 0] < $cancel_right + 0.5 &&
+            [dict get $track_y $net] + 0.2 > $cancel_bottom - 0.5} {
+        error "track $net runs under XCQC"
+    }
+}
+place [capacitor_cell $cancel_w $cancel_l] XCQC $cancel_x $cancel_y h
+set leg_x [expr {$cancel_x + 0.73}]
+rect m4 [expr {$leg_x - $route_w / 2.0}] $cancel_y \
+    [expr {$leg_x + $route_w / 2.0}] [expr {$q_route_y + 0.5}]
+set qc_x [expr {$cancel_x - $cancel_half_w - 0.25}]
+rect m3 [expr {$qc_x - 0.25}] [expr {$cancel_y - 0.25}] \
+    [expr {$cancel_x - $cancel_half_w + 0.1}] [expr {$cancel_y + 0.25}]
 
 # Plate risers
 # The Q riser climbs in metal4 to the Q route. The P riser crosses the channel in
@@ -432,6 +453,8 @@ foreach {net x} [concat {*}$gate_pads] {
 foreach net $port_order {
     if {$net eq "VDDA"} {
         port_label VDDA m1 $vdda_x $ring_top
+    } elseif {$net eq "QC"} {
+        port_label QC m3 $qc_x $cancel_y
     } elseif {[dict exists $track_y $net]} {
         port_label $net m3 [lindex [lsort -real [dict get $track_points $net]] 0] \
             [dict get $track_y $net]
