@@ -95,6 +95,30 @@ The design keeps the half-size dummy, which holds function_typical with margin, 
 the row stays pending. A gate drive for the floor switch and its dummy that swings
 by a fixed level above E, not by VDD, is the next step.
 
+Flip charge on Q without a supply term
+--------------------------------------
+
+A debug deck of one conversion at tt_1v80_27c, run at 1.62 and 1.98 V, fitted P - Q
+over each phase and read its step at every flip. Only the PTAT U-to-D flip moved with
+the supply: -0.66 mV at 1.62 V and -3.55 mV at 1.98 V. With the Q-side nmos dummy taken
+out, the step was +7.05 and +7.42 mV. Q and P both float when the floor switch opens,
+so almost all of its channel charge goes to E, and what stays on Q is mostly overlap
+charge from the part of the gate swing below turn-off, which does not depend on VDD.
+The dummy took back charge in proportion to VDD minus Q and turned a fixed error into a
+supply-dependent one.
+
+- Q has no dummies now. floor_cancel steps QC from VSS to a pnp rail (VR, about 0.72 V
+  at 27 C, one unit of current from ptat_core) in every PTAT D phase, and the 27 fF MIM
+  XCQC puts back the fixed charge. QED is QE four delay cells later, so the step lands
+  after P is on VCM, where all of it reaches P - Q whatever the logic's speed. QC
+  returns to VSS in the next PTAT U phase once Q is on E. phase_sequence checks both
+  orders.
+- The debug deck then gave X = 13.408 at 1.62 V and 13.422 at 1.98 V (13.418 and
+  13.539 before). The supply bench at the three corners, on the schematic core with
+  the comparator of the note on its delay under mismatch, gave 0.26, 0.43 and 0.14 C at tt_1v80_27c,
+  ss_1v62_m40c and ff_1v98_125c, and convert gave ratio errors of 0.74, 0.54 and
+  0.92 %.
+
 Wrong pair type after a decision edge
 -------------------------------------
 

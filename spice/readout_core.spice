@@ -30,10 +30,10 @@ XED IE EDN VSS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 XQM Q QM M VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 ohm, 0.15 mV at I_R
 * E reaches 0.86 V at ss, -40 C, 1.62 V, where the lvt NMOS carries most of I_R.
 * Q floats when the switch opens, so nearly all of the channel charge goes to E, and
-* E has half-size dummies. Q has no nmos dummy, because its charge grows with VDD.
+* only E has half-size dummies. A dummy on Q would take back charge that grows with
+* VDD, while the charge left on Q does not.
 XQEN Q QE E VSS sky130_fd_pr__nfet_01v8_lvt w=34 l=0.15 as=9.86 ad=9.86 ps=68.58 pd=68.58 $ Ron under 0.1 % of 4*dVbe at ss cold
 XQEP Q QEN E VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ helps where E is highest, cold
-*XQEPDQ Q QE Q VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
 XQENDE E QEN E VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 as=4.93 ad=4.93 ps=34.58 pd=34.58 $ dummy, half of XQEN
 XQEPDE E QE E VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
 
