@@ -446,11 +446,12 @@ half a turn from it, so that the two top-plate routes on metal4 map onto each ot
   extraction adds 116 fF from P to Q to the 2.5 pF of the capacitor. That share is in
   both phases and does not enter T_be/T_ptat.
 - plate_load (signoff/readout_core.toml) reads the extracted netlist and holds the P
-  and Q loads to VSS within 10 % of each other.
+  and Q loads to VSS within 10 % of each other. With the Q-side dummies gone and the
+  cancel capacitor XCQC beside the Q route, the balance is 7.9 %.
 
 | Net | Extracted to VSS | Schematic estimate before the layout |
 |---|---|---|
 | P | 21.7 fF | 20 fF (CBOTP, CWP) |
-| Q | 20.9 fF | 20 fF (CBOTQ, CWQ) |
-| INN | 6.2 fF | 2 fF |
+| Q | 20.0 fF | 20 fF (CBOTQ, CWQ) |
+| INN | 5.9 fF | 2 fF |
 | IR | 1.7 fF | 3 fF |

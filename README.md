@@ -25,6 +25,7 @@ sky130_fd_sc_hd cells for the phase logic.
   |   vbe_leg |      \                comparator --> schmitt ----+         |
   |   Q3, Rs = 4R, F  \                                                    |
   |   VCM = E + 4dVbe  +--------------> ready_detect (VCM > F) -------------+
+  |     IG --> floor_cancel: QC steps to a pnp rail in PTAT D phases (from QED)
  EN --> every block (0 is power-down, every node at a rail)
 ```
 
@@ -33,58 +34,60 @@ sky130_fd_sc_hd cells for the phase logic.
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
 project). Rows not met or not built stand in signoff/pending with their figures.
 
-The figures below are from `signoff run signoff/rumble_flip.toml` through `.ci/run`
-in a clean clone on 2026-12-23 (20 minutes on 8 cores), whose last line was SIGNOFF
-OPEN. Every row was judged on the schematic. No block was drawn at that time, so rows
-that the specification sets on the extracted core (first_pair, ratio_spread) stand on
-the schematic with the estimated wire and bottom-plate loads that it then carried.
-Those loads have since been taken out of spice/readout_core.spice, and the run has not
-been repeated. The worst value over the corners is given.
+The figures below are from `bash .ci/run` in a clean clone on 2026-12-23 (29.5 minutes
+on 8 cores), in which `signoff run signoff/rumble_flip.toml` ended in SIGNOFF OPEN and
+`signoff run signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair,
+switches, split capacitor) was simulated from its extracted layout in every bench that
+holds it, and every other block from its schematic with estimated wire loads. The
+worst value over the corners is given.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-| first_pair | <= 10 us | 6.35 us | ss_1v62_m40c | met (schematic) |
-| supply_current | <= 40 uA | 22.3 uA | tt_1v80_27c | met |
-| powerdown_current | <= 1 uA | 0.0065 uA | ff_1v98_125c | met |
-| ratio_spread | sigma/mean <= 0.1 % | 0.108 % | tt_1v80_27c, 30 samples | pending (schematic) |
-| supply_sensitivity | <= 1.0 C | 1.57 C | ss_1v62_m40c, 27 C | pending |
-| opamp_phase_margin | >= 55 deg | 63.3 deg | ff_1v98_125c, 27 C | met |
+| first_pair | <= 10 us | 6.58 us | ss_1v62_m40c | met (extracted core) |
+| supply_current | <= 40 uA | 24.9 uA | tt_1v80_27c | met |
+| powerdown_current | <= 1 uA | 0.0068 uA | ff_1v98_125c | met |
+| ratio_spread | sigma/mean <= 0.1 % | 0.124 % | tt_1v80_27c, 30 samples | pending (extracted core) |
+| supply_sensitivity | <= 1.0 C | 0.58 C | ss_1v62_m40c, 27 C | met |
+| opamp_phase_margin | >= 55 deg | 62.3 deg | ff_1v98_125c, 27 C | met (schematic) |
 | inaccuracy | <= 2.0 C | not built | | pending (model) |
 | inaccuracy_stretch | <= 1.5 C | not built | | stretch, printed only |
 | model_agreement | <= 0.5 % | not built | | pending (model) |
-| function_typical | <= 2.0 % | 0.79 % | tt_1v80_27c | met |
-| function | <= 3.0 % | 2.05 % | ss_1v62_m40c | met |
-| bias_startup | <= 5 us | 2.57 us | ss_1v62_m40c | met |
+| function_typical | <= 2.0 % | 0.97 % | tt_1v80_27c | met |
+| function | <= 3.0 % | 1.21 % | ff_1v98_125c | met |
+| bias_startup | <= 5 us | 2.59 us | ss_1v62_m40c | met |
 | logic_bench, logic_reset | 0 | not built | | pending (controller) |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | not built | | pending (controller) |
-| floor_switch_drop (project) | <= 0.1 % | 0.088 % | ss_1v62_m40c | met |
-| floor_switch_drop_m (project) | <= 0.1 % | 0.075 % | ff_1v98_125c | met |
+| floor_switch_drop (project) | <= 0.1 % | 0.092 % | ss_1v62_m40c | met |
+| floor_switch_drop_m (project) | <= 0.1 % | 0.076 % | ff_1v98_125c | met |
 | first_pair_counted (project) | pair <= 2 | 2 | every corner | met |
 | flip_order (project) | 0 | 0 | every corner | met |
 | pair_labels (project) | 0 | 0 | every corner | met |
-| comparator_delay_typical (project) | <= 10 ns | 7.4 ns | tt_1v80_27c | met |
-| comparator_delay (project) | <= 15 ns | 11.4 ns | ss_1v62_m40c | met |
-| comparator_recovery (project) | 1 | 1 | every corner | met |
+| comparator_delay_typical (project) | <= 10 ns | 5.29 ns | tt_1v80_27c | met |
+| comparator_delay (project) | <= 15 ns | 8.25 ns | ss_1v62_m40c, -40 C | met (every corner at -40, 27, 125 C) |
+| comparator_recovery (project) | 1 | 1 | every corner and temperature | met |
 | ramp_source_flatness (project) | <= 0.05 % | 0.011 % | ff_1v98_125c | met |
-| bias_startup_mismatch (project) | <= 5 us | 2.67 us | ss_1v62_m40c, 30 samples | met (from `signoff sim`, not yet in a whole run) |
+| bias_startup_mismatch (project) | <= 5 us | 2.66 us | ss_1v62_m40c, 30 samples | met |
 
-Other figures of the same run at tt_1v80_27c: X = 13.48, T_be = 7.06 us, T_ptat =
-2.09 us, Vbe swing 693 mV, PTAT swing 204 mV, unit current 0.509 uA.
+Other figures of the same run at tt_1v80_27c: X = 13.45, T_be = 7.38 us, T_ptat =
+2.20 us, Vbe swing 694 mV, PTAT swing 205 mV. The planted steering fault
+(plate_to_plate_steering) was caught by flip_order, and the layout fault by lvs.
 
 ### Readout core layout
 
 The readout core is drawn (layout/readout_core.tcl, picture in
-doc/readout_core_layout.png) and signed off alone by `signoff run
-signoff/readout_core.toml`, whose last line was SIGNOFF PASS in 6 s. It is not yet the
-core that signoff/rumble_flip.toml simulates.
+doc/readout_core_layout.png), signed off alone by `signoff run
+signoff/readout_core.toml`, and simulated from its extraction in every bench of
+signoff/rumble_flip.toml that holds it. The other blocks are schematics with estimated
+wire loads. Figures from the same clean-clone run as the results above.
 
 | Item | Figure |
 |---|---|
-| Cell | 58.2 x 56.9 um, 3312 um2 |
+| Cell | 55.7 x 56.9 um, 3169 um2 |
 | DRC, KLayout deck and Magic | no violation |
-| LVS | 28 devices and 31 ports match |
-| plate_balance (P and Q to VSS, limit 10 %) | 4.1 % |
-| Extracted to VSS | P 21.7 fF, Q 20.9 fF, INN 6.2 fF, IR 1.7 fF |
+| LVS | 27 devices and 32 ports match |
+| plate_balance (P and Q to VSS, project row, limit 10 %) | 7.9 % |
+| Extracted to VSS | P 21.7 fF, Q 20.0 fF, INN 5.9 fF, IR 1.7 fF, QC 1.1 fF |
+| Extracted P to Q, beside the 2.5 pF capacitor | 115.5 fF |
 | Planted fault cap_halves_same_turn | caught by lvs |
 
 ## Commands
@@ -113,22 +116,25 @@ uses (make, tcl, tcllib) and needs nothing in HOME.
 
 ## Bench run times
 
-Wall time of each ngspice run in a clean-clone run of the same circuit (23 minutes in
-all), with eight runs sharing
-the eight cores, so it is close to the CPU time of a single-threaded run. The time
-per simulated microsecond is what the architecture's run-time budget (10 s/us) is held
+Wall time of each ngspice run in the same clean-clone run, with up to eight runs sharing
+the eight cores, so it is close to the CPU time of a single-threaded run. The time per
+simulated microsecond is what the architecture's run-time budget (10 s/us) is held
 against.
 
-| Bench | Runs | Simulated | Time per run | Per simulated us |
-|---|---|---|---|---|
-| convert | 3 corners | 18 to 52 us | 287 to 344 s | 6.6 to 15.9 s |
-| current | tt, ff | 25 us | 222 to 339 s | 8.9 to 13.6 s |
-| spread | 30 samples at tt | 14 us | 158 s mean | 11.3 s |
-| supply | 3 corners, 5 short conversions each | 60 to 88 us | 598 to 618 s | 6.9 to 10.3 s |
-| phase_sequence | 3 corners | 11.6 us | 104 to 122 s | 9.0 to 10.5 s |
-| bias_start, opamp_ac, switch_drop, comparator_delay, source_flat | 3 corners (opamp_ac at 3 temperatures each) | | 0 to 3 s | |
+| Bench | Runs | Time per run |
+|---|---|---|
+| convert | 3 corners | 315 to 412 s |
+| current | tt, ff | 223 to 344 s |
+| spread | 30 samples at tt | 189 s mean |
+| supply | 3 corners, 5 short conversions each | 745 to 784 s |
+| phase_sequence | 3 corners, and 3 more for the planted fault | 136 to 185 s |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 12 to 18 s |
+| bias_start | 3 corners and 30 samples at ss | 2 to 5 s |
+| opamp_ac, switch_drop, source_flat | 3 corners (opamp_ac at 3 temperatures each) | a few seconds |
 
-The fast corner costs the most per microsecond because it holds the most flips.
+The supply bench is the longest single run and the 30-sample spread the largest CPU
+share. The whole CI took 29.5 minutes, at the 30-minute aim, so the next bench added
+must come with a shorter supply or spread run.
 
 ## Layout of the project
 
