@@ -102,8 +102,9 @@ A debug deck of one conversion at tt_1v80_27c, run at 1.62 and 1.98 V, fitted P 
 over each phase and read its step at every flip. Only the PTAT U-to-D flip moved with
 the supply: -0.66 mV at 1.62 V and -3.55 mV at 1.98 V. With the Q-side nmos dummy taken
 out, the step was +7.05 and +7.42 mV. Q and P both float when the floor switch opens,
-so almost all of its channel charge goes to E, and what stays on Q is mostly overlap
-charge from the part of the gate swing below turn-off, which does not depend on VDD.
+so almost all of its channel charge goes to E. What stays on Q does not depend on VDD,
+which fits overlap charge from the part of the gate swing below turn-off (inferred,
+not separated in a run).
 The dummy took back charge in proportion to VDD minus Q and turned a fixed error into a
 supply-dependent one.
 
@@ -118,6 +119,17 @@ supply-dependent one.
   the comparator of the note on its delay under mismatch, gave 0.26, 0.43 and 0.14 C at tt_1v80_27c,
   ss_1v62_m40c and ff_1v98_125c, and convert gave ratio errors of 0.74, 0.54 and
   0.92 %.
+
+Cancel rail left unfed
+----------------------
+
+The first debug run with floor_cancel at tt_1v80_27c showed VR at 0.04 to 0.07 V and
+QC swinging below VSS when Q moved, so the PTAT D phase was no shorter than without
+the capacitor. The block's port was named IG while its pnp and capacitor sat on an
+inner node VR, so the unit current from ptat_core reached nothing. The port is now VR
+itself, and the rerun gave VR = 0.724 V. The same first cut also named the new mirror
+unit XMPG, which ngspice refused because the power-down switch of PG already has that
+name. It is XMPX.
 
 Wrong pair type after a decision edge
 -------------------------------------

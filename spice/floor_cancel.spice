@@ -3,7 +3,7 @@
 * RAIL
 * A pnp at one unit current sets the step of QC, so the charge that the step puts
 * on Q follows no supply.
-XQR VSS VSS VR sky130_fd_pr__pnp_05v5_W0p68L0p68 $ one unit, VR near 0.66 V at 27 C
+XQR VSS VSS VR sky130_fd_pr__pnp_05v5_W0p68L0p68 $ one unit, VR near 0.72 V at 27 C
 XCR VR VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the QC step dips VR by about 0.1 V and 1/gm recovers it in tens of ns
 
 * DRIVER

@@ -38,7 +38,7 @@ XQENDE E QEN E VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 as=4.93 ad=4.93 ps=34
 XQEPDE E QE E VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
 
 * FLIP CHARGE CANCEL
-* The gate of XQEN leaves a fixed charge on Q when it opens, mostly through overlap.
+* The floor switch leaves a charge on Q when it opens that does not move with VDD.
 * QC steps from VSS to a bias-set level once P is on VCM in a PTAT D phase, and
 * puts back the same charge from a capacitor, whatever VDD is.
 XCQC Q QC sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, cancels about 7 mV of PTAT D phase at 27 C
