@@ -37,7 +37,7 @@ save en phase type vddd xdut.vcm xdut.m xdut.e
 let falls = 0
 let stop_time = 10u
 stop when time > $&stop_time
-tran 2n 120u 0 5n
+tran 0.5n 120u 0 1n
 dowhile falls < 7
   let high = v(phase) gt (0.5 * v(vddd))
   let count = length(high)

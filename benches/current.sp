@@ -30,7 +30,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save en phase type vddd i(vsupa) i(vsupd)
-tran 2n 25u 0 5n
+tran 0.5n 25u 0 1n
 
 let ivdda = -i(vsupa)
 let ivddd = -i(vsupd)

@@ -55,7 +55,7 @@ while case < 5
   let stop_time = 10u
   delete all
   stop when time > $&stop_time
-  tran 2n 120u 0 5n
+  tran 0.5n 120u 0 1n
   dowhile falls < 3
     let high = v(phase) gt (0.5 * v(vddd))
     let count = length(high)

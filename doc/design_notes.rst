@@ -467,3 +467,31 @@ half a turn from it, so that the two top-plate routes on metal4 map onto each ot
 | Q | 20.0 fF | 20 fF (CBOTQ, CWQ) |
 | INN | 5.9 fF | 2 fF |
 | IR | 1.7 fF | 3 fF |
+
+Blanking timer and simulation time
+----------------------------------
+
+A supply case at tt_1v80_27c (one conversion to pair 3) took 163 s, and its data held
+about 1,050 time points in each 26 ns blanking interval against about 200 per
+microsecond of ramp. The blanking was a gated ring of four delay cells and a four-bit
+ripple counter, which toggled some eighty times at every flip, so three quarters of
+the simulation went into the blanking.
+
+- The blanking is now an RC of 200 kohm (res_high_po) and 0.2 pF (MIM) behind an
+  inverter, sensed by three inverters. It delays a copy of up0 (settled), and the
+  latch stays closed while the two differ. phase_sequence gave 27.7 to 37.4 ns at
+  tt_1v80_27c, 36.7 to 55.9 ns at ss_1v62_m40c and 22.6 to 28.7 ns at ff_1v98_125c,
+  against a flip sequence of 3.2, 5.5 and 2.5 ns.
+- With the RC, phase_sequence at ss_1v62_m40c showed the latch output falling while
+  the latch was closed, in a 455 ps time step that crossed the slow edge. A rerun of
+  the same deck with 50 ps steps, and another with gear integration, did not show it,
+  so it was trapezoidal ringing and not the circuit. Every run now uses gear.
+- Gear with the benches' 5 ns step limit gave X = 13.490 for the supply case, against
+  13.448 with the trapezoidal rule at 5 and 20 ns. With a 1 ns limit gear gave 13.449,
+  so the whole-circuit benches (convert, current, spread, supply) limit the step to
+  1 ns. The supply case then ran in 68 s, and convert at tt_1v80_27c gave a ratio error
+  of 0.966 % (0.97 % before) in 170 s.
+- The same ss run showed SEL taking 30 ns to settle after the first U-to-D edge and
+  landing on the Vbe floor. The first-pair flag was clocked by the same tap as SEL
+  (down5), and its change reached SEL's input through Xnext inside SEL's hold window.
+  The flag is now clocked by down7.

@@ -35,21 +35,20 @@ Xdown6 down5 VSS VSS VDDD VDDD down6 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown7 down6 VSS VSS VDDD VDDD down7 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 
 * BLANKING
-* Every edge of up0 (release, U to D, D to U) closes the latch and starts a gated ring.
-* The ripple counter ends the blanking after eight ring periods by copying up0 into
-* settled, which also stops the ring and clears the counter.
+* Every edge of up0 (release, U to D, D to U) closes the latch until settled, a copy of
+* up0 delayed by an RC of about 40 ns, catches up with it. An RC holds the blanking
+* with a single slow edge, where a gated ring and counter toggled some eighty times per
+* flip.
 Xopen up0 settled VSS VSS VDDD VDDD open sky130_fd_sc_hd__xnor2_1 $ light internal load
-Xblank open VSS VSS VDDD VDDD blank sky130_fd_sc_hd__inv_1 $ light internal load
-Xring0 blank ring4 VSS VSS VDDD VDDD ring0 sky130_fd_sc_hd__nand2_1 $ light internal load
-Xring1 ring0 VSS VSS VDDD VDDD ring1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ four cells set the ring period
-Xring2 ring1 VSS VSS VDDD VDDD ring2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
-Xring3 ring2 VSS VSS VDDD VDDD ring3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
-Xring4 ring3 VSS VSS VDDD VDDD ring4 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
-Xcount0 ring4 count0n blank VSS VSS VDDD VDDD count0 count0n sky130_fd_sc_hd__dfrbp_1 $ light internal load
-Xcount1 count0n count1n blank VSS VSS VDDD VDDD count1 count1n sky130_fd_sc_hd__dfrbp_1 $ same
-Xcount2 count1n count2n blank VSS VSS VDDD VDDD count2 count2n sky130_fd_sc_hd__dfrbp_1 $ same
-Xcount3 count2n count3n blank VSS VSS VDDD VDDD count3 count3n sky130_fd_sc_hd__dfrbp_1 $ same
-Xsettled count3 up0 run VSS VSS VDDD VDDD settled sky130_fd_sc_hd__dfrtp_1 $ light internal load
+Xbdrive up0 VSS VSS VDDD VDDD bdrive sky130_fd_sc_hd__inv_1 $ drives the RC
+XRB1 bdrive rb1 VSS sky130_fd_pr__res_high_po w=0.69 l=104 $ 50 kohm, four make 200 kohm
+XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.69 l=104 $ same
+XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.69 l=104 $ same
+XRB4 rb3 rbc VSS sky130_fd_pr__res_high_po w=0.69 l=104 $ same
+XCB rbc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 28 ns to half of VDDD at typical
+Xbsense rbc VSS VSS VDDD VDDD bsense sky130_fd_sc_hd__inv_1 $ slow input, sharpened below
+Xbsharp bsense VSS VSS VDDD VDDD bsharp sky130_fd_sc_hd__inv_1 $ light internal load
+Xsettled bsharp VSS VSS VDDD VDDD settled sky130_fd_sc_hd__inv_1 $ light internal load
 
 * RAMP STEERING
 * A plate switch opens only once the dump switch is on, and the dump switch opens only
@@ -108,7 +107,9 @@ Xrst up0 down0 up5 down5 VSS VSS VDDD VDDD RST sky130_fd_sc_hd__nor4_1 $ 5 fF ga
 * FLOOR SELECT AND TYPE
 * SEL and the first-pair flag are clocked at step 3 (down5) of every U-to-D edge, after
 * the floor switch has opened. TYPE takes SEL at the PHASE falling edge that opens a pair.
-Xfirst down5 run run VSS VSS VDDD VDDD first_done sky130_fd_sc_hd__dfrtp_1 $ light internal load
+* The first-pair flag is clocked two cells after SEL, because at ss, -40 C its change
+* raced SEL's hold window through Xnext and left SEL metastable for 30 ns.
+Xfirst down7 run run VSS VSS VDDD VDDD first_done sky130_fd_sc_hd__dfrtp_1 $ light internal load
 Xnext first_done seln VSS VSS VDDD VDDD selnext sky130_fd_sc_hd__and2_1 $ light internal load
 Xsel down5 selnext run VSS VSS VDDD VDDD sel seln sky130_fd_sc_hd__dfrbp_1 $ light internal load
 Xtype state sel run VSS VSS VDDD VDDD TYPE sky130_fd_sc_hd__dfrtn_1 $ 20 fF pin load
@@ -125,8 +126,6 @@ Cwdown3 down3 VSS 3f
 Cwdown5 down5 VSS 3f
 Cwdown7 down7 VSS 2f
 Cwopen open VSS 2f
-Cwblank blank VSS 2f
-Cwring4 ring4 VSS 2f
 Cwsettled settled VSS 1f
 Cwpidle pidle VSS 1f
 Cwqidle qidle VSS 1f
