@@ -425,7 +425,8 @@ The misses are open:
   the Vbe label and the first valid pair moves to pair 5. This is the same failure as
   in "Wrong pair type after a decision edge" and lies in phase_logic.
 - ss_1v62_m40c_rclow, floor_switch_drop (0.113 %), and ff_1v62_125c,
-  floor_switch_drop_m (0.101 %). Both are floor switches of readout_core.
+  floor_switch_drop_m (0.101 %). Both are floor switches of readout_core, and both
+  were closed by wider switches ("Floor switch drops at the crossing corners").
 - ff_1v62_125c, ramp_source_flatness. I_R falls by 0.38 % between 0.15 and 1.05 V.
   The cascodes of ptat_core have their gates at VSS, and their sources sit at only
   1.21 V for fast devices at 125 C with a 1.62 V supply, so I_R starts to fall above
@@ -439,6 +440,140 @@ The misses are open:
 
 The largest ratio error is 2.96 % at ss_1v62_m40c_rclow, inside the 3.0 % of
 function, where the phases are shortest (T_ptat 1.55 us) and the loop delay counts most.
+
+Floor switch drops at the crossing corners
+------------------------------------------
+
+The run of ``make crossings`` gave e_drop_pct 0.113 % at ss_1v62_m40c_rclow and
+m_drop_pct 0.101 % at ff_1v62_125c, against 0.1 % for both floor switches. The
+rerun of switch_drop on the extracted core as it was drawn gave 0.117 % and 0.102 %.
+Low R raises the unit current that the switches carry. At -40 C E stays near 0.8 V,
+and at 125 C with 1.62 V the 2 um XQM has its least drive.
+
+We swept the switches on the schematic core with switch_drop at ss_1v62_m40c_rclow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XQEN (nfet_01v8_lvt)
+     - XQEP
+     - e_drop_pct
+   * - 34 um
+     - 8 um pfet_01v8, as drawn
+     - 0.113
+   * - 34 um
+     - 16 um pfet_01v8
+     - 0.113
+   * - 34 um
+     - 8 um pfet_01v8_lvt, L = 0.35 um
+     - 0.108
+   * - 34 um
+     - 16 um pfet_01v8_lvt, L = 0.35 um
+     - 0.104
+   * - 48 um
+     - 8 um pfet_01v8
+     - 0.080
+
+The PMOS carries none of I_R at that corner. With XQEP taken out of the schematic core
+at the new sizes, the drops at all five corners moved by less than 0.00002 %. The lvt PMOS needs L = 0.35 um, so its
+gate area grows faster than its conductance. The drop falls as 1/W of the NMOS, so the
+NMOS was widened and the PMOS kept.
+
+- XQEN is 48 um in six fingers of 8 um, and its dummy XQENDE 24 um in three. XQEP and
+  XQEPDE are unchanged.
+- XQM is 3 um. It has no dummy, and its charge enters only the Vbe D phase.
+- XCQC went from 3.5 to 4.2 um square (27 to 38 fF), in proportion to the width of
+  XQEN, because the charge that it cancels comes from that switch.
+- The gate width on QE went from 38 to 52 um and on QEN from 25 to 32 um. The QM load
+  grew by 1 um.
+
+switch_drop on the extracted core, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - e_drop_pct before
+     - e_drop_pct after
+     - m_drop_pct before
+     - m_drop_pct after
+   * - tt_1v80_27c
+     - 0.011
+     - 0.008
+     - 0.040
+     - 0.026
+   * - ss_1v62_m40c
+     - 0.092
+     - 0.065
+     - 0.032
+     - 0.021
+   * - ff_1v98_125c
+     - 0.009
+     - 0.006
+     - 0.076
+     - 0.050
+   * - ss_1v62_m40c_rclow
+     - 0.117
+     - 0.083
+     - 0.031
+     - 0.020
+   * - ff_1v62_125c
+     - 0.014
+     - 0.010
+     - 0.102
+     - 0.067
+
+The crossing corners were run with signoff/crossings/crossings.toml and the others
+with signoff/rumble_flip.toml. The whole-circuit benches, before and after, on the
+extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Before
+     - After
+   * - convert, tt_1v80_27c
+     - ratio_error_pct
+     - 0.973
+     - 0.841
+   * - convert, tt_1v80_27c
+     - t_valid_us
+     - 5.198
+     - 5.225
+   * - convert, ss_1v62_m40c
+     - ratio_error_pct
+     - 1.044
+     - 0.634
+   * - convert, ss_1v62_m40c
+     - t_valid_us
+     - 6.581
+     - 6.616
+   * - supply, tt_1v80_27c
+     - shift_c
+     - 0.225 C
+     - 0.167 C
+   * - supply, ss_1v62_m40c
+     - shift_c
+     - not rerun
+     - 0.500 C
+   * - supply, ff_1v98_125c
+     - shift_c
+     - not rerun
+     - 0.185 C
+
+T_be grew by 0.5 % at both corners and T_ptat by 0.4 % at tt_1v80_27c and 0.1 % at
+ss_1v62_m40c, which moved t_valid_us by 0.03 us. X rose by 0.13 % and 0.41 %, which
+is the fall in ratio_error_pct. The wider switch and the larger XCQC both load Q and
+both move the flip charge, and no run separated the two.
+
+The core is now 58.2 x 56.4 um (3283 um2), against 55.7 x 56.9 um before. The extra
+fingers sit in the same group beside their dummies. ``signoff run
+signoff/readout_core.toml`` passed with DRC clean, LVS matched, plate_balance 6.5 %
+(7.9 % before) and the planted layout fault caught. Extracted to VSS, P is 21.7 fF,
+Q 20.4 fF, INN 6.2 fF, IR 1.7 fF and QC 1.3 fF (21.7, 20.0, 5.9, 1.7 and 1.1 fF
+before).
 
 Readout core layout
 -------------------
@@ -459,11 +594,12 @@ half a turn from it, so that the two top-plate routes on metal4 map onto each ot
   both phases and does not enter T_be/T_ptat.
 - plate_load (signoff/readout_core.toml) reads the extracted netlist and holds the P
   and Q loads to VSS within 10 % of each other. With the Q-side dummies gone and the
-  cancel capacitor XCQC beside the Q route, the balance is 7.9 %.
+  cancel capacitor XCQC beside the Q route, the balance was 7.9 %, and 6.5 % after the
+  floor switches were widened.
 
 | Net | Extracted to VSS | Schematic estimate before the layout |
 |---|---|---|
 | P | 21.7 fF | 20 fF (CBOTP, CWP) |
-| Q | 20.0 fF | 20 fF (CBOTQ, CWQ) |
-| INN | 5.9 fF | 2 fF |
+| Q | 20.4 fF | 20 fF (CBOTQ, CWQ) |
+| INN | 6.2 fF | 2 fF |
 | IR | 1.7 fF | 3 fF |

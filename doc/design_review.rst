@@ -31,9 +31,9 @@ test or run that covers it.
      - ss, -40 C, 1.62 V, PTAT U phase. A standard-threshold gate at E (0.86 V) is
        nearly off, and I_R times its resistance is 4.5 % of the PTAT swing.
      - serious
-     - The floor switch to E is an nfet_01v8_lvt and pfet_01v8_lvt transmission
-       gate sized for I_R times Ron under 0.1 % of 4 dVbe. The switch to M is an
-       NMOS with 1.4 V of drive.
+     - The floor switch to E is a 48 um nfet_01v8_lvt beside an 8 um pfet_01v8,
+       sized for I_R times Ron under 0.085 % of 4 dVbe. The switch to M is an NMOS
+       with 1.4 V of drive.
      - switch_drop at every corner (project row floor_switch_drop); function at
        ss_1v62_m40c
    * - 3
@@ -167,7 +167,9 @@ test or run that covers it.
        Vbe, so first_pair read 20.2 us. Floor switch drop 0.113 % at ss with R and C
        low, M switch drop 0.101 % and I_R flatness 0.38 % at ff, 1.62 V, 125 C.
      - serious
-     - Not fixed yet. The TYPE race is the one in the design notes under wrong pair
+     - The floor switches were widened (XQEN 48 um, XQM 3 um), and switch_drop gave
+       0.083 % and 0.067 % at those corners. The TYPE race and the I_R flatness are
+       not fixed yet. The TYPE race is the one in the design notes under wrong pair
        type after a decision edge.
      - make crossings; listed on the pending list (crossing_runs)
    * - C7

@@ -3,7 +3,7 @@ set pair_w 2              ;# XPAIRP, XPAIRN total width, two fingers each
 set pair_l 0.5
 set steer_w 0.42          ;# ramp and leg steering, XR*, XA*, XM*, XE*
 set steer_l 0.15
-set qm_w 2
+set qm_w 3
 set qm_l 0.15
 set tgate_w 0.42          ;# XPVN, XNVN, XNVP, XNQN, XNQP
 set tgate_l 0.15
@@ -14,10 +14,10 @@ set rst_l 0.15
 
 # FLOOR SWITCH TO E
 # Widths are totals, split into equal fingers.
-set qen_w 34
-set qen_fingers 4
-set qende_w 17
-set qende_fingers 2
+set qen_w 48
+set qen_fingers 6
+set qende_w 24
+set qende_fingers 3
 set qep_w 8
 set qep_fingers 2
 set qepde_w 4
@@ -32,8 +32,8 @@ set floor_room 2.0        ;# spare width on both sides of the floor group
 # CAPACITORS
 set cap_w 25
 set cap_l 25
-set cancel_w 3.5          ;# XCQC
-set cancel_l 3.5
+set cancel_w 4.2          ;# XCQC
+set cancel_l 4.2
 
 # OUTPUT
 set out_dir build/layout

@@ -27,21 +27,22 @@ XED IE EDN VSS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 
 * FLOOR SWITCHES
 * M sits below 0.25 V, so an NMOS alone has 1.4 V of drive.
-XQM Q QM M VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 ohm, 0.15 mV at I_R
-* E reaches 0.86 V at ss, -40 C, 1.62 V, where the lvt NMOS carries most of I_R.
+XQM Q QM M VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ under 0.085 % of the Vbe swing at ff, 125 C, 1.62 V
+* E reaches 0.86 V at ss, -40 C, 1.62 V. The PMOS adds no measurable conductance at any
+* corner, so the width of the lvt NMOS alone sets the drop.
 * Q floats when the switch opens, so nearly all of the channel charge goes to E, and
 * only E has half-size dummies. A dummy on Q would take back charge that grows with
 * VDD, while the charge left on Q does not.
-XQEN Q QE E VSS sky130_fd_pr__nfet_01v8_lvt w=34 l=0.15 as=9.86 ad=9.86 ps=68.58 pd=68.58 $ Ron under 0.1 % of 4*dVbe at ss cold
-XQEP Q QEN E VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ helps where E is highest, cold
-XQENDE E QEN E VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 as=4.93 ad=4.93 ps=34.58 pd=34.58 $ dummy, half of XQEN
+XQEN Q QE E VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ Ron under 0.085 % of 4*dVbe at ss cold, R and C low
+XQEP Q QEN E VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ kept because XCQC is sized with its charge in place
+XQENDE E QEN E VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ dummy, half of XQEN
 XQEPDE E QE E VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dummy, half of XQEP
 
 * FLIP CHARGE CANCEL
 * The floor switch leaves a charge on Q when it opens that does not move with VDD.
 * QC steps from VSS to a bias-set level once P is on VCM in a PTAT D phase, and
 * puts back the same charge from a capacitor, whatever VDD is.
-XCQC Q QC sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, cancels about 7 mV of PTAT D phase at 27 C
+XCQC Q QC sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF, scaled with the width of XQEN
 
 * PLATE P TO VCM
 * Its drop during D is constant and does not enter the swing, and P moves only a few mV

@@ -39,7 +39,10 @@ on 8 cores), in which `signoff run signoff/rumble_flip.toml` ended in SIGNOFF OP
 `signoff run signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair,
 switches, split capacitor) was simulated from its extracted layout in every bench that
 holds it, and every other block from its schematic with estimated wire loads. The
-worst value over the corners is given.
+worst value over the corners is given. The floor switches were widened after that run.
+The two floor switch rows and the layout table below come from switch_drop and
+`signoff run signoff/readout_core.toml` rerun on the new core, and the other figures
+predate the change (doc/design_notes.rst gives convert and supply before and after).
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
@@ -57,8 +60,8 @@ worst value over the corners is given.
 | bias_startup | <= 5 us | 2.59 us | ss_1v62_m40c | met |
 | logic_bench, logic_reset | 0 | not built | | pending (controller) |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | not built | | pending (controller) |
-| floor_switch_drop (project) | <= 0.1 % | 0.092 % | ss_1v62_m40c | met |
-| floor_switch_drop_m (project) | <= 0.1 % | 0.076 % | ff_1v98_125c | met |
+| floor_switch_drop (project) | <= 0.1 % | 0.065 % | ss_1v62_m40c | met |
+| floor_switch_drop_m (project) | <= 0.1 % | 0.050 % | ff_1v98_125c | met |
 | first_pair_counted (project) | pair <= 2 | 2 | every corner | met |
 | flip_order (project) | 0 | 0 | every corner | met |
 | pair_labels (project) | 0 | 0 | every corner | met |
@@ -78,15 +81,16 @@ The readout core is drawn (layout/readout_core.tcl, picture in
 doc/readout_core_layout.png), signed off alone by `signoff run
 signoff/readout_core.toml`, and simulated from its extraction in every bench of
 signoff/rumble_flip.toml that holds it. The other blocks are schematics with estimated
-wire loads. Figures from the same clean-clone run as the results above.
+wire loads. Figures from `signoff run signoff/readout_core.toml` after the floor
+switches were widened.
 
 | Item | Figure |
 |---|---|
-| Cell | 55.7 x 56.9 um, 3169 um2 |
+| Cell | 58.2 x 56.4 um, 3283 um2 |
 | DRC, KLayout deck and Magic | no violation |
 | LVS | 27 devices and 32 ports match |
-| plate_balance (P and Q to VSS, project row, limit 10 %) | 7.9 % |
-| Extracted to VSS | P 21.7 fF, Q 20.0 fF, INN 5.9 fF, IR 1.7 fF, QC 1.1 fF |
+| plate_balance (P and Q to VSS, project row, limit 10 %) | 6.5 % |
+| Extracted to VSS | P 21.7 fF, Q 20.4 fF, INN 6.2 fF, IR 1.7 fF, QC 1.3 fF |
 | Extracted P to Q, beside the 2.5 pF capacitor | 115.5 fF |
 | Planted fault cap_halves_same_turn | caught by lvs |
 
