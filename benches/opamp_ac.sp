@@ -25,10 +25,16 @@ XMRDY irdy irdy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2
 
 * RUNNING STATE
 * The zero-current state and stuck start-up states are DC solutions too, so the
-* operating point is steered to the running one and then checked.
+* operating point is steered to the running one and then checked. Without the
+* unit drains set near CB plus one cascode Vsg, it fell into the zero-current state
+* at 125 C.
 .nodeset v(xcore.t)={vdd} v(xcore.su)=0 v(xcore.sub)={vdd} v(xcore.z)={vdd} v(xcore.gm)=0
 + v(xcore.dd)={vdd} v(va)=0.7 v(vb)=0.7 v(pg)={vdd-1.25} v(ioa)=0.6 v(xopamp.n1)={vdd-0.6}
 + v(xopamp.o1)={vdd-0.6} v(xopamp.ts)=0.25 v(vcm)=0.9 v(e)=0.7
++ v(xcore.cb)=0.15 v(xcore.xb)=1.25 v(xcore.x1)=1.25 v(xcore.x2)=1.25 v(xcore.x3)=1.25 v(xcore.x4)=1.25
++ v(xcore.x5)=1.25 v(xcore.x6)=1.25 v(xcore.x7)=1.25 v(xcore.x8)=1.25 v(xcore.xr)=1.25
++ v(xcore.xa)=1.25 v(xcore.xm)=1.25 v(xcore.xe)=1.25 v(xcore.xc)=1.25 v(xcore.xy)=1.25
++ v(xcore.xf)=1.25 v(xcore.xo)=1.25 v(xcore.xg)=1.25
 
 .control
 set num_threads=1

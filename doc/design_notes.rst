@@ -435,10 +435,210 @@ The misses are open:
   saturation, and I_R at 1.05 V fell by 1.8 % and 5.5 % from its value at 0.6 V. At
   125 C the ramp tops out at VCM + Vos, about 0.79 V, where I_R is within 0.012 % of
   its value at 0.6 V, so the conversion is not affected (ratio_error_pct 0.39 %).
-  Flatness to 1.05 V at this corner would need a cascode gate bias above VSS.
+  Flatness to 1.05 V at this corner would need a cascode gate bias above VSS, which
+  the next note adds.
 
 The largest ratio error is 2.96 % at ss_1v62_m40c_rclow, inside the 3.0 % of
 function, where the phases are shortest (T_ptat 1.55 us) and the loop delay counts most.
+
+Cascode gate bias
+-----------------
+
+Every unit cascode of ptat_core now takes its gate from CB instead of ENB. CB is one
+unit of current through a diode-connected copy of the unit cascode (XMCB) into 2.5 R
+(ten res_high_po segments), so it follows 2.5 dVbe: 0.10 V at -40 C, 0.13 V at 27 C and
+0.17 V at 125 C. It rises as the cascode threshold falls, which keeps the cascode
+sources between 1.17 and 1.33 V at 1.62 V. The cascodes went from 1 x 4 um to 8 x 2 um
+(two fingers) for a lower Vsg. The mirror units are unchanged (2 x 8 um), so the matching,
+the load on PG and the start-up detector keep their sizes.
+
+- The string returns to ENB, so in power-down CB and XB sit at VDDA and draw nothing.
+  A debug copy of the bias blocks at ff_1v98_125c gave 3.81 nA in power-down (3.86 nA
+  before).
+- SU holds CB at VSS during start-up, so the cascodes conduct as soon as the mirror
+  does, as with grounded gates.
+- The core's eight units take CB too. With only the output units on CB, I_A exceeded
+  the core current by 0.06 % at ss_1v62_m40c, 0.03 % at tt_1v80_27c and 0.27 % at
+  ff_1v62_125c (debug copies of source_flat), because the mirror devices then had
+  different drain voltages, and X compares I_A with the core current.
+
+Operating point with the output at 1.05 V and a 1.62 V supply, from a debug copy of
+source_flat with a slow output ramp (vdsat as BSIM4 reports it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature
+     - CB
+     - Cascode source
+     - Mirror Vsd (vdsat)
+     - Cascode Vsd (vdsat)
+   * - ss, -40 C
+     - 0.100 V
+     - 1.315 V
+     - 0.305 V (0.166 V)
+     - 0.265 V (0.058 V)
+   * - ff, -40 C
+     - 0.100 V
+     - 1.305 V
+     - 0.315 V (0.182 V)
+     - 0.255 V (0.062 V)
+   * - ss, 125 C
+     - 0.172 V
+     - 1.171 V
+     - 0.449 V (0.277 V)
+     - 0.121 V (0.098 V)
+   * - ff, 125 C
+     - 0.172 V
+     - 1.168 V
+     - 0.452 V (0.303 V)
+     - 0.118 V (0.105 V)
+
+The hot corners have the least room. The same bench held at 1.10 V instead of 1.05 V
+gave 0.059 % at ff_1v62_125c, so the knee lies just above the ramp range. Twelve
+string segments gave 0.044 % at 1.10 V and 0.018 % at 1.05 V. They were not taken,
+because they cost the mirror another 34 mV at 125 C for little gain.
+
+What failed on the way:
+
+- A plain unit into the string, without XMCB, had a second stable state. With 8 x 4 um
+  cascodes and 4 R of string, a debug copy of source_flat at ss_1v62_m40c ended with CB
+  at 1.11 V, every cascode source at VDDA and no core current, because the op-amp pulls PG down while the cascodes are
+  off and the larger unit current holds CB high. Through XMCB, CB stays one cascode Vsg
+  below the unit drains, so the cascodes conduct whenever the mirror does.
+- Cascodes of 12 x 3 um gave 0.015 % at ff_1v62_125c, but opamp_ac lost 4.5 degrees
+  (57.9 degrees at ff_1v98_125c, -40 C). The drain of each core unit lies inside the
+  PTAT loop, and the gate capacitance of a long cascode over its 1/gm puts a pole there.
+  Core cascodes of 4 x 1 um restored the margin but left I_A 0.15 % below the core
+  current at ff_1v62_125c, because the threshold depends on L. The design uses 8 x 2 um
+  everywhere.
+- opamp_ac then found the zero-current state at 125 C (tt and ff_1v98_125c). Nodesets
+  on CB (0.15 V) and on every unit drain (1.25 V) steer it to the running point.
+- bias_start showed a wider unit-current spread (sigma 0.026 against 0.020 uA at
+  ss_1v62_m40c, 30 samples). The old core with the same fourteen added devices left
+  unconnected gave the same spread as the new one at tt_1v80_27c (0.441 to 0.560 uA),
+  so the change comes from the order of the mismatch draws. A 5 mV gate shift on the
+  Q2 unit's mirror or cascode moved I_A by the same amount in the old core and in the
+  cut with 12 x 3 um cascodes.
+
+The cascode drains add capacitance to IR. A debug deck at tt_1v80_27c gave 2.47 fF from
+the I_R unit against 0.56 fF before. convert moved slightly: at tt_1v80_27c T_be grew
+by 0.024 % and T_ptat by 0.033 %, which fits a fixed charge from IR at each switching
+(inferred, not separated in a run). Flatness and this capacitance trade against each
+other while the mirror stays at 2 x 8 um. A wider mirror (4 x 8 um with 4 x 2 um
+cascodes gave 0.015 % at ff_1v62_125c in a debug deck) would need the op-amp loop and
+the start-up detector checked again.
+
+Figures before (the previous commit, rerun in a clean worktree) and after. The crossing
+corners come from signoff/crossings/crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Corner
+     - Before
+     - After
+   * - source_flat.ir_flat_pct
+     - tt_1v80_27c
+     - 0.0043 %
+     - 0.0015 %
+   * - source_flat.ir_flat_pct
+     - ss_1v62_m40c
+     - 0.0091 %
+     - 0.0050 %
+   * - source_flat.ir_flat_pct
+     - ff_1v98_125c
+     - 0.0114 %
+     - 0.0014 %
+   * - source_flat.ir_flat_pct
+     - ff_1v62_125c
+     - 0.379 %
+     - 0.0200 %
+   * - source_flat.ir_flat_pct
+     - ss_1v62_m40c_rctyp
+     - 0.0128 %
+     - 0.0062 %
+   * - source_flat.ir_flat_pct
+     - ss_1v62_m40c_rclow
+     - 0.0217 %
+     - 0.0083 %
+   * - source_flat.ir_flat_pct
+     - ff_1v98_125c_rchigh
+     - 0.0098 %
+     - 0.0013 %
+   * - bias_start.t_settle_us
+     - tt_1v80_27c
+     - 2.10 us
+     - 2.11 us
+   * - bias_start.t_settle_us
+     - ss_1v62_m40c
+     - 2.59 us
+     - 2.61 us
+   * - bias_start.t_settle_us, 30 samples, worst
+     - ss_1v62_m40c
+     - 2.66 us
+     - 2.69 us
+   * - bias_start.t_settle_us
+     - ff_1v98_125c
+     - 1.98 us
+     - 1.98 us
+   * - bias_start.t_settle_us
+     - ff_1v62_125c
+     - 1.85 us
+     - 1.87 us
+   * - opamp_ac.pm_deg, worst of -40, 27, 125 C
+     - tt_1v80_27c
+     - 67.9 deg
+     - 66.0 deg
+   * - opamp_ac.pm_deg, worst of -40, 27, 125 C
+     - ss_1v62_m40c
+     - 72.3 deg
+     - 70.5 deg
+   * - opamp_ac.pm_deg, worst of -40, 27, 125 C
+     - ff_1v98_125c
+     - 62.3 deg
+     - 60.5 deg
+   * - opamp_ac.pm_deg, worst of -40, 27, 125 C
+     - ff_1v62_125c
+     - 61.0 deg
+     - 59.3 deg
+   * - switch_drop.e_drop_pct, m_drop_pct
+     - tt_1v80_27c
+     - 0.0110, 0.0400 %
+     - 0.0110, 0.0400 %
+   * - switch_drop.e_drop_pct, m_drop_pct
+     - ss_1v62_m40c
+     - 0.0918, 0.0324 %
+     - 0.0918, 0.0325 %
+   * - switch_drop.e_drop_pct, m_drop_pct
+     - ff_1v98_125c
+     - 0.0090, 0.0756 %
+     - 0.0090, 0.0756 %
+   * - convert.ratio_error_pct
+     - tt_1v80_27c
+     - 0.973 %
+     - 0.996 %
+   * - convert.t_valid_us
+     - tt_1v80_27c
+     - 5.198 us
+     - 5.216 us
+   * - convert.ratio_error_pct
+     - ss_1v62_m40c
+     - 1.044 %
+     - 1.056 %
+   * - convert.t_valid_us
+     - ss_1v62_m40c
+     - 6.581 us
+     - 6.595 us
+   * - current.idd_on_ua
+     - tt_1v80_27c
+     - 24.9 uA
+     - 25.4 uA
+
+The supply current before is the figure of the clean-clone run in README.md, and current
+was not rerun on the previous commit. The whole signoff run, supply, spread,
+phase_sequence and comparator_delay were not run with this change.
 
 Readout core layout
 -------------------

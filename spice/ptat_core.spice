@@ -1,15 +1,14 @@
 .subckt ptat_core VDDA VSS EN PG VA VB IR IA IM IE IF ICMP IRDY IOA M IG
 
 * ENABLE
-* ENB also drives the cascode gates, so the cascodes sit at VSS while enabled
-* and turn off in power-down.
 XMENP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 
 * CORE UNITS
-* Eight identical units, seven to Q1 and one to Q2. A grounded-gate cascode holds
-* its source one cascode Vsg above VSS (1.32 V at ss, -40 C), which leaves 0.3 V
-* across the mirror device and keeps the output saturated up to 1.05 V.
+* Eight identical units, seven to Q1 and one to Q2. VA and VB stay below 0.85 V, but
+* the core cascodes take CB as well, so that every mirror device sees the same drain
+* voltage. X compares I_A with the core current, and grounded gates here would set
+* the two apart by the mirror's channel-length modulation.
 XMP1 X1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP2 X2 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP3 X3 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
@@ -18,14 +17,14 @@ XMP5 X5 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 XMP6 X6 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP7 X7 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP8 X8 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
-XMC1 VA ENB X1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
-XMC2 VA ENB X2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
-XMC3 VA ENB X3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
-XMC4 VA ENB X4 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
-XMC5 VA ENB X5 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
-XMC6 VA ENB X6 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
-XMC7 VA ENB X7 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
-XMC8 VB ENB X8 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode, Vsg sets the output ceiling
+XMC1 VA CB X1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC2 VA CB X2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC3 VA CB X3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC4 VA CB X4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC5 VA CB X5 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC6 VA CB X6 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC7 VA CB X7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC8 VB CB X8 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
 
 * BIPOLAR PAIR AND R
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 $ same device as Q2, the 7:1 ratio is in the currents
@@ -37,23 +36,23 @@ XR4 R3 E2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm seg
 
 * OUTPUT UNITS
 XMPR XR PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCR IR ENB XR VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCR IR CB XR VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPA XA PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCA IA ENB XA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCA IA CB XA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPM XM PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCM IM ENB XM VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCM IM CB XM VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPE XE PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCE IE ENB XE VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCE IE CB XE VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPC XC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCC ICMP ENB XC VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCC ICMP CB XC VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPY XY PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCY IRDY ENB XY VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCY IRDY CB XY VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPF XF PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCF IF ENB XF VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCF IF CB XF VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPO XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCO IOA ENB XO VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCO IOA CB XO VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPX XG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCX IG ENB XG VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit cascode
+XMCX IG CB XG VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 
 * MATCHED LEG
 XRM1 M RM1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment
@@ -72,6 +71,31 @@ XRM13 RM12 RM13 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment
 XRM14 RM13 RM14 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment
 XRM15 RM14 RM15 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment
 XRM16 RM15 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment
+
+* CASCODE BIAS
+* CB is one unit into 2.5 R, so it follows 2.5 dVbe (0.10 V at -40 C, 0.17 V at
+* 125 C) and rises as the cascode threshold falls. With 1.62 V this leaves both the
+* mirror and the cascode saturated up to an output of 1.05 V at every corner. XMCB
+* is a diode-connected copy of a unit cascode, so CB cannot cut the cascodes off
+* while the mirror conducts.
+* The string returns to ENB, not VSS, so in power-down it pulls CB to VDDA and
+* carries no current.
+XMPB XB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
+XMCB CB CB XB VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, diode-connected
+XRB1 CB RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ 2.5 R in ten segments
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB10 RB9 ENB VSS sky130_fd_pr__res_high_po w=0.69 l=52
+* At enable CB would fall from VDDA only with the time constant of the string and
+* the cascode gates (estimated 0.4 us). SU holds it at VSS instead, so the cascodes
+* conduct as soon as the mirror does.
+XMCBS CB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ start-up hold
 
 * START-UP
 * SU is high from EN until the timer unit has charged T to the NOR threshold,
@@ -132,6 +156,7 @@ XMUY XY EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 XMUF XF EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMUO XO EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMUX XG EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
+XMUB XB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 
 * WIRE LOADS
 CWPG PG VSS 10f
@@ -145,4 +170,6 @@ CWDD DD VSS 2f
 CWZ Z VSS 2f
 CWGM GM VSS 2f
 CWENB ENB VSS 3f
+CWCB CB VSS 10f
+CWXB XB VSS 2f
 .ends ptat_core
