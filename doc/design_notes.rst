@@ -831,3 +831,33 @@ the simulation went into the blanking.
   landing on the Vbe floor. The first-pair flag was clocked by the same tap as SEL
   (down5), and its change reached SEL's input through Xnext inside SEL's hold window.
   The flag is now clocked by down7.
+
+Ratio spread and the comparator offset
+--------------------------------------
+
+ratio_spread stayed above 0.1 % after the comparator's delay spread was cut (0.104 %
+on the schematic core, 0.124 % on the extracted core in CI). Three runs found its
+cause, all of spread samples at tt_1v80_27c:
+
+- Settling of the early pairs. Twelve samples run to pair 7 gave the same ratio from
+  pairs 2 and 3 as from pairs 6 and 7 within 0.01 %, so the short run is not the cause.
+- Mismatch by block. Copies of the sample decks in which the kit devices of every
+  block but one took a model with mismatch switched off, twelve samples each, gave
+  sigma over mean of 0.074 % with mismatch in the comparator and Schmitt trigger only,
+  0.058 % in the readout core only (input pair, switches, capacitor) and 0.047 % in the
+  bias blocks only. Together they make up the 0.12 %.
+- Offset. A 10 mV source in series with the input pair's gates on INN, without
+  mismatch, moved the ratio by +0.075 %. The offset drops out of a pair only if P in U
+  phases and Q in D phases carry the same capacitance to ground. A pair lasts
+  [2C(Vcm - L) + C_Q(Vcm_D - L) + C_P(Vcm - Vcm_D) + Vos(C_P - C_Q)]/I_R, and Q
+  carries the cancel capacitor XCQC and, in D phases, INN, while P carries neither.
+  With 45 fF from P to VSS the same offset moved the ratio by +0.040 %, and with 100 fF
+  by +0.006 %.
+
+The offset of the input pair and of the comparator's first-stage loads reaches the
+ratio through that imbalance, so the comparator and core shares were mostly one term.
+The 30 spread samples at tt_1v80_27c (gear, after the wider floor switches) gave
+0.120 %, and the same 30 samples with an ideal 100 fF from P to VSS gave 0.062 %. The
+ratio itself moved from 0.9911 to 0.9883, because the extra load on P adds to the
+additive terms of each U phase. The readout core now carries a 100 fF MIM from P to
+VSS (XCPB).
