@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They
-worked concrete cases by hand calculation and ran no simulation. A second reading of
+The plan's review came before design work. It worked concrete cases by hand
+calculation and ran no simulation. A second reading of
 the plan and the specification added the cases R1 to R3. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none) and the
 test or run that covers it.
