@@ -9,12 +9,18 @@ Ren en_drive en 1k
 Vrdy rdy_drive 0 pwl(0 0 500n 0 500.2n {vdd} 6000n {vdd} 6000.2n 0)
 Rrdy rdy_drive rdy 1k
 * Phases of 1.0 us (U) and 0.9 us (D). The short pulses 6 ns after the edges at 3400 ns
-* and 6200 ns fall inside the blanking and must not reach PHASE.
+* and 6200 ns fall inside the blanking and must not reach PHASE. After the edges at
+* 7200 ns and 8100 ns CMP stays on the wrong side for 95 ns, beyond the blanking at every
+* corner, as a comparator that recovers slowly from the flip would. After the edges at
+* 9100 ns and 10000 ns CMP turns back 1 ns after its decision.
 Vcmp cmp_drive 0 pwl(0 0 1500n 0 1500.2n {vdd} 2400n {vdd} 2400.2n 0
 + 3400n 0 3400.2n {vdd} 3406n {vdd} 3406.2n 0 3409n 0 3409.2n {vdd}
 + 4300n {vdd} 4300.2n 0 5300n 0 5300.2n {vdd}
 + 6200n {vdd} 6200.2n 0 6207n 0 6207.2n {vdd} 6210n {vdd} 6210.2n 0
-+ 7200n 0 7200.2n {vdd} 8100n {vdd} 8100.2n 0 9100n 0 9100.2n {vdd} 10000n {vdd} 10000.2n 0)
++ 7200n 0 7200.2n {vdd} 7205n {vdd} 7205.2n 0 7300n 0 7300.2n {vdd}
++ 8100n {vdd} 8100.2n 0 8105n 0 8105.2n {vdd} 8200n {vdd} 8200.2n 0
++ 9100n 0 9100.2n {vdd} 9101n {vdd} 9101.2n 0 9104n 0 9104.2n {vdd}
++ 10000n {vdd} 10000.2n 0 10001n 0 10001.2n {vdd} 10004n {vdd} 10004.2n 0)
 Rcmp cmp_drive cmp 1k
 
 * DEVICE UNDER TEST
@@ -53,7 +59,7 @@ Cqed qed 0 3f
 set num_threads=1
 save v(vddd) v(en) v(rdy) v(cmp) v(phase) v(type) v(rpn) v(rqn) v(rdn) v(aln) v(adn)
 + v(mln) v(mdn) v(eln) v(edn) v(qm) v(qe) v(qen) v(pv) v(pvn) v(nv) v(nvn) v(nq) v(nqn)
-+ v(rst) v(qed) v(xdut.open) v(xdut.sel) i(vsupply)
++ v(rst) v(qed) v(xdut.open) v(xdut.sel) v(xdut.state) i(vsupply)
 tran 10n 11.6u
 
 * SETUP
@@ -348,6 +354,50 @@ while k lt 6
   let k = k + 1
 end
 
+* LATCH OUTPUT AND TYPE EDGES
+* A runt of the latch output that stays clear of half the supply still moves the flip
+* taps and clocks TYPE, so state must keep within a fifth of the supply of its rail
+* between edges. TYPE may only move in the 5 ns after a PHASE falling edge.
+let runt = 0.2*supply
+let state_high = v(xdut.state) gt vh
+let count = length(state_high)
+let step = state_high[1,count-1] - state_high[0,count-2]
+let state_edges = mean(abs(step)) * (count - 1)
+let latch_runts = abs(state_edges - 10)
+let k = 0
+while k lt 6
+  let ta = low_from[k]
+  let tb = low_to[k]
+  meas tran high max v(xdut.state) from=ta to=tb > /dev/null
+  let latch_runts = latch_runts + (high gt runt)
+  if k lt 5
+    let ta = high_from[k]
+    let tb = high_to[k]
+    meas tran low min v(xdut.state) from=ta to=tb > /dev/null
+    let latch_runts = latch_runts + (low lt (supply - runt))
+  end
+  let k = k + 1
+end
+let order_faults = order_faults + latch_runts
+
+let type_high = v(type) gt vh
+let count = length(type_high)
+let step = type_high[1,count-1] - type_high[0,count-2]
+let type_edges = mean(abs(step)) * (count - 1)
+let type_stray = abs(type_edges - 4)
+compose hold_from values 503n 2410n 4310n 6210n 8110n 10010n
+compose hold_to values 2399n 4299n 6199n 8099n 9999n 10599n
+let k = 0
+while k lt 6
+  let ta = hold_from[k]
+  let tb = hold_to[k]
+  meas tran high max v(type) from=ta to=tb > /dev/null
+  meas tran low min v(type) from=ta to=tb > /dev/null
+  let type_stray = type_stray + ((high - low) gt runt)
+  let k = k + 1
+end
+let type_faults = type_faults + type_stray
+
 * STEERING OVERLAPS
 let live = v(en) gt vh
 let order_faults = order_faults + vecmax(live and (v(rpn) lt vh) and (v(rqn) lt vh))
@@ -430,6 +480,8 @@ let order_margin_ns = margin*1e9
 echo "order_faults = $&order_faults"
 echo "type_faults = $&type_faults"
 echo "state_faults = $&state_faults"
+echo "latch_runts = $&latch_runts"
+echo "type_stray = $&type_stray"
 echo "order_margin_ns = $&order_margin_ns"
 if blank_max gt 0
   echo "blank_ns = $&blank_ns"

@@ -151,6 +151,110 @@ mechanism was not caught in a waveform.
   ff_1v98_125c. Each pair now reads the other through a buffer, which gives at least
   0.09 ns of margin at every corner.
 
+TYPE flop flipped inside one time step
+--------------------------------------
+
+The crossing run of convert at ff_1v98_125c_rchigh gave t_valid_us 20.16 and
+valid_from_pair 5, with TYPE rising 1.2 ns before the U-to-D edge of pair 4 (14.33 us).
+A rerun of that design (e65ace5) gave the same 20.159 us and pair 5. On the present
+design convert at that corner gave 6.87 us and pair 2. Debug copies of convert on the
+old design did not fail either with a 1 ns step limit, or with the 5 ns limit in one
+run without the stop and resume steps.
+
+A debug copy of convert on the old design that keeps the 2 us stop and resume steps, and
+so the same time points, saved the nodes of Xtype. Between two time points 0.24 ns apart
+the master node of the flop (a_543_47) fell from 1.98 to 0.42 V and TYPE followed, while
+CLK_N (state), D (sel) and RESET_B stayed at their rails and the master's input gate was
+off. No device drives that node there, so the circuit did not move it. The step before was
+1.25 ns long, with the comparator output starting its fast edge, and the Newton
+solution of the next point landed in the other stable state of the master latch. The
+truncation check did not reject it, because the charge moved on a node of about 1 fF is
+near 1.5 fC (estimated from the node's devices), below ngspice's default CHGTOL of
+10 fC.
+
+- The same debug copy with ``.option chgtol=1e-16`` kept every TYPE edge in place, but
+  took 15.3 minutes against 4.1 and 78,000 time points against 22,000. With
+  ``chgtol=1e-15`` it also kept them, in 10.4 minutes and 47,000 points. A clean run
+  proves little for a numerical flip, and neither cost fits the CI time as it stands.
+- The earlier cases of "Wrong pair type after a decision edge" look alike (TYPE rising
+  just before a U-to-D edge, a floor that disagrees with TYPE) but were not rerun.
+- convert, spread and supply still run with the default CHGTOL, so a stored bit of the
+  phase logic can still flip in those benches. phase_sequence now counts TYPE edges
+  outside their window and would show such a flip there.
+
+PHASE latch armed by the blanking
+---------------------------------
+
+The failure above was not in the circuit, but the debug copies of convert (1 ns step
+limit) showed how little held the PHASE latch against the comparator. Most flips drive
+the comparator to the wrong side for 0.6 to 1.5 ns, starting 2.5 to 5 ns after the latch
+closed, and the latch reopened after eight ring periods whatever CMP was doing then.
+comparator_recovery allows 20 ns, while the blanking is 19.6 ns at ff_1v98_125c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - state to latch closed
+     - Latch closed to CMP wrong
+     - CMP right to latch open
+     - Blanking
+   * - ff_1v98_125c_rchigh
+     - 0.17 to 0.26 ns
+     - 2.63 ns
+     - 15.3 ns
+     - 19.6 ns
+   * - ff_1v98_125c
+     - 0.17 to 0.26 ns
+     - 2.47 ns
+     - 15.4 ns
+     - 19.6 ns
+   * - tt_1v80_27c
+     - 0.20 to 0.35 ns
+     - 3.25 ns
+     - 19.3 ns
+     - 25.0 ns
+   * - ss_1v62_m40c
+     - 0.30 to 0.62 ns
+     - 4.61 ns
+     - 30.0 ns
+     - 41.7 ns
+
+The latch now sets from CMP only while settled says U and clears only while settled says
+D, so a comparator that turns back after its decision has nothing to undo. settled takes
+up0 at the end of the ring count only once CMP agrees with state, so the blanking lasts
+until the comparator has recovered. phase_sequence got two new cases to show it: CMP
+stays on the wrong side for 95 ns after two edges, and turns back 1 ns after two others.
+Runts of the latch output go into order_faults and stray TYPE edges into type_faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - phase_sequence, new cases, ss_1v62_m40c
+     - order_faults 20, type_faults 5 (6 runts, 4 stray TYPE edges)
+     - 0, 0
+   * - phase_sequence, ff_1v98_125c, latch_ns
+     - 0.349 ns
+     - 0.412 ns
+   * - phase_sequence, ff_1v98_125c, idd_off_na (VDDD)
+     - 74.7 nA
+     - 78.4 nA
+   * - convert, tt_1v80_27c, ratio_error_pct
+     - 0.973 %
+     - 0.985 %
+   * - convert, ff_1v98_125c_rchigh, t_valid_us and valid_from_pair
+     - 6.865 us, 2
+     - 6.866 us, 2
+
+The old design's run of the new cases also lost a measure (t_cmp), because its PHASE
+took extra edges, so signoff reports that run as not measured. phase_sequence after the
+change gave order_faults 0 and type_faults 0 at tt_1v80_27c, ss_1v62_m40c and
+ff_1v98_125c, with order_margin_ns 0.13, 0.094 and 0.09. The flip still starts one
+delay cell after the latch output, because the order margins were set with that cell.
+
 Comparator delay under mismatch
 -------------------------------
 
@@ -422,8 +526,9 @@ The misses are open:
 
 - ff_1v98_125c_rchigh, first_pair. TYPE rose 1.2 ns before the U-to-D edge of pair 4
   (14.33 us), so pair 4, a PTAT pair by its floor and its length (2.85 us), carries
-  the Vbe label and the first valid pair moves to pair 5. This is the same failure as
-  in "Wrong pair type after a decision edge" and lies in phase_logic.
+  the Vbe label and the first valid pair moves to pair 5. The TYPE flop flipped inside
+  one time step of the simulation (see "TYPE flop flipped inside one time step"), and
+  convert on the present design gave 6.87 us and pair 2 at this corner.
 - ss_1v62_m40c_rclow, floor_switch_drop (0.113 %), and ff_1v62_125c,
   floor_switch_drop_m (0.101 %). Both are floor switches of readout_core.
 - ff_1v62_125c, ramp_source_flatness. I_R falls by 0.38 % between 0.15 and 1.05 V.

@@ -7,7 +7,13 @@
 Xready EN RDY EN VSS VSS VDDD VDDD run sky130_fd_sc_hd__dlrtp_1 $ light internal load
 
 * PHASE LATCH
-Xlatch CMP open run VSS VSS VDDD VDDD state sky130_fd_sc_hd__dlrtp_1 $ light internal load
+* The latch can only move the way that ends the phase in progress. Once the blanking has
+* settled on U, CMP rising sets it through GATE, and once it has settled on D, CMP falling
+* clears it through RESET_B. A comparator that turns back right after its decision, or
+* during the flip, therefore meets a latch that has nothing to undo.
+Xset CMP settled VSS VSS VDDD VDDD set sky130_fd_sc_hd__and2_1 $ light internal load
+Xclear CMP settled run VSS VSS VDDD VDDD clearn sky130_fd_sc_hd__o21a_1 $ light internal load
+Xlatch VDDD set clearn VSS VSS VDDD VDDD state sky130_fd_sc_hd__dlrtp_1 $ light internal load
 Xphase state VSS VSS VDDD VDDD PHASE sky130_fd_sc_hd__buf_2 $ 20 fF pin load
 
 * MODE DECODE
@@ -16,9 +22,8 @@ Xdown0 state run VSS VSS VDDD VDDD down0 sky130_fd_sc_hd__and2_1 $ light interna
 
 * FLIP TAPS
 * Two delay cells per step: up1/down1, up3/down3, up5/down5 and up7/down7 start steps 1
-* to 4, one cell after the latch output so that the latch has closed first. The delay
-* cell is clkdlybuf4s50 because the ss model of dlygate4sd3 at -40 C is faster than
-* typical and leaks about 18 nA per cell.
+* to 4, one cell after the latch output. The delay cell is clkdlybuf4s50 because the ss
+* model of dlygate4sd3 at -40 C is faster than typical and leaks about 18 nA per cell.
 Xup1 up0 VSS VSS VDDD VDDD up1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.25 to 0.55 ns per cell
 Xup2 up1 VSS VSS VDDD VDDD up2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xup3 up2 VSS VSS VDDD VDDD up3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
@@ -35,9 +40,12 @@ Xdown6 down5 VSS VSS VDDD VDDD down6 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown7 down6 VSS VSS VDDD VDDD down7 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 
 * BLANKING
-* Every edge of up0 (release, U to D, D to U) closes the latch and starts a gated ring.
-* The ripple counter ends the blanking after eight ring periods by copying up0 into
-* settled, which also stops the ring and clears the counter.
+* Every edge of up0 (release, U to D, D to U) starts a gated ring. The ripple counter ends
+* the blanking after eight ring periods by copying up0 into settled, which also stops the
+* ring and clears the counter. That copy waits until CMP agrees with state, because the
+* flip drives the comparator to the wrong side for a few ns and a slow recovery would
+* otherwise end the new phase at once. Within the blanking, state and settled are either
+* both high or both low, so agree is set or not clearn.
 Xopen up0 settled VSS VSS VDDD VDDD open sky130_fd_sc_hd__xnor2_1 $ light internal load
 Xblank open VSS VSS VDDD VDDD blank sky130_fd_sc_hd__inv_1 $ light internal load
 Xring0 blank ring4 VSS VSS VDDD VDDD ring0 sky130_fd_sc_hd__nand2_1 $ light internal load
@@ -49,14 +57,15 @@ Xcount0 ring4 count0n blank VSS VSS VDDD VDDD count0 count0n sky130_fd_sc_hd__df
 Xcount1 count0n count1n blank VSS VSS VDDD VDDD count1 count1n sky130_fd_sc_hd__dfrbp_1 $ same
 Xcount2 count1n count2n blank VSS VSS VDDD VDDD count2 count2n sky130_fd_sc_hd__dfrbp_1 $ same
 Xcount3 count2n count3n blank VSS VSS VDDD VDDD count3 count3n sky130_fd_sc_hd__dfrbp_1 $ same
-Xsettled count3 up0 run VSS VSS VDDD VDDD settled sky130_fd_sc_hd__dfrtp_1 $ light internal load
+Xagree set clearn VSS VSS VDDD VDDD agree sky130_fd_sc_hd__or2b_1 $ light internal load
+Xsettleck count3 agree VSS VSS VDDD VDDD settle_clock sky130_fd_sc_hd__and2_1 $ light internal load
+Xsettled settle_clock up0 run VSS VSS VDDD VDDD settled sky130_fd_sc_hd__dfrtp_1 $ light internal load
 
 * RAMP STEERING
 * A plate switch opens only once the dump switch is on, and the dump switch opens only
 * once a plate switch is on, so I_R is never left floating. The steering starts from
-* up1 and down1, one delay cell after the latch output, because moving I_R to the dump
-* pulls the ramp plate down by a fraction of a mV, and the comparator, only s*t_d past
-* its threshold, must not see that while the latch is still transparent.
+* up1 and down1. The latch no longer needs that cell, but the order margins and the
+* pair figures were measured with it.
 Xpidle up1 up7 VSS VSS VDDD VDDD pidle sky130_fd_sc_hd__nand2_1 $ light internal load
 Xqidle down1 down7 VSS VSS VDDD VDDD qidle sky130_fd_sc_hd__nand2_1 $ light internal load
 Xrdn pidle qidle RPN RQN VSS VSS VDDD VDDD RDN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
@@ -125,6 +134,9 @@ Cwdown3 down3 VSS 3f
 Cwdown5 down5 VSS 3f
 Cwdown7 down7 VSS 2f
 Cwopen open VSS 2f
+Cwset set VSS 1f
+Cwclearn clearn VSS 1f
+Cwagree agree VSS 1f
 Cwblank blank VSS 2f
 Cwring4 ring4 VSS 2f
 Cwsettled settled VSS 1f
