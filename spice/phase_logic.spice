@@ -7,7 +7,13 @@
 Xready EN RDY EN VSS VSS VDDD VDDD run sky130_fd_sc_hd__dlrtp_1 $ light internal load
 
 * PHASE LATCH
-Xlatch CMP open run VSS VSS VDDD VDDD state sky130_fd_sc_hd__dlrtp_1 $ light internal load
+* The latch can only move the way that ends the phase in progress. Once the blanking has
+* settled on U, CMP rising sets it through GATE, and once it has settled on D, CMP falling
+* clears it through RESET_B. A comparator that turns back right after its decision, or
+* during the flip, therefore meets a latch that has nothing to undo.
+Xset CMP settled VSS VSS VDDD VDDD set sky130_fd_sc_hd__and2_1 $ light internal load
+Xclear CMP settled run VSS VSS VDDD VDDD clearn sky130_fd_sc_hd__o21a_1 $ light internal load
+Xlatch VDDD set clearn VSS VSS VDDD VDDD state sky130_fd_sc_hd__dlrtp_1 $ light internal load
 Xphase state VSS VSS VDDD VDDD PHASE sky130_fd_sc_hd__buf_2 $ 20 fF pin load
 
 * MODE DECODE
@@ -16,9 +22,8 @@ Xdown0 state run VSS VSS VDDD VDDD down0 sky130_fd_sc_hd__and2_1 $ light interna
 
 * FLIP TAPS
 * Two delay cells per step: up1/down1, up3/down3, up5/down5 and up7/down7 start steps 1
-* to 4, one cell after the latch output so that the latch has closed first. The delay
-* cell is clkdlybuf4s50 because the ss model of dlygate4sd3 at -40 C is faster than
-* typical and leaks about 18 nA per cell.
+* to 4, one cell after the latch output. The delay cell is clkdlybuf4s50 because the ss
+* model of dlygate4sd3 at -40 C is faster than typical and leaks about 18 nA per cell.
 Xup1 up0 VSS VSS VDDD VDDD up1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.25 to 0.55 ns per cell
 Xup2 up1 VSS VSS VDDD VDDD up2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xup3 up2 VSS VSS VDDD VDDD up3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
@@ -35,11 +40,15 @@ Xdown6 down5 VSS VSS VDDD VDDD down6 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 Xdown7 down6 VSS VSS VDDD VDDD down7 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same
 
 * BLANKING
-* Every edge of up0 (release, U to D, D to U) closes the latch until settled, a copy of
-* up0 delayed by an RC of about 40 ns, catches up with it. An RC holds the blanking
-* with a single slow edge, where a gated ring and counter toggled some eighty times per
-* flip.
-Xopen up0 settled VSS VSS VDDD VDDD open sky130_fd_sc_hd__xnor2_1 $ light internal load
+* Every edge of up0 (release, U to D, D to U) starts an RC of about 40 ns, which makes
+* delayed, a slow copy of up0. An RC holds the blanking with one slow edge, where a
+* gated ring and counter toggled some eighty times per flip. The blanking ends when
+* settled takes the new value of delayed, and that waits until CMP agrees with state,
+* because the flip drives the comparator to the wrong side for a few ns and a slow
+* recovery would otherwise end the new phase at once. Within the blanking, state and
+* settled are either both high or both low, so agree is set or not clearn. settled is
+* clocked only while it differs from delayed, so CMP agreeing in mid-phase clocks nothing.
+Xopen up0 settled VSS VSS VDDD VDDD open sky130_fd_sc_hd__xnor2_1 $ observed by the bench only
 Xbdrive up0 VSS VSS VDDD VDDD bdrive sky130_fd_sc_hd__inv_1 $ drives the RC
 XRB1 bdrive rb1 VSS sky130_fd_pr__res_high_po w=0.69 l=104 $ 50 kohm, four make 200 kohm
 XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.69 l=104 $ same
@@ -48,14 +57,17 @@ XRB4 rb3 rbc VSS sky130_fd_pr__res_high_po w=0.69 l=104 $ same
 XCB rbc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 28 ns to half of VDDD at typical
 Xbsense rbc VSS VSS VDDD VDDD bsense sky130_fd_sc_hd__inv_1 $ slow input, sharpened below
 Xbsharp bsense VSS VSS VDDD VDDD bsharp sky130_fd_sc_hd__inv_1 $ light internal load
-Xsettled bsharp VSS VSS VDDD VDDD settled sky130_fd_sc_hd__inv_1 $ light internal load
+Xdelayed bsharp VSS VSS VDDD VDDD delayed sky130_fd_sc_hd__inv_1 $ light internal load
+Xagree set clearn VSS VSS VDDD VDDD agree sky130_fd_sc_hd__or2b_1 $ light internal load
+Xpending delayed settled VSS VSS VDDD VDDD pending sky130_fd_sc_hd__xor2_1 $ light internal load
+Xsettleck pending agree VSS VSS VDDD VDDD settle_clock sky130_fd_sc_hd__and2_1 $ light internal load
+Xsettled settle_clock up0 run VSS VSS VDDD VDDD settled sky130_fd_sc_hd__dfrtp_1 $ up0 has been stable for the RC delay
 
 * RAMP STEERING
 * A plate switch opens only once the dump switch is on, and the dump switch opens only
 * once a plate switch is on, so I_R is never left floating. The steering starts from
-* up1 and down1, one delay cell after the latch output, because moving I_R to the dump
-* pulls the ramp plate down by a fraction of a mV, and the comparator, only s*t_d past
-* its threshold, must not see that while the latch is still transparent.
+* up1 and down1. The latch no longer needs that cell, but the order margins and the
+* pair figures were measured with it.
 Xpidle up1 up7 VSS VSS VDDD VDDD pidle sky130_fd_sc_hd__nand2_1 $ light internal load
 Xqidle down1 down7 VSS VSS VDDD VDDD qidle sky130_fd_sc_hd__nand2_1 $ light internal load
 Xrdn pidle qidle RPN RQN VSS VSS VDDD VDDD RDN sky130_fd_sc_hd__a22oi_1 $ 3 fF gate
@@ -126,6 +138,10 @@ Cwdown3 down3 VSS 3f
 Cwdown5 down5 VSS 3f
 Cwdown7 down7 VSS 2f
 Cwopen open VSS 2f
+Cwset set VSS 1f
+Cwclearn clearn VSS 1f
+Cwagree agree VSS 1f
+Cwpending pending VSS 1f
 Cwsettled settled VSS 1f
 Cwpidle pidle VSS 1f
 Cwqidle qidle VSS 1f
