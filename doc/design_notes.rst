@@ -631,3 +631,99 @@ the simulation went into the blanking.
   landing on the Vbe floor. The first-pair flag was clocked by the same tap as SEL
   (down5), and its change reached SEL's input through Xnext inside SEL's hold window.
   The flag is now clocked by down7.
+
+Plate balance capacitor
+-----------------------
+
+A pair lasts [2C(Vcm - L) + C_Q(...) + C_P(...) + Vos(C_P - C_Q)]/I_R, so the
+comparator offset drops out only if P and Q carry the same capacitance to AC ground in
+the phase where each ramps. Q carries XCQC (38 fF to QC, which is driven) and, in D
+phases, the comparator's negative input INN. P carried neither. Debug runs of the
+spread deck at tt_1v80_27c without mismatch, with a 10 mV source in series with the
+input-pair gates on INN, gave these ratio changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added from P to VSS
+     - Ratio change
+   * - none
+     - +0.075 %
+   * - 45 fF
+     - +0.040 %
+   * - 100 fF
+     - +0.006 %
+
+Mismatch runs by block gave spread shares of 0.074 % (comparator) and 0.058 %
+(readout core), most of it this offset term.
+
+- XCPB, a 6.8 um square cap_mim_m3_1 (98 fF typical), now ties P to VSS with its top
+  plate on P and its bottom plate on VSS.
+- It sits under XCAPB, where the P riser crosses its top plate contact in metal4. Its
+  bottom plate strip drops in metal4 to the VSS track. The capacitor row moved up by
+  7.4 um to make room, and the core grew from 58.2 x 56.4 um (3283 um2) to 58.2 x
+  63.8 um (3712 um2).
+
+Magic counts metal4 over a MIM as metal3 to metal4 overlap, and on XCPB that overlap
+lands between P and VSS, where plate_balance counts it as wiring. With the generator's
+full top plate contact and a short metal4 stub from the riser, the extraction gave P
+27.6 fF against Q 20.9 fF (27.6 %). With the contact cut to a 0.32 um strip (ccov +5)
+on the line of the riser, a 0.3 um riser, and one more micron between the bottom
+plates of XCPB and XCAPB, ``signoff run signoff/readout_core.toml`` passed with DRC
+clean, LVS matched (28 devices), plate_balance 9.5 % (6.5 % before) and the planted
+layout fault caught by lvs. The margin on that row is now small.
+
+Extracted to VSS, P is 23.3 fF, Q 21.2 fF, INN 6.2 fF, IR 1.7 fF and QC 1.3 fF
+(21.7, 20.4, 6.2, 1.7 and 1.3 fF before). Q gained 0.8 fF from its longer riser.
+
+The whole-circuit benches on the extracted core, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Before
+     - After
+   * - convert, tt_1v80_27c
+     - ratio_error_pct
+     - 0.824
+     - 1.121
+   * - convert, tt_1v80_27c
+     - t_valid_us
+     - 5.223
+     - 5.402
+   * - convert, ss_1v62_m40c
+     - ratio_error_pct
+     - 0.647
+     - 0.592
+   * - convert, ss_1v62_m40c
+     - t_valid_us
+     - 6.615
+     - 6.896
+   * - switch_drop, tt_1v80_27c
+     - e_drop_pct
+     - 0.0078
+     - 0.0078
+   * - switch_drop, tt_1v80_27c
+     - m_drop_pct
+     - 0.0263
+     - 0.0265
+   * - supply, tt_1v80_27c
+     - shift_c
+     - 0.164 C
+     - 0.363 C
+
+At tt_1v80_27c X rose from 13.468 to 13.566 (+0.73 %), while the Vbe swing that the
+reference ratio takes rose from 694.4 to 701.4 mV (+1.0 %), so the ratio error grew by
+0.30 %. At ss_1v62_m40c X rose by 0.76 % and the Vbe swing by 0.69 %, and the error fell
+by 0.06 %. The larger swing fits "Settling of M after the PTAT-to-Vbe flip": the leg in
+a Vbe U phase carries I_R less the share that charges P, and that share grew with XCPB
+(inferred, not separated in a run). t_valid_us grew by 0.18 us at tt_1v80_27c and 0.28
+us at ss_1v62_m40c with the longer pairs. The offset runs above were not repeated on the
+new core, and spread, current and the ff corner were not rerun.
+
+The supply shift at tt_1v80_27c more than doubled. X was 13.454, 13.467 and 13.460 at
+1.62, 1.80 and 1.98 V before, and 13.572, 13.566 and 13.543 after, so it now falls with
+the supply by 0.21 %. No run separated the cause. supply at ss_1v62_m40c, which gave the
+worst shift before (0.500 C), was not rerun and is the next run to make.

@@ -34,6 +34,10 @@ set cap_w 25
 set cap_l 25
 set cancel_w 4.2          ;# XCQC
 set cancel_l 4.2
+set balance_w 6.8         ;# XCPB
+set balance_l 6.8
+set balance_cover +5      ;# top plate contact, percent of the width, at the west edge
+set mim_clear 1.34        ;# other metal3 to a MIM plate
 
 # OUTPUT
 set out_dir build/layout
@@ -340,7 +344,11 @@ set cap_gap 2.0
 set cap_half_w 13.43
 set cap_half_h 12.7
 set route_w 1.0
-set cap_base [expr {$channel_top + 2.0}]
+set balance_y [expr {$channel_top + 0.2 + $mim_clear + $balance_l / 2.0}]
+# The P riser steps to metal3 a micron above the clearance of XCPB, which keeps the
+# bottom plate of XCAPB (P) further from that of XCPB (VSS).
+set p_step_y [expr {$balance_y + $balance_l / 2.0 + $mim_clear + 1.2}]
+set cap_base [expr {$p_step_y - 1.5}]
 set cap_y [expr {$cap_base + $route_w + 1.0 + $cap_half_h}]
 set cap_center [expr {($row_right) / 2.0}]
 set cap_a_x [expr {$cap_center - $cap_half_w - $cap_gap / 2.0}]
@@ -405,9 +413,30 @@ set qc_x [expr {$cancel_x - $cancel_half_w - 0.25}]
 rect m3 [expr {$qc_x - 0.25}] [expr {$cancel_y - 0.25}] \
     [expr {$cancel_x - $cancel_half_w + 0.1}] [expr {$cancel_y + 0.25}]
 
+# BALANCE CAPACITOR
+# XCPB sits under XCAPB with its top plate contact on the line of the P riser, which
+# passes over it in metal4. Magic counts metal4 over a MIM as metal3 to metal4 overlap,
+# here from P to VSS, so the contact is a narrow strip at the west edge and the riser
+# is of minimum width. The bottom plate strip faces out and drops in metal4 to the VSS
+# track.
+set balance_half_w [expr {$balance_w / 2.0 + 0.93}]
+set contact_w [expr {($balance_w - 0.4) * abs($balance_cover) / 100.0}]
+set balance_x [expr {$p_riser_x + 0.73 + $balance_w / 2.0 - 0.2 - $contact_w / 2.0}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $balance_w l $balance_l \
+    ccov $balance_cover
+select cell scratch
+set balance_cell [instance list celldef]
+delete
+place $balance_cell XCPB $balance_x $balance_y
+set strip_x [expr {$balance_x + $balance_half_w - 0.22}]
+track_point VSS $strip_x
+via3 $strip_x $vss_y
+rect m4 [expr {$strip_x - 0.2}] $vss_y [expr {$strip_x + 0.2}] $balance_y
+
 # Plate risers
-# The Q riser climbs in metal4 to the Q route. The P riser crosses the channel in
-# metal4 and drops to metal3 below the Q route to reach the bottom plate of XCAPB.
+# The Q riser climbs in metal4 to the Q route. The P riser crosses the channel and
+# XCPB in metal4 and drops to metal3 to reach the bottom plate of XCAPB.
 set cap_bottom [expr {$cap_y - $cap_half_h}]
 set q_y [dict get $track_y Q]
 set q_riser_x [lindex [lsort -real [dict get $track_points Q]] 0]
@@ -419,9 +448,8 @@ set p_y [dict get $track_y P]
 if {$p_riser_x < $cap_b_x - $cap_half_w + 0.5} {
     error "P riser at $p_riser_x misses XCAPB"
 }
-set p_step_y [expr {$q_route_y - 1.0}]
 via3 $p_riser_x $p_y
-rect m4 [expr {$p_riser_x - 0.25}] $p_y [expr {$p_riser_x + 0.25}] $p_step_y
+rect m4 [expr {$p_riser_x - 0.15}] $p_y [expr {$p_riser_x + 0.15}] $p_step_y
 via3 $p_riser_x $p_step_y
 rect m3 [expr {$p_riser_x - 0.25}] $p_step_y [expr {$p_riser_x + 0.25}] [expr {$cap_bottom + 0.5}]
 

@@ -44,6 +44,11 @@ XQEPDE E QE E VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd
 * puts back the same charge from a capacitor, whatever VDD is.
 XCQC Q QC sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF, scaled with the width of XQEN
 
+* PLATE BALANCE
+* XCPB balances XCQC and INN on Q to AC ground, so the comparator offset cancels
+* over a pair.
+XCPB P VSS sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ 98 fF with its edge, bottom plate on VSS
+
 * PLATE P TO VCM
 * Its drop during D is constant and does not enter the swing, and P moves only a few mV
 * when it closes, so minimum devices settle it well inside the flip.

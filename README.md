@@ -43,6 +43,8 @@ worst value over the corners is given. The floor switches were widened after tha
 The two floor switch rows and the layout table below come from switch_drop and
 `signoff run signoff/readout_core.toml` rerun on the new core, and the other figures
 predate the change (doc/design_notes.rst gives convert and supply before and after).
+The plate balance capacitor XCPB was added after that, and the layout table below
+comes from the rerun with it.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
@@ -81,16 +83,16 @@ The readout core is drawn (layout/readout_core.tcl, picture in
 doc/readout_core_layout.png), signed off alone by `signoff run
 signoff/readout_core.toml`, and simulated from its extraction in every bench of
 signoff/rumble_flip.toml that holds it. The other blocks are schematics with estimated
-wire loads. Figures from `signoff run signoff/readout_core.toml` after the floor
-switches were widened.
+wire loads. Figures from `signoff run signoff/readout_core.toml` after the plate
+balance capacitor XCPB (98 fF from P to VSS) was added.
 
 | Item | Figure |
 |---|---|
-| Cell | 58.2 x 56.4 um, 3283 um2 |
+| Cell | 58.2 x 63.8 um, 3712 um2 |
 | DRC, KLayout deck and Magic | no violation |
-| LVS | 27 devices and 32 ports match |
-| plate_balance (P and Q to VSS, project row, limit 10 %) | 6.5 % |
-| Extracted to VSS | P 21.7 fF, Q 20.4 fF, INN 6.2 fF, IR 1.7 fF, QC 1.3 fF |
+| LVS | 28 devices and 32 ports match |
+| plate_balance (P and Q to VSS, project row, limit 10 %) | 9.5 % |
+| Extracted to VSS | P 23.3 fF, Q 21.2 fF, INN 6.2 fF, IR 1.7 fF, QC 1.3 fF |
 | Extracted P to Q, beside the 2.5 pF capacitor | 115.5 fF |
 | Planted fault cap_halves_same_turn | caught by lvs |
 
