@@ -72,10 +72,10 @@ test or run that covers it.
        charge sharing moves P - Q about 11 mV the wrong way, so it can re-trip and
        lock into short D phases.
      - serious
-     - PHASE passes through a latch that is closed for a blanking interval after
-       every edge, longer than the flip sequence. The flip sequence starts one delay
-       cell after the latch output, so the latch has closed before any switch moves,
-       and the comparator input switches move inside the blanking.
+     - PHASE passes through a latch that can only move the way that ends the phase
+       in progress, and is armed for the next edge only after a blanking interval
+       (an RC of about 40 ns, longer than the flip sequence) and once CMP agrees with
+       it. The comparator input switches move inside the blanking.
      - phase_sequence (a CMP glitch inside the blanking is ignored); convert at
        every corner; spread, whose samples carry both signs of offset
    * - 8
@@ -130,7 +130,7 @@ test or run that covers it.
        does not move with the supply. X moved 0.9 % from 1.62 to 1.98 V (1.52 to
        1.57 C).
      - serious
-     - The Q-side nmos dummy is gone. A 27 fF MIM from Q to QC puts the fixed charge
+     - The Q-side nmos dummy is gone. A MIM from Q to QC (38 fF) puts the fixed charge
        back in every PTAT D phase, after P is on VCM. QC steps to a pnp rail set by
        one unit current (floor_cancel), so the step follows no supply.
      - supply at every corner (supply_sensitivity); phase_sequence (QED falls after P
@@ -162,19 +162,56 @@ test or run that covers it.
      - None needed. All 30 samples start within 2.67 us at ss_1v62_m40c.
      - bias_start with 30 samples (project row bias_startup_mismatch)
    * - C6
-     - Crossing corners (make crossings, before C1 to C3): at ff, 1.98 V, 125 C with
-       R and C high, TYPE rose 1.2 ns before a U-to-D edge and pair 4 was labelled
-       Vbe, so first_pair read 20.2 us. Floor switch drop 0.113 % at ss with R and C
-       low, M switch drop 0.101 % and I_R flatness 0.38 % at ff, 1.62 V, 125 C.
+     - Crossing corners (make crossings, before C1 to C3): floor switch drop 0.113 %
+       at ss, 1.62 V, -40 C with R and C low, and M switch drop 0.101 % at ff, 1.62 V,
+       125 C, against 0.1 %.
      - serious
-     - The floor switches were widened (XQEN 48 um, XQM 3 um), and switch_drop gave
-       0.083 % and 0.067 % at those corners. The TYPE race and the I_R flatness are
-       not fixed yet. The TYPE race is the one in the design notes under wrong pair
-       type after a decision edge.
-     - make crossings; listed on the pending list (crossing_runs)
+     - XQEN 48 um with its dummy at 24 um, XQM 3 um, XCQC scaled to 38 fF. switch_drop
+       gave 0.083 % and 0.067 % at those corners.
+     - switch_drop at every corner (floor_switch_drop, floor_switch_drop_m) and at ff
+       with 1.62 V (floor_switch_drop_m_low_supply); make crossings for the R and C
+       crossing, which the three corners cannot reach
    * - C7
      - A steering order that moves I_R from plate to plate joins P and Q across the
        capacitor (finding 3).
      - serious
      - Planted as a fault: the Q steering switch reads the first flip tap twice.
      - [[fault]] plate_to_plate_steering, caught by flip_order at every corner
+   * - C8
+     - Crossing corners: I_R fell 0.38 % from 0.15 to 1.05 V at ff, 1.62 V, 125 C,
+       because the grounded-gate cascodes left their sources one Vsg above VSS.
+     - serious
+     - The cascode gates take CB, one unit through a replica cascode into 2.5 R, which
+       rises as the cascode threshold falls. The cascodes are 8 x 2 um. 0.020 % at that
+       corner.
+     - source_flat at every corner (ramp_source_flatness) and at ff with 1.62 V
+       (ramp_source_flatness_low_supply); opamp_ac at ff with 1.62 V
+       (opamp_phase_margin_low_supply), where the larger cascodes cost 2 degrees
+   * - C9
+     - Crossing corners: at ff, 1.98 V, 125 C with R and C high, TYPE rose 1.2 ns
+       before a U-to-D edge and pair 4 was labelled Vbe, so first_pair read 20.2 us.
+     - serious
+     - Not a circuit fault. A waveform of the old design showed a node of the TYPE flop
+       flip inside one 0.24 ns time step with its clock, data and reset at their rails.
+       Every run now uses gear integration with a 1 ns step limit. The PHASE latch can
+       only move the way that ends the phase in progress, and the blanking ends only
+       once CMP agrees with it.
+     - phase_sequence (latch_runts and type_stray, in flip_order and pair_labels) at
+       every corner, with CMP held on the wrong side for 95 ns and turning back after
+       1 ns; convert at every corner (first_pair_counted); make crossings
+   * - C10
+     - spread, 30 samples: 0.12 % after C2. Mismatch in one block at a time gave 0.074 %
+       (comparator), 0.058 % (readout core) and 0.047 % (bias). A 10 mV input offset
+       moved the ratio by 0.075 %, because Q carries XCQC and INN in D phases while P
+       carries neither in U phases, so the offset term Vos(C_P - C_Q) stays in a pair.
+     - serious
+     - XCPB, 98 fF from P to VSS, balances the plates. The same 30 samples with 100 fF
+       on P gave 0.062 %.
+     - spread (ratio_spread)
+   * - C11
+     - phase_sequence at ss, -40 C: the first-pair flag and SEL were clocked by the same
+       tap, and the flag reached SEL's input inside its hold window. SEL took 30 ns to
+       resolve and chose the Vbe floor for pair 2.
+     - serious
+     - The flag is clocked two cells later (down7).
+     - phase_sequence at every corner (pair_labels)
