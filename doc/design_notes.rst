@@ -899,15 +899,29 @@ half a turn from it, so that the two top-plate routes on metal4 map onto each ot
   both phases and does not enter T_be/T_ptat.
 - plate_load (signoff/readout_core.toml) reads the extracted netlist and holds the P
   and Q loads to VSS within 10 % of each other. With the Q-side dummies gone and the
-  cancel capacitor XCQC beside the Q route, the balance was 7.9 %, and 6.5 % after the
-  floor switches were widened.
+  cancel capacitor XCQC beside the Q route, the balance was 7.9 %, 6.5 % after the
+  floor switches were widened, and 9.5 % with XCPB.
 
-| Net | Extracted to VSS | Schematic estimate before the layout |
-|---|---|---|
-| P | 21.7 fF | 20 fF (CBOTP, CWP) |
-| Q | 20.4 fF | 20 fF (CBOTQ, CWQ) |
-| INN | 6.2 fF | 2 fF |
-| IR | 1.7 fF | 3 fF |
+Extracted loads with XCPB drawn, from ``signoff run signoff/readout_core.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted to VSS
+     - Schematic estimate before the layout
+   * - P
+     - 23.3 fF
+     - 20 fF (CBOTP, CWP)
+   * - Q
+     - 21.2 fF
+     - 20 fF (CBOTQ, CWQ)
+   * - INN
+     - 6.2 fF
+     - 2 fF
+   * - IR
+     - 1.7 fF
+     - 3 fF
 
 Blanking timer and simulation time
 ----------------------------------
