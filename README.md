@@ -34,48 +34,49 @@ sky130_fd_sc_hd cells for the phase logic.
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
 project). Rows not met or not built stand in signoff/pending with their figures.
 
-The figures below are from `bash .ci/run` in a clean clone on 2026-12-23 (29.5 minutes
-on 8 cores), in which `signoff run signoff/rumble_flip.toml` ended in SIGNOFF OPEN and
-`signoff run signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair,
-switches, split capacitor) was simulated from its extracted layout in every bench that
-holds it, and every other block from its schematic with estimated wire loads. The
-worst value over the corners is given. The floor switches were widened after that run.
-The two floor switch rows and the layout table below come from switch_drop and
-`signoff run signoff/readout_core.toml` rerun on the new core, and the other figures
-predate the change (doc/design_notes.rst gives convert and supply before and after).
-The plate balance capacitor XCPB was added after that, and the layout table below
-comes from the rerun with it.
+The figures below are from `make check` on commit a8be7af on 2026-12-23 (21 minutes
+on 8 cores), in which `signoff run signoff/rumble_flip.toml` ended in SIGNOFF OPEN
+(only the rows of the model and the controller open) and `signoff run
+signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair, switches,
+split capacitor, cancel and balance capacitors) was simulated from its extracted layout
+in every bench that holds it, and every other block from its schematic with estimated
+wire loads. The worst value over the corners is given.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-| first_pair | <= 10 us | 6.58 us | ss_1v62_m40c | met (extracted core) |
-| supply_current | <= 40 uA | 24.9 uA | tt_1v80_27c | met |
+| first_pair | <= 10 us | 6.92 us | ss_1v62_m40c | met (extracted core) |
+| supply_current | <= 40 uA | 24.8 uA | tt_1v80_27c | met |
 | powerdown_current | <= 1 uA | 0.0068 uA | ff_1v98_125c | met |
-| ratio_spread | sigma/mean <= 0.1 % | 0.124 % | tt_1v80_27c, 30 samples | pending (extracted core) |
-| supply_sensitivity | <= 1.0 C | 0.58 C | ss_1v62_m40c, 27 C | met |
-| opamp_phase_margin | >= 55 deg | 62.3 deg | ff_1v98_125c, 27 C | met (schematic) |
+| ratio_spread | sigma/mean <= 0.1 % | 0.059 % | tt_1v80_27c, 30 samples | met (extracted core) |
+| supply_sensitivity | <= 1.0 C | 0.59 C | ff_1v98_125c, 27 C | met (0.34 C tt, 0.07 C ss) |
+| opamp_phase_margin | >= 55 deg | 60.5 deg | ff_1v98_125c, 27 C | met (schematic) |
 | inaccuracy | <= 2.0 C | not built | | pending (model) |
 | inaccuracy_stretch | <= 1.5 C | not built | | stretch, printed only |
 | model_agreement | <= 0.5 % | not built | | pending (model) |
-| function_typical | <= 2.0 % | 0.97 % | tt_1v80_27c | met |
-| function | <= 3.0 % | 1.21 % | ff_1v98_125c | met |
-| bias_startup | <= 5 us | 2.59 us | ss_1v62_m40c | met |
+| function_typical | <= 2.0 % | 1.16 % | tt_1v80_27c | met |
+| function | <= 3.0 % | 1.85 % | ff_1v98_125c | met |
+| bias_startup | <= 5 us | 2.61 us | ss_1v62_m40c | met |
 | logic_bench, logic_reset | 0 | not built | | pending (controller) |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | not built | | pending (controller) |
-| floor_switch_drop (project) | <= 0.1 % | 0.065 % | ss_1v62_m40c | met |
+| floor_switch_drop (project) | <= 0.1 % | 0.066 % | ss_1v62_m40c | met |
 | floor_switch_drop_m (project) | <= 0.1 % | 0.050 % | ff_1v98_125c | met |
+| floor_switch_drop_m_low_supply (project) | <= 0.1 % | 0.067 % | ff_1v98_125c at 1.62 V | met |
 | first_pair_counted (project) | pair <= 2 | 2 | every corner | met |
 | flip_order (project) | 0 | 0 | every corner | met |
 | pair_labels (project) | 0 | 0 | every corner | met |
-| comparator_delay_typical (project) | <= 10 ns | 5.29 ns | tt_1v80_27c | met |
-| comparator_delay (project) | <= 15 ns | 8.25 ns | ss_1v62_m40c, -40 C | met (every corner at -40, 27, 125 C) |
+| comparator_delay_typical (project) | <= 10 ns | 5.28 ns | tt_1v80_27c | met |
+| comparator_delay (project) | <= 15 ns | 8.23 ns | ss_1v62_m40c, -40 C | met (every corner at -40, 27, 125 C) |
 | comparator_recovery (project) | 1 | 1 | every corner and temperature | met |
-| ramp_source_flatness (project) | <= 0.05 % | 0.011 % | ff_1v98_125c | met |
-| bias_startup_mismatch (project) | <= 5 us | 2.66 us | ss_1v62_m40c, 30 samples | met |
+| ramp_source_flatness (project) | <= 0.05 % | 0.0050 % | ss_1v62_m40c | met |
+| ramp_source_flatness_low_supply (project) | <= 0.05 % | 0.020 % | ff_1v98_125c at 1.62 V | met |
+| opamp_phase_margin_low_supply (project) | >= 55 deg | 59.3 deg | ff_1v98_125c at 1.62 V, -40 C | met |
+| bias_startup_mismatch (project) | <= 5 us | 2.69 us | ss_1v62_m40c, 30 samples | met |
 
-Other figures of the same run at tt_1v80_27c: X = 13.45, T_be = 7.38 us, T_ptat =
-2.20 us, Vbe swing 694 mV, PTAT swing 205 mV. The planted steering fault
-(plate_to_plate_steering) was caught by flip_order, and the layout fault by lvs.
+Other figures of the same run at tt_1v80_27c: X = 13.56, T_be = 7.50 us, T_ptat =
+2.21 us, Vbe swing 701 mV, PTAT swing 204 mV. The planted steering fault
+(plate_to_plate_steering) was caught by flip_order, and the layout fault by lvs. The
+rows at 1.62 V on the ff corner hold the crossing of fast devices, 125 C and low supply
+(signoff/crossings/crossings.toml has it as ff_1v62_125c).
 
 ### Readout core layout
 
@@ -122,25 +123,26 @@ uses (make, tcl, tcllib) and needs nothing in HOME.
 
 ## Bench run times
 
-Wall time of each ngspice run in the same clean-clone run, with up to eight runs sharing
+Wall time of each ngspice run in the same `make check`, with up to eight runs sharing
 the eight cores, so it is close to the CPU time of a single-threaded run. The time per
 simulated microsecond is what the architecture's run-time budget (10 s/us) is held
-against.
+against. Every run uses gear integration, and the whole-circuit benches limit the step
+to 1 ns (doc/design_notes.rst, "Blanking timer and simulation time").
 
 | Bench | Runs | Time per run |
 |---|---|---|
-| convert | 3 corners | 315 to 412 s |
-| current | tt, ff | 223 to 344 s |
-| spread | 30 samples at tt | 189 s mean |
-| supply | 3 corners, 5 short conversions each | 745 to 784 s |
-| phase_sequence | 3 corners, and 3 more for the planted fault | 136 to 185 s |
-| comparator_delay | 3 corners at 3 temperatures, and tt alone | 12 to 18 s |
-| bias_start | 3 corners and 30 samples at ss | 2 to 5 s |
-| opamp_ac, switch_drop, source_flat | 3 corners (opamp_ac at 3 temperatures each) | a few seconds |
+| convert | 3 corners | 181 to 395 s |
+| current | tt, ff | 204 to 262 s |
+| spread | 30 samples at tt | 121 s mean |
+| supply | 3 corners, 5 short conversions each | 465 to 588 s |
+| phase_sequence | 3 corners, and 3 more for the planted fault | 55 to 65 s |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 10 to 13 s |
+| bias_start | 3 corners and 30 samples at ss | 2 to 3 s |
+| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | a few seconds |
 
-The supply bench is the longest single run and the 30-sample spread the largest CPU
-share. The whole CI took 29.5 minutes, at the 30-minute aim, so the next bench added
-must come with a shorter supply or spread run.
+The signoff run of signoff/rumble_flip.toml took 21 minutes (1183 s for the rows and
+67 s for the planted fault), nearly all of `make check`. The supply bench is the longest single run and ends last, because signoff
+starts the runs in the order of the rows, after the 30 spread samples.
 
 ## Layout of the project
 
