@@ -109,7 +109,7 @@ let floor_on = (r_qe + f_qen - abs(r_qe - f_qen))/2
 compose early values $&f_rst $&floor_on $&f_rpn $&r_rdn $&f_rpn $&f_edn
 compose late values $&floor_on $&f_rpn $&r_rdn $&r_open $&f_edn $&r_eln
 let gaps = late - early
-let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+let order_faults = order_faults + floor(length(gaps)*mean(gaps le 0) + 0.5)
 let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
 
 * U TO D EDGES
@@ -179,13 +179,13 @@ while k lt 5
   compose early values $&f_rdn $&r_rpn $&r_rpn $&old_off $&last_on $&f_rqn $&r_rdn
   compose late values $&r_rpn $&floor_off $&input_off $&first_on $&f_rqn $&r_rdn $&r_open
   let gaps = late - early
-  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let order_faults = order_faults + floor(length(gaps)*mean(gaps le 0) + 0.5)
   let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
   * old floor leg back before its switch opens, I_A dumped once I_R is on Q
   compose early values $&f_rdn $&leg_back $&leg_back $&f_rqn $&f_adn $&f_adn
   compose late values $&leg_back $&floor_off $&leg_free $&f_adn $&r_aln $&r_open
   let gaps = late - early
-  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let order_faults = order_faults + floor(length(gaps)*mean(gaps le 0) + 0.5)
   let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
 
   * floor select moves only here, after the floor switch has opened
@@ -199,7 +199,7 @@ while k lt 5
     compose early values $&floor_off $&t_sel
     compose late values $&t_sel $&r_open
     let gaps = late - early
-    let order_faults = order_faults + not (t_sel gt 0) + length(gaps)*mean(gaps le 0)
+    let order_faults = order_faults + not (t_sel gt 0) + floor(length(gaps)*mean(gaps le 0) + 0.5)
     let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
   else
     meas tran high max v(xdut.sel) from=ta to=tb > /dev/null
@@ -293,13 +293,13 @@ while k lt 5
   compose early values $&f_rdn $&r_rqn $&r_rqn $&old_off $&last_on $&f_rpn $&r_rdn
   compose late values $&r_rqn $&plate_off $&input_off $&first_on $&f_rpn $&r_rdn $&r_open
   let gaps = late - early
-  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let order_faults = order_faults + floor(length(gaps)*mean(gaps le 0) + 0.5)
   let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
   * I_A back before P leaves VCM, the new floor leg dumped once I_R is on P
   compose early values $&f_rdn $&f_aln $&f_aln $&f_rpn $&leg_dump $&leg_dump
   compose late values $&f_aln $&plate_off $&r_adn $&leg_dump $&leg_off $&r_open
   let gaps = late - early
-  let order_faults = order_faults + length(gaps)*mean(gaps le 0)
+  let order_faults = order_faults + floor(length(gaps)*mean(gaps le 0) + 0.5)
   let margin = (margin + vecmin(gaps) - abs(margin - vecmin(gaps)))/2
 
   * TYPE moves only here, at the edge that opens the pair
@@ -357,12 +357,13 @@ end
 * LATCH OUTPUT AND TYPE EDGES
 * A runt of the latch output that stays clear of half the supply still moves the flip
 * taps and clocks TYPE, so state must keep within a fifth of the supply of its rail
-* between edges. TYPE may only move in the 5 ns after a PHASE falling edge.
+* between edges. TYPE may only move in the 5 ns after a PHASE falling edge. Edge counts
+* from a mean are rounded, because the product left 1e-15 at some corners.
 let runt = 0.2*supply
 let state_high = v(xdut.state) gt vh
 let count = length(state_high)
 let step = state_high[1,count-1] - state_high[0,count-2]
-let state_edges = mean(abs(step)) * (count - 1)
+let state_edges = floor(mean(abs(step)) * (count - 1) + 0.5)
 let latch_runts = abs(state_edges - 10)
 let k = 0
 while k lt 6
@@ -383,7 +384,7 @@ let order_faults = order_faults + latch_runts
 let type_high = v(type) gt vh
 let count = length(type_high)
 let step = type_high[1,count-1] - type_high[0,count-2]
-let type_edges = mean(abs(step)) * (count - 1)
+let type_edges = floor(mean(abs(step)) * (count - 1) + 0.5)
 let type_stray = abs(type_edges - 4)
 compose hold_from values 503n 2410n 4310n 6210n 8110n 10010n
 compose hold_to values 2399n 4299n 6199n 8099n 9999n 10599n

@@ -436,7 +436,7 @@ fast devices with high R and C carry the smallest unit current where leakage is
 largest. The fast, hot corner at low supply keeps the fast corner's low R and C, so
 only the supply crosses.
 
-Figures of the one run of ``make crossings`` (a miss is marked with its limit).
+Figures of the first run of ``make crossings``, before the cancel capacitor and the comparator change (a miss is marked with its limit).
 opamp_ac ran at -40, 27 and 125 C at each corner, and its worst margin is given.
 
 .. list-table::
@@ -522,7 +522,7 @@ signoff also printed function_typical and comparator_delay_typical as missed at 
 slow crossings. Those rows are held at tt_1v80_27c only, and --corner puts each row at
 the corner given, so these are not misses.
 
-The misses are open:
+The misses of that run and what closed them:
 
 - ff_1v98_125c_rchigh, first_pair. TYPE rose 1.2 ns before the U-to-D edge of pair 4
   (14.33 us), so pair 4, a PTAT pair by its floor and its length (2.85 us), carries
@@ -546,6 +546,83 @@ The misses are open:
 
 The largest ratio error is 2.96 % at ss_1v62_m40c_rclow, inside the 3.0 % of
 function, where the phases are shortest (T_ptat 1.55 us) and the loop delay counts most.
+
+The second run of ``make crossings`` (12.5 minutes, two runs at a time) was made on the
+design of the README's results, with the wider floor switches, the cascode gate bias,
+the RC blanking with the armed latch, gear integration and XCPB. Every row was met at
+every crossing corner except function_typical at ss_1v62_m40c_rclow, which is held at
+tt_1v80_27c only. Its first run printed a flip_order and a pair_labels count of 1e-15
+at two corners, a rounding residue of the edge counts in phase_sequence, which now
+rounds them. The rerun of phase_sequence at those two corners gave 0 and 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_m40c_rctyp
+     - ff_1v62_125c
+     - ss_1v62_m40c_rclow
+     - ff_1v98_125c_rchigh
+   * - convert.t_valid_us
+     - 5.56
+     - 4.56
+     - 4.38
+     - 7.11
+   * - convert.valid_from_pair
+     - 2
+     - 2
+     - 2
+     - 2
+   * - convert.ratio_error_pct
+     - 1.49
+     - 1.55
+     - 2.56
+     - 1.04
+   * - phase_sequence.order_faults, type_faults
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - phase_sequence.order_margin_ns
+     - 0.128
+     - 0.13
+     - 0.131
+     - 0.09
+   * - bias_start.t_settle_us
+     - 2.17
+     - 1.87
+     - 1.82
+     - 2.61
+   * - opamp_ac.pm_deg, worst
+     - 66.1
+     - 59.3
+     - 61.6
+     - 68.4
+   * - switch_drop.e_drop_pct
+     - 0.072
+     - 0.010
+     - 0.083
+     - 0.005
+   * - switch_drop.m_drop_pct
+     - 0.020
+     - 0.067
+     - 0.020
+     - 0.046
+   * - comparator_delay.t_delay_ns, worst
+     - 7.40
+     - 5.35
+     - 6.54
+     - 5.94
+   * - source_flat.ir_flat_pct
+     - 0.0062
+     - 0.020
+     - 0.0083
+     - 0.0013
+
+At ff_1v98_125c_rchigh comparator_delay gave a rising delay of -13.4 ns and a falling
+one of 22.8 ns at 125 C, so the comparator there trips about 2.6 mV before the input
+crosses (slope 0.19 mV/ns). The offset cancels over a pair, and the mean of the two
+edges (4.7 ns) is the row's figure.
 
 Cascode gate bias
 -----------------
