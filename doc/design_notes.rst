@@ -551,7 +551,7 @@ The second run of ``make crossings`` (12.5 minutes, two runs at a time) was made
 design of the README's results, with the wider floor switches, the cascode gate bias,
 the RC blanking with the armed latch, gear integration and XCPB. Every row was met at
 every crossing corner except function_typical at ss_1v62_m40c_rclow, which is held at
-tt_1v80_27c only. Its first run printed a flip_order and a pair_labels count of 1e-15
+tt_1v80_27c only. The run first printed a flip_order and a pair_labels count of 1e-15
 at two corners, a rounding residue of the edge counts in phase_sequence, which now
 rounds them. The rerun of phase_sequence at those two corners gave 0 and 0.
 
