@@ -35,7 +35,8 @@ Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (
 project). Rows not met or not built stand in signoff/pending with their figures.
 
 The figures below are from `make check` on commit a8be7af on 2026-12-23 (21 minutes
-on 8 cores), in which `signoff run signoff/rumble_flip.toml` ended in SIGNOFF OPEN
+on 8 cores). `bash .ci/run` in a clean clone of commit 80ac7c0 with an empty HOME
+(21.0 minutes, exit 0) gave the same figure table. In both runs `signoff run signoff/rumble_flip.toml` ended in SIGNOFF OPEN
 (only the rows of the model and the controller open) and `signoff run
 signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair, switches,
 split capacitor, cancel and balance capacitors) was simulated from its extracted layout
