@@ -36,9 +36,9 @@ project). Rows not met or not built stand in signoff/pending with their figures.
 
 The figures below are from `make check` on commit a8be7af on 2026-12-23 (21 minutes
 on 8 cores). `bash .ci/run` in a clean clone of commit 80ac7c0 with an empty HOME
-(21.0 minutes, exit 0) gave the same figure table. In both runs `signoff run signoff/rumble_flip.toml` ended in SIGNOFF OPEN
-(only the rows of the model and the controller open) and `signoff run
-signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair, switches,
+(21.0 minutes, exit 0) gave the same figure table. In both runs `signoff run
+signoff/rumble_flip.toml` ended in SIGNOFF OPEN (only the rows of the model and the
+controller open) and `signoff run signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair, switches,
 split capacitor, cancel and balance capacitors) was simulated from its extracted layout
 in every bench that holds it, and every other block from its schematic with estimated
 wire loads. The worst value over the corners is given.
