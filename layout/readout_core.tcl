@@ -353,9 +353,9 @@ set cap_y [expr {$cap_base + $route_w + 1.0 + $cap_half_h}]
 set cap_center [expr {($row_right) / 2.0}]
 set cap_a_x [expr {$cap_center - $cap_half_w - $cap_gap / 2.0}]
 set cap_b_x [expr {$cap_center + $cap_half_w + $cap_gap / 2.0}]
-proc capacitor_cell {w l} {
+proc capacitor_cell {w l args} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $w l $l
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $w l $l {*}$args
     select cell scratch
     set cell [instance list celldef]
     delete
@@ -422,13 +422,7 @@ rect m3 [expr {$qc_x - 0.25}] [expr {$cancel_y - 0.25}] \
 set balance_half_w [expr {$balance_w / 2.0 + 0.93}]
 set contact_w [expr {($balance_w - 0.4) * abs($balance_cover) / 100.0}]
 set balance_x [expr {$p_riser_x + 0.73 + $balance_w / 2.0 - 0.2 - $contact_w / 2.0}]
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $balance_w l $balance_l \
-    ccov $balance_cover
-select cell scratch
-set balance_cell [instance list celldef]
-delete
-place $balance_cell XCPB $balance_x $balance_y
+place [capacitor_cell $balance_w $balance_l ccov $balance_cover] XCPB $balance_x $balance_y
 set strip_x [expr {$balance_x + $balance_half_w - 0.22}]
 track_point VSS $strip_x
 via3 $strip_x $vss_y
