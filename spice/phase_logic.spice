@@ -119,8 +119,8 @@ Xrst up0 down0 up5 down5 VSS VSS VDDD VDDD RST sky130_fd_sc_hd__nor4_1 $ 5 fF ga
 * FLOOR SELECT AND TYPE
 * SEL and the first-pair flag are clocked at step 3 (down5) of every U-to-D edge, after
 * the floor switch has opened. TYPE takes SEL at the PHASE falling edge that opens a pair.
-* The first-pair flag is clocked two cells after SEL, because at ss, -40 C its change
-* raced SEL's hold window through Xnext and left SEL metastable for 30 ns.
+* The first-pair flag is clocked two cells after SEL, so that its change cannot reach
+* SEL's input through Xnext inside SEL's hold window.
 Xfirst down7 run run VSS VSS VDDD VDDD first_done sky130_fd_sc_hd__dfrtp_1 $ light internal load
 Xnext first_done seln VSS VSS VDDD VDDD selnext sky130_fd_sc_hd__and2_1 $ light internal load
 Xsel down5 selnext run VSS VSS VDDD VDDD sel seln sky130_fd_sc_hd__dfrbp_1 $ light internal load

@@ -83,15 +83,15 @@ XRM16 RM15 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit segment
 XMPB XB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
 XMCB CB CB XB VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, diode-connected
 XRB1 CB RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ 2.5 R in ten segments
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=0.69 l=52
-XRB10 RB9 ENB VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
+XRB10 RB9 ENB VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ same
 * At enable CB would fall from VDDA only with the time constant of the string and
 * the cascode gates (estimated 0.4 us). SU holds it at VSS instead, so the cascodes
 * conduct as soon as the mirror does.
