@@ -1025,8 +1025,21 @@ the simulation went into the blanking.
   of 0.966 % (0.97 % before) in 170 s.
 - The same ss run showed SEL taking 30 ns to settle after the first U-to-D edge and
   landing on the Vbe floor. The first-pair flag was clocked by the same tap as SEL
-  (down5), and its change reached SEL's input through Xnext inside SEL's hold window.
-  The flag is now clocked by down7.
+  (down5), so its change could reach SEL's input through Xnext inside SEL's hold
+  window. That run used the trapezoidal rule with phase_sequence's default step limit
+  (232 ns), so whether the race or the integration made the 30 ns was not separated.
+  The flag is now clocked by down7, which removes the race either way, and the rerun
+  gave the right floor.
+- Merged with the armed PHASE latch (note "PHASE latch armed by the blanking"),
+  settled became a flip-flop that takes up0 once delayed has caught up with it and CMP
+  agrees with state. It is clocked only while settled differs from delayed, because
+  delayed stays equal to up0 for the whole phase, and a clock from agreement alone
+  would have ended the blanking at the very edge that CMP makes in mid-phase.
+- phase_sequence at ss_1v62_m40c then showed settled falling inside one 1.5 ns step,
+  with its clock low, as the RC crossed the threshold of the sensing inverter, even
+  with gear. The bench had no step limit. With a 1 ns limit, as in the whole-circuit
+  benches, it passed at the three corners and at ff_1v98_125c_rchigh and
+  ss_1v62_m40c_rclow, in 55 to 96 s.
 
 Ratio spread and the comparator offset
 --------------------------------------

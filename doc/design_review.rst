@@ -210,8 +210,9 @@ test or run that covers it.
      - spread (ratio_spread)
    * - C11
      - phase_sequence at ss, -40 C: the first-pair flag and SEL were clocked by the same
-       tap, and the flag reached SEL's input inside its hold window. SEL took 30 ns to
-       resolve and chose the Vbe floor for pair 2.
+       tap, so the flag could reach SEL's input inside its hold window. SEL took 30 ns
+       to settle and chose the Vbe floor for pair 2 (in a run with large trapezoidal
+       steps, so the race and the integration were not separated).
      - serious
      - The flag is clocked two cells later (down7).
      - phase_sequence at every corner (pair_labels)
