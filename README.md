@@ -34,44 +34,50 @@ sky130_fd_sc_hd cells for the phase logic.
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
 project). Rows not met or not built stand in signoff/pending with their figures.
 
-The figures below are from `make check` on commit a8be7af on 2026-12-23 (21 minutes
-on 8 cores). `bash .ci/run` in a clean clone of commit 80ac7c0 with an empty HOME
-(21.0 minutes, exit 0) gave the same figure table. In both runs `signoff run
+Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit
+f0c28c3 with an empty HOME on 2026-12-23 (19.7 minutes on 8 cores, exit 0), whose `signoff run
 signoff/rumble_flip.toml` ended in SIGNOFF OPEN (only the rows of the model and the
-controller open) and `signoff run signoff/readout_core.toml` in SIGNOFF PASS. The readout core (input pair, switches,
-split capacitor, cancel and balance capacitors) was simulated from its extracted layout
-in every bench that holds it, and every other block from its schematic with estimated
-wire loads. The worst value over the corners is given.
+controller open) and `signoff run signoff/readout_core.toml` in SIGNOFF PASS. Each row
+was judged in the configuration signoff/rumble_flip.toml at the three corners of
+signoff/rumble_flip.limits.toml unless the row names fewer. The column "Judged on"
+says whether the bench held the readout core from its extracted layout, or only
+schematic blocks. Every other block (bias, comparator, Schmitt trigger, ready
+detector, cancel rail, phase logic) is always a schematic with estimated wire loads.
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| first_pair | <= 10 us | 6.92 us | ss_1v62_m40c | met (extracted core) |
-| supply_current | <= 40 uA | 24.8 uA | tt_1v80_27c | met |
-| powerdown_current | <= 1 uA | 0.0068 uA | ff_1v98_125c | met |
-| ratio_spread | sigma/mean <= 0.1 % | 0.059 % | tt_1v80_27c, 30 samples | met (extracted core) |
-| supply_sensitivity | <= 1.0 C | 0.59 C | ff_1v98_125c, 27 C | met (0.34 C tt, 0.07 C ss) |
-| opamp_phase_margin | >= 55 deg | 60.5 deg | ff_1v98_125c, 27 C | met (schematic) |
-| inaccuracy | <= 2.0 C | not built | | pending (model) |
-| inaccuracy_stretch | <= 1.5 C | not built | | stretch, printed only |
-| model_agreement | <= 0.5 % | not built | | pending (model) |
-| function_typical | <= 2.0 % | 1.16 % | tt_1v80_27c | met |
-| function | <= 3.0 % | 1.85 % | ff_1v98_125c | met |
-| bias_startup | <= 5 us | 2.61 us | ss_1v62_m40c | met |
-| logic_bench, logic_reset | 0 | not built | | pending (controller) |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | not built | | pending (controller) |
-| floor_switch_drop (project) | <= 0.1 % | 0.066 % | ss_1v62_m40c | met |
-| floor_switch_drop_m (project) | <= 0.1 % | 0.050 % | ff_1v98_125c | met |
-| floor_switch_drop_m_low_supply (project) | <= 0.1 % | 0.067 % | ff_1v98_125c at 1.62 V | met |
-| first_pair_counted (project) | pair <= 2 | 2 | every corner | met |
-| flip_order (project) | 0 | 0 | every corner | met |
-| pair_labels (project) | 0 | 0 | every corner | met |
-| comparator_delay_typical (project) | <= 10 ns | 5.28 ns | tt_1v80_27c | met |
-| comparator_delay (project) | <= 15 ns | 8.23 ns | ss_1v62_m40c, -40 C | met (every corner at -40, 27, 125 C) |
-| comparator_recovery (project) | 1 | 1 | every corner and temperature | met |
-| ramp_source_flatness (project) | <= 0.05 % | 0.0050 % | ss_1v62_m40c | met |
-| ramp_source_flatness_low_supply (project) | <= 0.05 % | 0.020 % | ff_1v98_125c at 1.62 V | met |
-| opamp_phase_margin_low_supply (project) | >= 55 deg | 59.3 deg | ff_1v98_125c at 1.62 V, -40 C | met |
-| bias_startup_mismatch (project) | <= 5 us | 2.69 us | ss_1v62_m40c, 30 samples | met |
+| Row | Limit | Figure | Bench, worst corner | Judged on | Status |
+|---|---|---|---|---|---|
+| first_pair | <= 10 us | 6.92 us | convert, ss_1v62_m40c | extracted core | met |
+| supply_current | <= 40 uA | 24.8 uA | current, tt_1v80_27c | extracted core | met |
+| powerdown_current | <= 1 uA | 0.0068 uA | current, ff_1v98_125c | extracted core | met |
+| ratio_spread | sigma/mean <= 0.1 % | 0.059 % | spread, tt_1v80_27c, 30 samples | extracted core | met |
+| supply_sensitivity | <= 1.0 C | 0.59 C | supply, ff_1v98_125c at 27 C (0.34 C tt, 0.07 C ss) | extracted core | met |
+| opamp_phase_margin | >= 55 deg | 60.5 deg | opamp_ac, ff_1v98_125c at 27 C | schematic | met |
+| inaccuracy | <= 2.0 C | not built | model | | pending |
+| inaccuracy_stretch | <= 1.5 C | not built | model | | stretch, printed only; pending |
+| model_agreement | <= 0.5 % | not built | model | | pending |
+| function_typical | <= 2.0 % | 1.16 % | convert, tt_1v80_27c | extracted core | met |
+| function | <= 3.0 % | 1.85 % | convert, ff_1v98_125c | extracted core | met |
+| bias_startup | <= 5 us | 2.61 us | bias_start, ss_1v62_m40c | schematic | met |
+| logic_bench, logic_reset | 0 | not built | logic | | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | not built | flow | | pending |
+| floor_switch_drop (project) | <= 0.1 % | 0.066 % | switch_drop, ss_1v62_m40c | extracted core | met |
+| floor_switch_drop_m (project) | <= 0.1 % | 0.050 % | switch_drop, ff_1v98_125c | extracted core | met |
+| floor_switch_drop_m_low_supply (project) | <= 0.1 % | 0.067 % | switch_drop, ff_1v98_125c at 1.62 V | extracted core | met |
+| first_pair_counted (project) | pair <= 2 | 2 | convert, every corner | extracted core | met |
+| flip_order (project) | 0 | 0 | phase_sequence, every corner | schematic | met |
+| pair_labels (project) | 0 | 0 | phase_sequence, every corner | schematic | met |
+| comparator_delay_typical (project) | <= 10 ns | 5.28 ns | comparator_delay, tt_1v80_27c | schematic | met |
+| comparator_delay (project) | <= 15 ns | 8.23 ns | comparator_delay, ss_1v62_m40c at -40 C | schematic | met (every corner at -40, 27, 125 C) |
+| comparator_recovery (project) | 1 | 1 | comparator_delay, every corner and temperature | schematic | met |
+| ramp_source_flatness (project) | <= 0.05 % | 0.0050 % | source_flat, ss_1v62_m40c | schematic | met |
+| ramp_source_flatness_low_supply (project) | <= 0.05 % | 0.020 % | source_flat, ff_1v98_125c at 1.62 V | schematic | met |
+| opamp_phase_margin_low_supply (project) | >= 55 deg | 59.3 deg | opamp_ac, ff_1v98_125c at 1.62 V, -40 C | schematic | met |
+| bias_startup_mismatch (project) | <= 5 us | 2.69 us | bias_start, ss_1v62_m40c, 30 samples | schematic | met |
+
+signoff's own status column reads "met on the schematic" for every row, because most
+blocks of each bench are schematics. The comparator input pair sits in the readout
+core, so comparator_delay carries a schematic copy of the pair in the bench and judges
+the comparator on its schematic.
 
 Other figures of the same run at tt_1v80_27c: X = 13.56, T_be = 7.50 us, T_ptat =
 2.21 us, Vbe swing 701 mV, PTAT swing 204 mV. The planted steering fault
@@ -124,26 +130,27 @@ uses (make, tcl, tcllib) and needs nothing in HOME.
 
 ## Bench run times
 
-Wall time of each ngspice run in the same `make check`, with up to eight runs sharing
+Wall time of each ngspice run in the same fresh-clone run, with up to eight runs sharing
 the eight cores, so it is close to the CPU time of a single-threaded run. The time per
 simulated microsecond is what the architecture's run-time budget (10 s/us) is held
-against. Every run uses gear integration, and the whole-circuit benches limit the step
-to 1 ns (doc/design_notes.rst, "Blanking timer and simulation time").
+against. Every run uses gear integration, and the transients that hold the phase logic
+limit the step to 1 ns (doc/design_notes.rst, "Blanking timer and simulation time").
 
 | Bench | Runs | Time per run |
 |---|---|---|
-| convert | 3 corners | 181 to 395 s |
-| current | tt, ff | 204 to 262 s |
-| spread | 30 samples at tt | 121 s mean |
-| supply | 3 corners, 5 short conversions each | 465 to 588 s |
-| phase_sequence | 3 corners, and 3 more for the planted fault | 55 to 65 s |
-| comparator_delay | 3 corners at 3 temperatures, and tt alone | 10 to 13 s |
+| convert | 3 corners | 188 to 429 s |
+| current | tt, ff | 199 to 250 s |
+| spread | 30 samples at tt | 114 s mean |
+| supply | 3 corners, 5 short conversions each | 436 to 543 s |
+| phase_sequence | 3 corners, and 3 more for the planted fault | 60 to 68 s |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 11 to 15 s |
 | bias_start | 3 corners and 30 samples at ss | 2 to 3 s |
 | opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | a few seconds |
 
-The signoff run of signoff/rumble_flip.toml took 21 minutes (1183 s for the rows and
-67 s for the planted fault), nearly all of `make check`. The supply bench is the longest single run and ends last, because signoff
-starts the runs in the order of the rows, after the 30 spread samples.
+The whole CI took 19.7 minutes, of which the rows of signoff/rumble_flip.toml took
+1107 s and its planted fault 63 s. The supply bench is the longest single run and ends
+last, because signoff starts the runs in the order of the rows, after the 30 spread
+samples.
 
 ## Layout of the project
 
