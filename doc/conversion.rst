@@ -1,0 +1,239 @@
+Conversion, controller and model
+================================
+
+The controller rumble_flip_ctrl runs one conversion per start request. It raises EN,
+waits for the sensor to release its oscillator, discards pair 1, times n_pairs pairs of
+each type against its clock, lowers EN and computes X, mu and the trimmed reading. The
+real-number model rumble_flip_model stands for the analog part at its ports EN, PHASE
+and TYPE, and is what the controller's bench and the inaccuracy figure run against.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 12 50
+
+   * - Port
+     - Dir
+     - Format
+     - Meaning
+   * - clk
+     - in
+     -
+     - 100 to 125 MHz
+   * - rst_n
+     - in
+     -
+     - asynchronous reset, active low
+   * - start
+     - in
+     -
+     - a rising edge starts a conversion when the controller is idle
+   * - abort
+     - in
+     -
+     - ends a conversion: EN falls on the next clock, done pulses, no result
+   * - n_pairs[5:0]
+     - in
+     - integer
+     - pairs timed of each type, 1 to 63, and 0 reads as 64; sampled at start
+   * - trim_a[15:0]
+     - in
+     - U10.6
+     - A in C, unsigned
+   * - trim_b[15:0]
+     - in
+     - S9.6
+     - B in C, two's complement
+   * - phase, type_be
+     - in
+     -
+     - PHASE and TYPE from the sensor, asynchronous to clk
+   * - en
+     - out
+     -
+     - EN of the sensor
+   * - busy
+     - out
+     -
+     - high from the start request until done
+   * - done
+     - out
+     -
+     - one clock at the end of every conversion, aborted or not
+   * - valid
+     - out
+     -
+     - x, mu and reading hold the last conversion's result; cleared at start
+   * - error
+     - out
+     -
+     - the last conversion ended on a timeout, a pair budget or an overflow; cleared at start
+   * - x[15:0]
+     - out
+     - U5.11
+     - X = 4·N_be/N_ptat
+   * - mu[15:0]
+     - out
+     - U0.16
+     - mu = alpha/(X + alpha)
+   * - reading[15:0]
+     - out
+     - S9.6
+     - A·mu + B in C, saturated to the format
+
+Every output is a register, reset by rst_n.
+
+Sequence
+--------
+
+PHASE and TYPE pass two-flop synchronisers. The controller works on the synchronised
+PHASE edges only.
+
+1. On start it samples n_pairs, clears valid and error, and raises EN. The sensor holds
+   its plates until its ready signal is set, then runs pair 1 (PTAT) from VSS.
+2. The first synchronised PHASE falling edge ends pair 1, which is discarded. Every
+   later falling edge ends a pair, and the clock edges counted since the previous
+   falling edge are that pair's count.
+3. A pair's type is TYPE as synchronised at the PHASE rising edge inside the pair.
+   TYPE has then been stable for a whole U phase, because the sensor changes it only
+   on the falling edge that opens a pair.
+4. Counts add into N_be or N_ptat. A pair of a type that already has n_pairs counts is
+   not added. Pair 2 is PTAT, so n_pairs of each type need 2·n_pairs pairs after
+   pair 1.
+5. EN falls on the clock after the last pair. The division and the product take about
+   70 clocks, then valid (or error) is set and done pulses.
+
+A conversion ends with error set and EN low when
+
+- no synchronised PHASE edge arrives for 8192 clocks (65 us at 125 MHz; the longest
+  legitimate wait is EN to the end of the first U phase, under 10 us, and the longest
+  phase is a Vbe U phase under 8 us at every corner),
+- 2·n_pairs + 4 pairs pass without filling both types (TYPE stuck), or
+- an accumulator would pass 2^20 - 1 counts.
+
+A start request while busy is ignored. Abort and reset both drop EN at once.
+
+Number formats and arithmetic
+-----------------------------
+
+N_be and N_ptat are 20-bit accumulators. At 125 MHz, 64 pairs and the longest Vbe
+pair (T_be under 16 us at ss, -40 C) they reach 128000, so the format has a margin of
+eight.
+
+- X = round(4·2^11·N_be / N_ptat), saturated at 2^16 - 1 (X < 32).
+- mu = round(ALPHA·N_ptat·2^16 / (1024·N_be + ALPHA·N_ptat)), with ALPHA = 256·alpha
+  as a synthesis parameter (mu < 1).
+- reading = sat(round(trim_a·mu / 2^16) + trim_b).
+
+Both quotients come from one restoring divider, one bit per clock. Rounding adds
+half of the divisor to the shifted dividend. The product is a shift-and-add over the
+16 bits of mu.
+
+Quantisation of the arithmetic, as temperature: X's LSB is 0.004 % of X at X = 13
+(0.01 C), mu's LSB times A (about 600 C) is 0.009 C and the reading's LSB is
+0.016 C. Together they stay under 0.03 C, against the 2.0 C inaccuracy limit.
+
+Clock and n_pairs
+-----------------
+
+A pair's count is quantised to one clock. Where the oscillator's cycle
+T_be + T_ptat is not a whole number of clock periods, the clock's phase walks across
+the pair edges and the error of the sum falls as 1/n_pairs. Where it is a whole
+number of periods, every pair of a type starts at the same clock phase and the error
+does not average: a count of N_be,1 + e and N_ptat,1 - e per pair, with |e| < 1. X then
+moves by up to e·(1/N_be,1 + 1/N_ptat,1), and X changes by about 0.63 % per C at every
+temperature.
+
+- The minimum clock is 100 MHz. The shortest PTAT pair (about 1.7 us) then counts 170
+  clocks and a Vbe pair 340 to 1300, so one clock moves the reading by at most 1.0 C
+  at the coherent points, and by 0.06 C with n_pairs = 16 elsewhere.
+- n_pairs = 16 by default. A conversion then lasts about 165 us at 27 C and tt (EN to
+  done), and draws about 25 uA from the analog supply, so about 7.5 nJ.
+- The coherent points are narrow. T_be + T_ptat moves by about 40 ns per C, so at
+  100 MHz one lies every 0.25 C and its error averages away within about 0.02 C of it.
+
+Model
+-----
+
+The model runs the flip oscillator as a sequence of phases. A phase of type k
+(Vbe or PTAT) and direction U or D lasts
+
+- T_U = C·(V_k + d_U,k)/I_R + t_d·(1 + kappa_Q)
+- T_D = (C + C_Q)·(V_k + d_D,k)/I_R + t_d·(1 + kappa_P)
+
+with V_be = VCM - M and V_ptat = VCM - E, taken at the U trips. In U, Q is held and P
+rises, but the D-to-U flip moves P with Q by C/(C + C_P), so the U time has C alone.
+In D, P is held and Q carries its own load C_Q. d_U and d_D are the additive terms
+of the flip: charge injection and the time I_R spends on its dump. t_d is the
+comparator and Schmitt delay, and each decision also carries the ramp past the trip
+by t_d times the ramp's slope, which the next phase must undo: kappa_P = C/(C + C_P)
+and kappa_Q = C/(C + C_Q).
+
+Pair 1 starts from VSS with Q on E, so its U phase runs from P = kappa_P·E. Before the
+oscillator runs, PHASE and TYPE stay low for the ready time t_r after EN rises. TYPE
+changes on the PHASE falling edge that opens a pair: PTAT for pairs 1 and 2, then Vbe
+and PTAT in turn.
+
+Every parameter comes from block runs at the corner's process and supply, at -40, 0,
+27, 100 and 125 C, and the model interpolates each one in temperature with a
+quadratic through the three nearest points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameter
+     - Run
+     - Taken as
+   * - VCM, M, E, I_R, t_r
+     - readout run: bias, legs, readout core, floor cancel and phase logic, from
+       power-down, with ideal decisions
+     - VCM, M and E over the last tenth of U phases of each type; I_R into the
+       readout core; t_r from EN to the first ramp
+   * - C
+     - the same run, a pair of 25 um by 25 um MIM capacitors on their own
+     - current over slope
+   * - C_P, C_Q
+     - readout run
+     - I_R over the ramp slope in U (C + C_P) and in D (C + C_Q)
+   * - d_U, d_D of each type
+     - readout run
+     - from the phase times between the ideal decision and the next trip
+   * - t_d
+     - comparator_delay deck
+     - mean delay of both edges on a ramp of slope I_R/C
+
+In the readout run the comparator and Schmitt trigger load P and INN but do not close
+the loop. The bench stops the transient where P crosses INN and steps CMP, so the
+phases end at the trips with no comparator delay.
+
+Inaccuracy and agreement
+------------------------
+
+For each corner the model bench runs the model with the controller in Icarus at
+-40 to 125 C in steps of 5 C, for a set of clock cases:
+
+- 100 MHz at eight phases of the clock against EN (0 to 7/8 of a period),
+- the same at 113 MHz,
+- a clock just above 100 MHz whose period divides T_be + T_ptat at 0 C exactly, at
+  eight phases, so that one trim point is coherent.
+
+For each case, the controller's mu at 0 and 100 C sets A and B (rounded to their
+formats), every temperature is converted again with them, and the error is the
+reading less the temperature. error_c is the largest over all cases, and the mean
+of the per-case worsts is printed as well.
+
+x_error_pct is 100·|X_model/X_transistor - 1| at 27 C. X_model comes from the model's
+own pair times. X_transistor is 4·T_3/((T_2 + T_4)/2) from the whole circuit,
+schematic blocks with the extracted core, started from power-down, with pair times
+between PHASE falling edges.
+
+alpha
+-----
+
+alpha makes mu linear in temperature. With X = Vbe/dVbe, mu = alpha·dVbe/(Vbe +
+alpha·dVbe), so the denominator is a bandgap voltage. alpha is set from the model at
+tt for the least error after trim; it is a synthesis parameter because its best value
+does not move with process by more than the trim can absorb.

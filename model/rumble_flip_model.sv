@@ -1,0 +1,132 @@
+// Real-number model of the rumble-flip sensor as seen at its pins EN, PHASE and TYPE.
+`timescale 1ns / 1fs
+
+module rumble_flip_model #(
+    parameter string PARAMETERS = "parameters.txt"
+) (
+    input  logic en,
+    output logic phase,
+    output logic type_be
+);
+
+    // PARAMETER TABLE
+    // One row per block-run temperature, columns in this order.
+    localparam int POINTS = 5;
+    localparam int TEMP = 0, VCM_BE = 1, M = 2, VCM_PTAT = 3, E = 4, I_R = 5, C = 6,
+                   C_P = 7, C_Q = 8, D_U_BE = 9, D_D_BE = 10, D_U_PTAT = 11,
+                   D_D_PTAT = 12, T_D = 13, T_R = 14, COLUMNS = 15;
+
+    real grid [POINTS][COLUMNS];
+    real temperature = 27.0;    // die temperature in C, set by the bench
+    real start_delay = 0.0;     // ns added to the ready time, sets the clock phase
+
+    initial begin : load
+        integer file, row, column, count;
+        real value;
+        file = $fopen(PARAMETERS, "r");
+        if (file == 0) $fatal(1, "rumble_flip_model: cannot open %s", PARAMETERS);
+        for (row = 0; row < POINTS; row++)
+            for (column = 0; column < COLUMNS; column++) begin
+                count = $fscanf(file, "%f", value);
+                if (count != 1) $fatal(1, "rumble_flip_model: %s ends early", PARAMETERS);
+                grid[row][column] = value;
+            end
+        $fclose(file);
+    end
+
+    // INTERPOLATION
+    // Quadratic through the three grid points nearest the temperature.
+    function automatic real at(input int column);
+        int middle;
+        real t0, t1, t2;
+        middle = 1;
+        for (int row = 2; row < POINTS - 1; row++)
+            if (temperature > 0.5 * (grid[row - 1][TEMP] + grid[row][TEMP])) middle = row;
+        t0 = grid[middle - 1][TEMP];
+        t1 = grid[middle][TEMP];
+        t2 = grid[middle + 1][TEMP];
+        return grid[middle - 1][column] * (temperature - t1) * (temperature - t2) / ((t0 - t1) * (t0 - t2))
+             + grid[middle][column] * (temperature - t0) * (temperature - t2) / ((t1 - t0) * (t1 - t2))
+             + grid[middle + 1][column] * (temperature - t0) * (temperature - t1) / ((t2 - t0) * (t2 - t1));
+    endfunction
+
+    // PHASE TIMES
+    // Seconds. V is VCM less the floor at the U trips. The D-to-U flip moves P with Q
+    // by C/(C + C_P), so a U phase takes C alone, while a D phase ramps Q with its
+    // load. Each decision lands t_d late, and the next phase undoes the ramp's
+    // overshoot, scaled by the same charge sharing.
+    function automatic real swing(input bit be);
+        return be ? at(VCM_BE) - at(M) : at(VCM_PTAT) - at(E);
+    endfunction
+
+    function automatic real kappa_p();
+        return at(C) / (at(C) + at(C_P));
+    endfunction
+
+    function automatic real kappa_q();
+        return at(C) / (at(C) + at(C_Q));
+    endfunction
+
+    function automatic real up_time(input bit be);
+        return at(C) * (swing(be) + at(be ? D_U_BE : D_U_PTAT)) / at(I_R)
+             + at(T_D) * (1.0 + kappa_q());
+    endfunction
+
+    function automatic real down_time(input bit be);
+        return (at(C) + at(C_Q)) * (swing(be) + at(be ? D_D_BE : D_D_PTAT)) / at(I_R)
+             + at(T_D) * (1.0 + kappa_p());
+    endfunction
+
+    // Pair 1 starts from VSS with Q on E, so P starts at kappa_P times E.
+    function automatic real first_up_time();
+        return ((at(C) + at(C_P)) * (at(VCM_PTAT) - kappa_p() * at(E)) + at(C) * at(D_U_PTAT)) / at(I_R)
+             + at(T_D);
+    endfunction
+
+    function automatic real pair_time(input bit be);
+        return up_time(be) + down_time(be);
+    endfunction
+
+    function automatic real x_exact();
+        return 4.0 * pair_time(1'b1) / pair_time(1'b0);
+    endfunction
+
+    // OSCILLATOR
+    // Each enable starts a run. EN falling ends it at once and forces both pins low,
+    // as the phase logic does in power-down.
+    integer run = 0;
+
+    initial begin
+        phase = 1'b0;
+        type_be = 1'b0;
+    end
+
+    always @(negedge en) begin
+        run = run + 1;
+        phase = 1'b0;
+        type_be = 1'b0;
+    end
+
+    always @(posedge en) begin : oscillator
+        integer this_run, pair;
+        bit be;
+        this_run = run;
+        phase = 1'b0;
+        type_be = 1'b0;
+        #(at(T_R) * 1e9 + start_delay);
+        pair = 1;
+        be = 1'b0;
+        while (en && run == this_run) begin
+            #((pair == 1 ? first_up_time() : up_time(be)) * 1e9);
+            if (!en || run != this_run) disable oscillator;
+            phase = 1'b1;
+            #(down_time(be) * 1e9);
+            if (!en || run != this_run) disable oscillator;
+            pair = pair + 1;
+            be = pair >= 3 && pair % 2 == 1;
+            phase = 1'b0;
+            type_be = be;
+        end
+    end
+
+endmodule
