@@ -33,7 +33,7 @@ Ports
    * - abort
      - in
      -
-     - ends a conversion: EN falls on the next clock, done pulses, no result
+     - ends a conversion: EN falls on the next clock edge, done pulses, no result
    * - n_pairs[5:0]
      - in
      - integer
@@ -88,14 +88,19 @@ Every output is a register, reset by rst_n.
 Sequence
 --------
 
-PHASE and TYPE pass two-flop synchronisers. The controller works on the synchronised
-PHASE edges only.
+PHASE and TYPE pass two-flop synchronisers on both edges of the clock, and each pair is
+timed twice, once by a counter on the rising edges and once by a counter on the falling
+edges. The two counts of a pair add, so N_be and N_ptat are in half periods of the
+clock. The steps below hold for each of the two timers, which see the same pairs half a
+period apart.
 
 1. On start it samples n_pairs, clears valid and error, and raises EN. The sensor holds
    its plates until its ready signal is set, then runs pair 1 (PTAT) from VSS.
-2. The first synchronised PHASE falling edge ends pair 1, which is discarded. Every
-   later falling edge ends a pair, and the clock edges counted since the previous
-   falling edge are that pair's count.
+2. Pair 1 ends at the first synchronised PHASE falling edge that follows a
+   synchronised rising edge after the start, and is discarded. PHASE can still be
+   high in the synchronisers from an aborted conversion, and its late fall must not
+   end pair 1. Every later falling edge ends a pair, and the clock edges counted since
+   the previous falling edge are that pair's count.
 3. A pair's type is TYPE as synchronised at the PHASE rising edge inside the pair.
    TYPE has then been stable for a whole U phase, because the sensor changes it only
    on the falling edge that opens a pair.
@@ -113,18 +118,22 @@ A conversion ends with error set and EN low when
 - 2·n_pairs + 4 pairs pass without filling both types (TYPE stuck), or
 - an accumulator would pass 2^20 - 1 counts.
 
-A start request while busy is ignored. Abort and reset both drop EN at once.
+A start request while busy is ignored. Abort drops EN on the next clock edge and
+rst_n drops it at once. The synchronisers and edge detectors are cleared by rst_n and
+at every start.
 
 Number formats and arithmetic
 -----------------------------
 
-N_be and N_ptat are 20-bit accumulators. At 125 MHz, 64 pairs and the longest Vbe
-pair (T_be under 16 us at ss, -40 C) they reach 128000, so the format has a margin of
+Each timer has two 20-bit accumulators. At 125 MHz, 64 pairs and the longest Vbe
+pair (T_be under 16 us at ss, -40 C) one reaches 128000, so the format has a margin of
 eight.
 
 - X = round(4·2^11·N_be / N_ptat), saturated at 2^16 - 1 (X < 32).
 - mu = round(ALPHA·N_ptat·2^16 / (1024·N_be + ALPHA·N_ptat)), with ALPHA = 256·alpha
   as a synthesis parameter (mu < 1).
+
+N_be and N_ptat are the sums of the rising-edge and falling-edge counts, 21 bits each.
 - reading = sat(round(trim_a·mu / 2^16) + trim_b).
 
 Both quotients come from one restoring divider, one bit per clock. Rounding adds
@@ -138,21 +147,25 @@ Quantisation of the arithmetic, as temperature: X's LSB is 0.004 % of X at X = 1
 Clock and n_pairs
 -----------------
 
-A pair's count is quantised to one clock. Where the oscillator's cycle
+A pair's count is quantised to the clock. Where the oscillator's cycle
 T_be + T_ptat is not a whole number of clock periods, the clock's phase walks across
 the pair edges and the error of the sum falls as 1/n_pairs. Where it is a whole
 number of periods, every pair of a type starts at the same clock phase and the error
-does not average: a count of N_be,1 + e and N_ptat,1 - e per pair, with |e| < 1. X then
-moves by up to e·(1/N_be,1 + 1/N_ptat,1), and X changes by about 0.63 % per C at every
-temperature.
+does not average: a count of N_be,1 + e and N_ptat,1 - e per pair, with |e| < 1 count.
+X then moves by up to e·(1/N_be,1 + 1/N_ptat,1), and X changes by about 0.63 % per C
+at every temperature.
 
-- The minimum clock is 100 MHz. The shortest PTAT pair (about 1.7 us) then counts 170
-  clocks and a Vbe pair 340 to 1300, so one clock moves the reading by at most 1.0 C
-  at the coherent points, and by 0.06 C with n_pairs = 16 elsewhere.
+- Timing on both clock edges halves that error, because the two timers see the pair
+  edges half a period apart and at most one of them can round the wrong way by a
+  whole count.
+- The clock runs at 100 to 125 MHz. At 100 MHz the shortest PTAT pair (about 1.7 us,
+  fast corner, 125 C) counts 340 half periods and its Vbe pair 650, so one half period
+  moves X by 0.45 % and the reading by up to 0.7 C at a coherent point. A coherent
+  trim point at 0 C carries its error to -40 C by a factor of 1.4.
+- Away from the coherent points the error falls with n_pairs. T_be + T_ptat moves by
+  about 40 ns per C, so at 100 MHz a coherent point lies every 0.25 C.
 - n_pairs = 16 by default. A conversion then lasts about 165 us at 27 C and tt (EN to
   done), and draws about 25 uA from the analog supply, so about 7.5 nJ.
-- The coherent points are narrow. T_be + T_ptat moves by about 40 ns per C, so at
-  100 MHz one lies every 0.25 C and its error averages away within about 0.02 C of it.
 
 Model
 -----
@@ -193,8 +206,9 @@ quadratic through the three nearest points.
      - VCM, M and E over the last tenth of U phases of each type; I_R into the
        readout core; t_r from EN to the first ramp
    * - C
-     - the same run, a pair of 25 um by 25 um MIM capacitors on their own
-     - current over slope
+     - the same run, a pair of 25 um by 25 um MIM capacitors on their own, and the
+       extracted core's netlist
+     - current over slope, plus every extracted capacitance between P and Q
    * - C_P, C_Q
      - readout run
      - I_R over the ramp slope in U (C + C_P) and in D (C + C_Q)
@@ -216,14 +230,17 @@ For each corner the model bench runs the model with the controller in Icarus at
 -40 to 125 C in steps of 5 C, for a set of clock cases:
 
 - 100 MHz at eight phases of the clock against EN (0 to 7/8 of a period),
-- the same at 113 MHz,
+- the same at 125 MHz,
 - a clock just above 100 MHz whose period divides T_be + T_ptat at 0 C exactly, at
-  eight phases, so that one trim point is coherent.
+  eight phases, so that one trim point is coherent,
+- for every temperature of the sweep, a clock just above 100 MHz that is coherent
+  there, at four phases, converted at that temperature after the trim.
 
 For each case, the controller's mu at 0 and 100 C sets A and B (rounded to their
-formats), every temperature is converted again with them, and the error is the
-reading less the temperature. error_c is the largest over all cases, and the mean
-of the per-case worsts is printed as well.
+formats), the temperatures are converted again with them, and the error is the
+reading less the temperature. error_c is the largest over all cases. A 5 C grid alone
+would meet the coherent points only by chance, which is why each temperature gets
+its own coherent clock.
 
 x_error_pct is 100·|X_model/X_transistor - 1| at 27 C. X_model comes from the model's
 own pair times. X_transistor is 4·T_3/((T_2 + T_4)/2) from the whole circuit,

@@ -2,7 +2,7 @@
 `timescale 1ns / 1fs
 
 module rumble_flip_model #(
-    parameter string PARAMETERS = "parameters.txt"
+    parameter PARAMETERS = "parameters.txt"
 ) (
     input  logic en,
     output logic phase,
@@ -35,19 +35,20 @@ module rumble_flip_model #(
     end
 
     // INTERPOLATION
-    // Quadratic through the three grid points nearest the temperature.
+    // Lagrange polynomial through all five table points, which is smooth across the
+    // range. A quadratic through the nearest three points stepped the trimmed reading
+    // by 0.13 C where it changed points.
     function automatic real at(input int column);
-        int middle;
-        real t0, t1, t2;
-        middle = 1;
-        for (int row = 2; row < POINTS - 1; row++)
-            if (temperature > 0.5 * (grid[row - 1][TEMP] + grid[row][TEMP])) middle = row;
-        t0 = grid[middle - 1][TEMP];
-        t1 = grid[middle][TEMP];
-        t2 = grid[middle + 1][TEMP];
-        return grid[middle - 1][column] * (temperature - t1) * (temperature - t2) / ((t0 - t1) * (t0 - t2))
-             + grid[middle][column] * (temperature - t0) * (temperature - t2) / ((t1 - t0) * (t1 - t2))
-             + grid[middle + 1][column] * (temperature - t0) * (temperature - t1) / ((t2 - t0) * (t2 - t1));
+        real sum, weight;
+        sum = 0.0;
+        for (int row = 0; row < POINTS; row++) begin
+            weight = 1.0;
+            for (int other = 0; other < POINTS; other++)
+                if (other != row)
+                    weight = weight * (temperature - grid[other][TEMP]) / (grid[row][TEMP] - grid[other][TEMP]);
+            sum = sum + weight * grid[row][column];
+        end
+        return sum;
     endfunction
 
     // PHASE TIMES
@@ -101,7 +102,10 @@ module rumble_flip_model #(
         type_be = 1'b0;
     end
 
+    // A new rising edge can come while the old run still waits out a phase, so the
+    // old run is disabled here rather than left to notice.
     always @(negedge en) begin
+        disable oscillator;
         run = run + 1;
         phase = 1'b0;
         type_be = 1'b0;
