@@ -3,7 +3,11 @@ Design review
 
 The plan's review came before design work. It worked concrete cases by hand
 calculation and ran no simulation. A second reading of
-the plan and the specification added the cases R1 to R3. Each row gives the failing
+the plan and the specification added the cases R1 to R3. Rows C1 to C11 came from
+the corner, mismatch and crossing runs. The conversion note (controller formats,
+clock, n_pairs and the model's terms) had a review of its own before the controller
+was written, which worked its cases by hand and in short scripts with a made-up
+sensor and ran no simulator (M1 to M6). Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none) and the
 test or run that covers it.
 
@@ -216,3 +220,48 @@ test or run that covers it.
      - serious
      - The flag is clocked two cells later (down7).
      - phase_sequence at every corner (pair_labels)
+   * - M1
+     - Conversion plan, fast corner, clock coherent with the oscillator cycle at the
+       0 C trim point (99.91 MHz, eight phases). One count per pair moves X by
+       1/170 + 1/340 = 0.88 %, or 1.4 C, and a coherent trim point carries its error to
+       -40 C by a factor of 1.4: 1.66 C worst on a 0.01 C grid, against the 2.0 C limit.
+     - serious
+     - PHASE and TYPE are synchronised and timed on both clock edges, so N_be and
+       N_ptat count half periods and at most one of the two timers rounds the wrong way
+       by a whole count. The coherent bound is stated in the conversion note.
+     - model (inaccuracy at every corner, with a clock coherent at 0 C among the cases)
+   * - M2
+     - error_c on a 5 C grid met the coherent points only by chance: 0.62 C on the grid
+       against 1.34 C on a 0.01 C grid at the fast corner and 100 MHz.
+     - serious
+     - For every temperature of the sweep the bench adds a clock that is coherent there,
+       at four phases, after a trim with that clock.
+     - model (inaccuracy, error bench cases coherent and coherent_trim)
+   * - M3
+     - Abort in a D phase, then an immediate restart. The late synchronised fall of the
+       old PHASE ended pair 1, so the real pair 1 (about 4.3 us at ss) was counted as a
+       PTAT pair and the reading was about 6.5 C high with valid set.
+     - serious
+     - Pair 1 ends only at the first synchronised fall after a synchronised rise in the
+       new conversion.
+     - logic (abort mid-pair and restart, logic_bench)
+   * - M4
+     - The model's oscillator process waited out its delays and missed an EN rising
+       edge that came while it still slept after an abort, so PHASE stayed low and the
+       restart timed out.
+     - serious
+     - EN falling disables the running oscillator process at once.
+     - logic (restart after abort, logic_bench)
+   * - M5
+     - The conversion note gave abort's effect on EN two ways (next clock, and at once).
+     - minor
+     - Abort drops EN on the next clock edge, rst_n at once.
+     - logic (abort case)
+   * - M6
+     - C from the bare MIM pair left out the 115.5 fF that the extraction puts between
+       P and Q, so kappa_P read 0.947 instead of 0.991 and the U phases' additive terms
+       carried a 4.6 % share of the swing.
+     - minor
+     - C is the MIM pair from the readout run plus every extracted capacitance between
+       P and Q in the corner's netlist.
+     - model (model_agreement at every corner)

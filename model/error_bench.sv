@@ -1,4 +1,4 @@
-// Inaccuracy sweep of the controller running the real-number model after a two-point trim.
+// Readings of the controller on the real-number model after a two-point trim.
 `timescale 1ns / 1fs
 
 module error_bench;
@@ -79,21 +79,6 @@ module error_bench;
     endtask
 
     // CASES
-    real worst = 0.0;
-    real worst_temperature = 0.0;
-    string worst_case = "";
-
-    task automatic note(input string name, input real temperature);
-        real difference;
-        difference = reading_value - temperature;
-        if (difference < 0.0) difference = -difference;
-        if (difference > worst) begin
-            worst = difference;
-            worst_temperature = temperature;
-            worst_case = name;
-        end
-    endtask
-
     task automatic set_clock(input real period, input real phase_share);
         half_period = 0.5 * period;
         sensor.start_delay = phase_share * period;
@@ -115,7 +100,6 @@ module error_bench;
         trim();
         for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += step_c) begin
             convert(temperature);
-            note(name, temperature);
             $display("point %s %0.3f %0.2f %0.6f %0.4f", name, phase_share, temperature, mu_value,
                      reading_value - temperature);
         end
@@ -132,6 +116,11 @@ module error_bench;
         #20 rst_n = 1'b1;
         sensor.temperature = 27.0;
         $display("x_model = %0.6f", sensor.x_exact());
+        for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += STEP) begin
+            sensor.temperature = temperature;
+            $display("curve %0.2f %0.6f %0.6e %0.6e", temperature, sensor.x_exact(),
+                     sensor.pair_time(1'b1), sensor.pair_time(1'b0));
+        end
 
         for (k = 0; k < phases; k++) begin
             sweep("f_min", 1000.0 / MINIMUM_CLOCK_MHZ, real'(k) / phases);
@@ -146,15 +135,12 @@ module error_bench;
                 set_clock(period, real'(k) / coherent_phases);
                 trim();
                 convert(temperature);
-                note("coherent", temperature);
                 $display("point coherent %0.3f %0.2f %0.6f %0.4f", real'(k) / coherent_phases,
                          temperature, mu_value, reading_value - temperature);
             end
         end
 
-        $display("worst case %s at %0.2f C", worst_case, worst_temperature);
         $display("conversion_failures = %0d", failures);
-        $display("error_c = %0.4f", worst);
         $finish;
     end
 

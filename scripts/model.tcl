@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts readout_run.tcl]
 source [file join $root scripts conversion.tcl]
+source [file join $root scripts model_figures.tcl]
 
 set temperatures {-40 0 27 100 125}
 set concurrent 2                          ;# ngspice runs at a time, one thread each
@@ -94,31 +95,10 @@ if {[llength $failed] > 0} {
     exit 1
 }
 
-# P TO Q COUPLING
-# Extracted capacitance between the plates adds to the MIM pair. A schematic core
-# has none.
-proc plate_coupling {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase {\n\.subckt\s+readout_core\s(.*?)\n\.ends} "\n$text" -> body]} {
-        error "model: no readout_core in $path"
-    }
-    set total 0.0
-    foreach line [split $body \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] >= 4 && [string match -nocase c* [lindex $fields 0]]} {
-            set nodes [string tolower [lrange $fields 1 2]]
-            if {$nodes eq {p q} || $nodes eq {q p}} {
-                set total [expr {$total + [lindex $fields 3]}]
-            }
-        }
-    }
-    return $total
-}
-
 if {[catch {
-    set coupling [plate_coupling $netlist]
+    set channel [open $netlist r]
+    set coupling [model::plate_coupling [read $channel]]
+    close $channel
 
     # PARAMETER TABLE
     set columns {vcm_be m vcm_ptat e i_r c c_p c_q d_u_be d_d_be d_u_ptat d_d_ptat}
@@ -144,17 +124,7 @@ if {[catch {
 
     # WHOLE CIRCUIT
     # X from pair 3 (Vbe) against the mean of pairs 2 and 4 (PTAT).
-    set pairs [conversion::pairs [waveform::read [file join $directory whole whole.dat]]]
-    foreach pair $pairs {
-        set duration([dict get $pair index]) [dict get $pair duration]
-        set label([dict get $pair index]) [dict get $pair type]
-    }
-    foreach index {2 3 4} expected {ptat vbe ptat} {
-        if {![info exists label($index)] || $label($index) ne $expected} {
-            error "model: pair $index of the whole circuit is missing or not $expected"
-        }
-    }
-    set xTransistor [expr {8.0 * $duration(3) / ($duration(2) + $duration(4))}]
+    set xTransistor [model::transistor_x [conversion::pairs [waveform::read [file join $directory whole whole.dat]]]]
 
     # MODEL AND CONTROLLER
     set bench [file join $directory error_bench]
@@ -165,7 +135,7 @@ if {[catch {
     set channel [open [file join $directory error_bench.log] w]
     puts $channel $output
     close $channel
-    foreach name {x_model conversion_failures error_c} {
+    foreach name {x_model conversion_failures} {
         if {![regexp -line "^$name = (\\S+)" $output -> value] || ![string is double -strict $value]} {
             error "model: the error bench printed no $name"
         }
@@ -174,12 +144,14 @@ if {[catch {
     if {$figure(conversion_failures) != 0} {
         error "model: $figure(conversion_failures) conversions of the error bench failed"
     }
+    lassign [model::worst_error $output] worst where count
+    puts stderr "model: worst error $worst C in case [lindex $where 0] at [lindex $where 2] C, $count points"
 } message]} {
     puts stderr $message
     exit 1
 }
 
-puts [format "error_c = %.4f" $figure(error_c)]
+puts [format "error_c = %.4f" $worst]
 puts [format "x_error_pct = %.4f" [expr {100.0 * abs($figure(x_model) / $xTransistor - 1.0)}]]
 puts [format "x_model = %.5f" $figure(x_model)]
 puts [format "x_transistor = %.5f" $xTransistor]

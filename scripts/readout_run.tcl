@@ -90,14 +90,16 @@ proc readout::parameters {table edges {coupling 0.0}} {
 
     # comparator delay
     # From each settled trip to the Schmitt output crossing half the supply, the mean
-    # of the rising decisions (U) and the falling ones (D).
+    # of the rising decisions (U) and the falling ones (D). The comparator's own offset
+    # moves the two kinds of decision by equal and opposite times, so one kind can
+    # come before the trip, and the mean leaves the offset out.
     set supply [lindex [waveform::column $table vddd] end]
     set delays {}
     foreach k {2 3 4 5} {
         set direction [expr {$k % 2 == 0 ? "rise" : "fall"}]
         set output {}
         foreach t [waveform::crossings $times [waveform::column $table cmp_open] [expr {0.5 * $supply}] $direction] {
-            if {$t > [lindex $trips $k] && $output eq ""} {
+            if {$t > [lindex $trips $k] - 30e-9 && $output eq ""} {
                 set output $t
             }
         }
