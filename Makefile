@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
 
-.PHONY: sim test layout picture check clean crossings
+.PHONY: sim test logic layout picture check clean crossings
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -12,6 +12,9 @@ sim:
 
 test:
 	tclsh tests/all.tcl
+
+logic:
+	tclsh scripts/logic.tcl
 
 # Magic waits for the console after a script error, so its input is closed and the
 # GDS is checked for.
