@@ -1166,3 +1166,46 @@ The supply shift at tt_1v80_27c more than doubled. X was 13.454, 13.467 and 13.4
 1.62, 1.80 and 1.98 V before, and 13.572, 13.566 and 13.543 after, so it now falls with
 the supply by 0.21 %. No run separated the cause. supply at ss_1v62_m40c, which gave the
 worst shift before (0.500 C), was not rerun and is the next run to make.
+
+Model comparator delay before the trip at ff, 125 C
+----------------------------------------------------
+
+The first model run at ff_1v98_125c stopped in its readout run at 125 C: the Schmitt
+output rose 2.1 to 2.4 ns before P crossed INN in the U phases and fell 10.9 ns after
+the crossing in the D phases. The comparator's own offset moves the two kinds of
+decision by opposite times, and at that corner it outweighs the delay of the rising
+decisions. The measurement now takes the output edge from 30 ns before each trip, and
+t_d is the mean of the two kinds, which leaves the offset out (4.3 ns there). tests
+readout-8 holds a case with rising decisions before the trip.
+
+Model interpolation stepped the reading by 0.13 C
+-------------------------------------------------
+
+With the block-run parameters of tt_1v80_27c and a quadratic through the three nearest
+of the five temperatures, the trimmed model reading jumped by 0.13 C at 63.5 C, where
+the quadratic changed points (from -0.064 to +0.065 C). The D-phase terms follow the
+voltage dependence of the plate load on Q, which bends more than a quadratic over
+73 C. The model now takes the polynomial through all five points. The worst trimmed
+error of the exact pair times at that corner fell to 0.029 C (alpha 11.67).
+
+Quantisation at a coherent trim point
+-------------------------------------
+
+The first model runs, with the controller timing on the rising edge only and alpha at
+12.5, gave error_c of 1.45 C at tt_1v80_27c, 1.44 C at ss_1v62_m40c and 2.56 C at
+ff_1v98_125c, each at -40 C in the case where the clock was coherent with the
+oscillator at the 0 C trim point. The exact pair times alone gave 0.56 C at tt and
+0.85 C at ff with alpha 12.5, so the rest was the count quantisation that design
+review M1 predicted. The controller now times every pair on both clock edges, and
+alpha is 11.52 (ALPHA = 2949), which gives at most 0.17 C from the exact pair times at
+the three corners (0.12, 0.17 and 0.17 C at tt, ss and ff).
+
+A deliberate fault and the model
+--------------------------------
+
+Before choosing the circuit fault for the model, a wider and lvt discharge device on
+VCM (w = 4.2 um, l = 0.15 um) was tried at ff_1v98_125c. Its leakage moved VCM by
+0.4 mV at 125 C and error_c by 0.02 C, so it was not kept as a fault. Rs of three
+units instead of four (tests/faults/rs_three_units.patch) gave error_c of 3.33 C at
+tt_1v80_27c, with the model still within 0.014 % of the transistors, so only the model
+catches it.

@@ -1,0 +1,45 @@
+# Longer sweep of the model with the controller: 1 C steps and 16 clock phases at each
+# corner, from the parameter tables of an earlier model run. Failing corners are
+# reported, not hidden.
+# Usage: tclsh scripts/sweep.tcl [RUN_FOLDER]   (default build/signoff/rumble_flip/spec)
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts model_figures.tcl]
+
+set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff rumble_flip spec]}]
+set output [file join $root build sweep]
+file mkdir $output
+set limit 2.0
+
+set status 0
+foreach corner {tt_1v80_27c ss_1v62_m40c ff_1v98_125c} {
+    set table [file join $run model $corner parameters.txt]
+    if {![file readable $table]} {
+        puts "sweep: $corner has no parameter table at $table"
+        set status 1
+        continue
+    }
+    set bench [file join $output error_bench_$corner]
+    if {[catch {
+        exec iverilog -g2012 -o $bench -P error_bench.PARAMETERS=\"$table\" \
+            [file join $root model error_bench.sv] [file join $root model rumble_flip_model.sv] \
+            [file join $root rtl rumble_flip_ctrl.sv] 2>@1
+        set text [exec vvp -n $bench +step=1 +phases=16 2>@1]
+    } message]} {
+        puts "sweep: $corner failed to run: $message"
+        set status 1
+        continue
+    }
+    set channel [open [file join $output $corner.log] w]
+    puts $channel $text
+    close $channel
+    lassign [model::worst_error $text] worst where count
+    set failures [expr {[regexp -line {^conversion_failures = (\d+)} $text -> value] ? $value : "missing"}]
+    set verdict [expr {$worst <= $limit && $failures eq "0" ? "within" : "beyond"}]
+    puts [format "%s: worst %.3f C (%s, phase %s, %s C) over %d points, conversion failures %s, %s the %.1f C limit" \
+        $corner $worst {*}$where $count $failures $verdict $limit]
+    if {$verdict ne "within"} {
+        set status 1
+    }
+}
+exit $status
