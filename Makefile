@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
 
-.PHONY: sim test layout picture check clean crossings
+.PHONY: sim test layout picture flow check clean crossings
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -24,6 +24,10 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/readout_core.gds doc/readout_core_layout.png
+
+# The controller through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
 
 check: test layout
 	@for config in $(CONFIGS); do \

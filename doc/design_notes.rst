@@ -1166,3 +1166,57 @@ The supply shift at tt_1v80_27c more than doubled. X was 13.454, 13.467 and 13.4
 1.62, 1.80 and 1.98 V before, and 13.572, 13.566 and 13.543 after, so it now falls with
 the supply by 0.21 %. No run separated the cause. supply at ss_1v62_m40c, which gave the
 worst shift before (0.500 C), was not rerun and is the next run to make.
+
+Controller through the stock flow
+---------------------------------
+
+``make flow`` runs flow/flow.tcl, which takes rtl/rumble_flip_ctrl.sv through
+OpenROAD-flow-scripts on sky130hd into build/flow and then reads 6_final.odb with the
+flow's RCX parasitics in one OpenROAD session per corner. The flow repairs at
+ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.05 ns, and the SDC carries the 5 %
+derate. At 1.60 V the cells are slower at -40 C than at 100 C, so ss_n40C_1v60 is the
+slow corner. route_violations adds the antenna violations that check_antennas finds on
+the final database to the detailed router's count.
+
+Figures of the RTL as first committed (32dd9be), with 2 threads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+   * - setup slack
+     - -6.464 ns
+     - 1.805 ns
+   * - hold slack
+     - 0.146 ns
+     - 0.090 ns
+   * - route violations
+     - 0
+     - 0
+
+The flow took 436 to 532 s, of which global routing (pin access and repair) and
+detailed routing take about three quarters.
+
+- rst_n had no input delay, and the figure session stopped at check_setup. It is now
+  timed as an input released on clk, with recovery and removal checks, because the RTL
+  has no reset synchroniser of its own.
+- The first run on the RTL gave -9.405 ns at the slow corner, on step[1] to
+  remainder[31]. That path decodes step == 1 for the minuend select, ripples through the
+  35-bit subtract in kit full-adder cells and selects the remainder on fits. Without the
+  kit's adder map (ADDER_MAP_FILE empty) the worst slack became -6.464 ns, on trim_b[1]
+  to reading[4]. The 18-bit offset sum there is a chain of 15 maj3_2 cells at 0.82 ns
+  each. The remainder registers are at -6.20 ns and the pair accumulators at -5.45 ns.
+- SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL = 1 lets OpenROAD swap in prefix
+  adders, and its own final report gave -3.30 ns. Its hierarchical database left 466
+  loaded nets without parasitics in the figure session, so the flow stays flat.
+- The layout of the -6.464 ns run has -4.81 ns at ss_100C_1v60 and +0.88 ns at
+  tt_025C_1v80.
+
+The setup row stays open, and the clock and derate are not relaxed. Every wide adder in
+the RTL ripples at about 0.8 ns a bit at the slow corner. We expect the RTL to need
+parallel-prefix adders for the divider's subtract, the pair accumulators and the
+reading, or two clocks for each arithmetic step with a multicycle path, since the
+arithmetic takes about 70 clocks of a conversion that lasts about 165 us. A registered
+decode of step == 1 would also take the minuend select off the divider's path.
