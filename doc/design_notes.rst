@@ -1178,7 +1178,8 @@ derate. At 1.60 V the cells are slower at -40 C than at 100 C, so ss_n40C_1v60 i
 slow corner. route_violations adds the antenna violations that check_antennas finds on
 the final database to the detailed router's count.
 
-Figures of the RTL as first committed (32dd9be), with 2 threads:
+Figures of the RTL at ded5503, which adds through a Kogge-Stone adder of its own, with
+2 threads:
 
 .. list-table::
    :header-rows: 1
@@ -1187,22 +1188,26 @@ Figures of the RTL as first committed (32dd9be), with 2 threads:
      - ss_n40C_1v60
      - ff_n40C_1v95
    * - setup slack
-     - -6.464 ns
-     - 1.805 ns
+     - -1.099 ns
+     - 1.807 ns
    * - hold slack
-     - 0.146 ns
-     - 0.090 ns
+     - 0.034 ns
+     - 0.089 ns
    * - route violations
      - 0
      - 0
 
-The flow took 436 to 532 s, of which global routing (pin access and repair) and
-detailed routing take about three quarters.
+The worst setup path at ss_n40C_1v60 runs from pair_be to sum_ptat[5], through the
+select of the sum, the low bits of the prefix adder and the overflow and complete terms
+that steer the accumulator's load. The divisor, the other accumulator, the reading, the
+product and the remainder all miss by 0.8 to 1.0 ns as well. The flow took 412 to 532
+s, of which global routing (pin access and repair) and detailed routing take about
+three quarters.
 
 - rst_n had no input delay, and the figure session stopped at check_setup. It is now
   timed as an input released on clk, with recovery and removal checks, because the RTL
   has no reset synchroniser of its own.
-- The first run on the RTL gave -9.405 ns at the slow corner, on step[1] to
+- The first run on the RTL at 32dd9be gave -9.405 ns at the slow corner, on step[1] to
   remainder[31]. That path decodes step == 1 for the minuend select, ripples through the
   35-bit subtract in kit full-adder cells and selects the remainder on fits. Without the
   kit's adder map (ADDER_MAP_FILE empty) the worst slack became -6.464 ns, on trim_b[1]
@@ -1214,9 +1219,9 @@ detailed routing take about three quarters.
 - The layout of the -6.464 ns run has -4.81 ns at ss_100C_1v60 and +0.88 ns at
   tt_025C_1v80.
 
-The setup row stays open, and the clock and derate are not relaxed. Every wide adder in
-the RTL ripples at about 0.8 ns a bit at the slow corner. We expect the RTL to need
-parallel-prefix adders for the divider's subtract, the pair accumulators and the
-reading, or two clocks for each arithmetic step with a multicycle path, since the
-arithmetic takes about 70 clocks of a conversion that lasts about 165 us. A registered
-decode of step == 1 would also take the minuend select off the divider's path.
+The setup row stays open, and the clock and derate are not relaxed. The prefix adder,
+narrower divider and later pair add of ded5503 took the worst slack from -6.464 to
+-1.099 ns. We expect the rest to need the
+pair's add moved a clock away from the decisions that use its carry (overflow and
+complete), or two clocks for each arithmetic step with a multicycle path, since the
+arithmetic takes about 70 clocks of a conversion that lasts about 165 us.

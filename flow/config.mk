@@ -13,7 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 
 # SYNTHESIS
 # Adders are mapped by ABC rather than to the kit's full-adder cells. With the fa
-# cells the worst slack at the slow corner was -9.40 ns, against -6.46 ns without.
+# cells the worst slack at the slow corner was -9.40 ns, against -6.46 ns without
+# (RTL at 32dd9be).
 export ADDER_MAP_FILE :=
 
 # CORNERS
