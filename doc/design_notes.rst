@@ -1221,7 +1221,6 @@ three quarters.
 
 The setup row stays open, and the clock and derate are not relaxed. The prefix adder,
 narrower divider and later pair add of ded5503 took the worst slack from -6.464 to
--1.099 ns. We expect the rest to need the
-pair's add moved a clock away from the decisions that use its carry (overflow and
-complete), or two clocks for each arithmetic step with a multicycle path, since the
+-1.099 ns. We expect the rest to need the pair's add moved a clock away from the
+decisions that use its carry (overflow and complete), or two clocks for each arithmetic step with a multicycle path, since the
 arithmetic takes about 70 clocks of a conversion that lasts about 165 us.
