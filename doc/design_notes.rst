@@ -1209,3 +1209,61 @@ VCM (w = 4.2 um, l = 0.15 um) was tried at ff_1v98_125c. Its leakage moved VCM b
 units instead of four (tests/faults/rs_three_units.patch) gave error_c of 3.33 C at
 tt_1v80_27c, with the model still within 0.014 % of the transistors, so only the model
 catches it.
+
+Controller through the stock flow
+---------------------------------
+
+``make flow`` runs flow/flow.tcl, which takes rtl/rumble_flip_ctrl.sv through
+OpenROAD-flow-scripts on sky130hd into build/flow and then reads 6_final.odb with the
+flow's RCX parasitics in one OpenROAD session per corner. The flow repairs at
+ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.05 ns, and the SDC carries the 5 %
+derate. At 1.60 V the cells are slower at -40 C than at 100 C, so ss_n40C_1v60 is the
+slow corner. route_violations adds the antenna violations that check_antennas finds on
+the final database to the detailed router's count.
+
+Figures of the RTL at ded5503, which adds through a Kogge-Stone adder of its own, with
+2 threads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+   * - setup slack
+     - -1.099 ns
+     - 1.807 ns
+   * - hold slack
+     - 0.034 ns
+     - 0.089 ns
+   * - route violations
+     - 0
+     - 0
+
+The worst setup path at ss_n40C_1v60 runs from pair_be to sum_ptat[5], through the
+select of the sum, the low bits of the prefix adder and the overflow and complete terms
+that steer the accumulator's load. The divisor, the other accumulator, the reading, the
+product and the remainder all miss by 0.8 to 1.0 ns as well. The flow took 412 to 532
+s, of which global routing (pin access and repair) and detailed routing take about
+three quarters.
+
+- rst_n had no input delay, and the figure session stopped at check_setup. It is now
+  timed as an input released on clk, with recovery and removal checks, because the RTL
+  has no reset synchroniser of its own.
+- The first run on the RTL at 32dd9be gave -9.405 ns at the slow corner, on step[1] to
+  remainder[31]. That path decodes step == 1 for the minuend select, ripples through the
+  35-bit subtract in kit full-adder cells and selects the remainder on fits. Without the
+  kit's adder map (ADDER_MAP_FILE empty) the worst slack became -6.464 ns, on trim_b[1]
+  to reading[4]. The 18-bit offset sum there is a chain of 15 maj3_2 cells at 0.82 ns
+  each. The remainder registers are at -6.20 ns and the pair accumulators at -5.45 ns.
+- SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL = 1 lets OpenROAD swap in prefix
+  adders, and its own final report gave -3.30 ns. Its hierarchical database left 466
+  loaded nets without parasitics in the figure session, so the flow stays flat.
+- The layout of the -6.464 ns run has -4.81 ns at ss_100C_1v60 and +0.88 ns at
+  tt_025C_1v80.
+
+The setup row stays open, and the clock and derate are not relaxed. The prefix adder,
+narrower divider and later pair add of ded5503 took the worst slack from -6.464 to
+-1.099 ns. We expect the rest to need the pair's add moved a clock away from the
+decisions that use its carry (overflow and complete), or two clocks for each arithmetic step with a multicycle path, since the
+arithmetic takes about 70 clocks of a conversion that lasts about 165 us.
