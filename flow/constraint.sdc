@@ -1,7 +1,8 @@
 current_design rumble_flip_ctrl
 
 # CLOCK
-set period 8.0
+# 105 MHz, the top of the controller's 100 MHz +-5 % clock.
+set period 9.52
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]

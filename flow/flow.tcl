@@ -5,10 +5,6 @@ set work [file join $root build flow]
 set results [file join $work results sky130hd rumble_flip_ctrl base]
 set reports [file join $work reports sky130hd rumble_flip_ctrl base]
 set logs [file join $work logs sky130hd rumble_flip_ctrl base]
-set lib_dir [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
-set libraries [dict create \
-  slow [file join $lib_dir sky130_fd_sc_hd__ss_n40C_1v60.lib] \
-  fast [file join $lib_dir sky130_fd_sc_hd__ff_n40C_1v95.lib]]
 
 proc fail {message {log ""}} {
   puts stderr "flow: $message"
@@ -29,9 +25,15 @@ proc read_text {path} {
   return $text
 }
 
-foreach name {FLOW_HOME PDK_ROOT} {
-  if {![info exists env($name)]} { fail "$name is not set" }
+# The machine image sets both, and these are its own folders where a shell has not.
+foreach {name folder} {FLOW_HOME /opt/orfs/flow PDK_ROOT /opt/pdk} {
+  if {![info exists env($name)]} { set env($name) $folder }
+  if {![file isdirectory $env($name)]} { fail "$name ($env($name)) is not a folder" }
 }
+set lib_dir [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+set libraries [dict create \
+  slow [file join $lib_dir sky130_fd_sc_hd__ss_n40C_1v60.lib] \
+  fast [file join $lib_dir sky130_fd_sc_hd__ff_n40C_1v95.lib]]
 if {![file exists $rtl]} { fail "missing $rtl" }
 
 # STOCK FLOW
