@@ -4,6 +4,7 @@ module ctrl_bench;
 
     localparam int MAX_PAIRS = 160;
     localparam int TT = 0, SS = 1, FF = 2;
+    localparam real SLOW = 1000.0 / 95.0, FAST = 1000.0 / 105.0;     // clock periods in ns
 
     // CLOCK
     real period = 10.0;
@@ -62,30 +63,6 @@ module ctrl_bench;
         endcase
     endfunction
 
-    // A model that is inside a phase delay when EN falls misses an EN rise that comes
-    // before the delay ends, so every new start waits out the longest phase.
-    function automatic real model_longest(input real up, input real down, input real first, input real ready);
-        real longest;
-        longest = up;
-        if (down > longest) longest = down;
-        if (first > longest) longest = first;
-        if (ready > longest) longest = ready;
-        return longest * 1e9;
-    endfunction
-
-    function automatic real longest_phase_ns();
-        real longest, candidate;
-        longest = model_longest(model_tt.up_time(1'b1), model_tt.down_time(1'b1),
-                                model_tt.first_up_time(), model_tt.at(model_tt.T_R));
-        candidate = model_longest(model_ss.up_time(1'b1), model_ss.down_time(1'b1),
-                                  model_ss.first_up_time(), model_ss.at(model_ss.T_R));
-        if (candidate > longest) longest = candidate;
-        candidate = model_longest(model_ff.up_time(1'b1), model_ff.down_time(1'b1),
-                                  model_ff.first_up_time(), model_ff.at(model_ff.T_R));
-        if (candidate > longest) longest = candidate;
-        return longest + start_delay + 50.0;
-    endfunction
-
     task automatic set_conditions(input int corner_index, input real celsius, input real clock_ns,
                                   input real delay_ns);
         corner = corner_index;
@@ -103,16 +80,18 @@ module ctrl_bench;
     endtask
 
     // MONITOR
-    // Records the controller's PHASE input while EN is high: the clock edge count at
-    // every fall and TYPE at every rise. A PHASE edge in the same time step as a clock
-    // edge can land on either side of it, and is counted as ambiguous.
-    longint clock_count = 0;
-    real last_clock_time = -1.0, last_edge_time = -2.0;
+    // Records the controller's PHASE input while EN is high: the rising and the falling
+    // clock edge counts at every fall, and TYPE at every rise. The clock starts with a
+    // rising edge, so falling edge n comes after rising edge n. A PHASE edge in the same
+    // time step as a clock edge can land on either side of it, and is counted as
+    // ambiguous.
+    longint clock_count = 0, falling_count = 0;
+    real last_clock_time = -1.0, last_falling_time = -1.0, last_edge_time = -2.0;
     longint fall_clock [MAX_PAIRS + 1];
+    longint fall_falling [MAX_PAIRS + 1];
     bit pair_be [MAX_PAIRS + 2];
     int falls, ambiguous, en_rises, done_cycles;
     longint en_rise_clock, en_fall_clock, done_clock;
-    real settle_until = 0.0;
 
     always @(posedge clk) begin
         clock_count++;
@@ -120,28 +99,45 @@ module ctrl_bench;
         if (en && $realtime == last_edge_time) ambiguous++;
     end
 
+    always @(negedge clk) begin
+        falling_count++;
+        last_falling_time = $realtime;
+        if (en && $realtime == last_edge_time) ambiguous++;
+    end
+
     always @(posedge phase_in) if (en) begin
         last_edge_time = $realtime;
-        if ($realtime == last_clock_time) ambiguous++;
+        if ($realtime == last_clock_time || $realtime == last_falling_time) ambiguous++;
         if (falls <= MAX_PAIRS) pair_be[falls + 1] = type_in;
     end
 
     always @(negedge phase_in) if (en) begin
         last_edge_time = $realtime;
-        if ($realtime == last_clock_time) ambiguous++;
+        if ($realtime == last_clock_time || $realtime == last_falling_time) ambiguous++;
         falls++;
-        if (falls <= MAX_PAIRS) fall_clock[falls] = clock_count;
+        if (falls <= MAX_PAIRS) begin
+            fall_clock[falls] = clock_count;
+            fall_falling[falls] = falling_count;
+        end
     end
+
+    // The rising edge on which the later of the two timers sees PHASE fall k: the
+    // rising-edge synchroniser shows it two rising edges after it, and the
+    // falling-edge synchroniser two falling edges after it, then on the next rising
+    // edge.
+    function automatic longint seen_clock(input int k);
+        longint rising_seen, falling_seen;
+        rising_seen = fall_clock[k] + 2;
+        falling_seen = fall_falling[k] + 3;
+        return rising_seen > falling_seen ? rising_seen : falling_seen;
+    endfunction
 
     always @(posedge en) begin
         en_rises++;
         en_rise_clock = clock_count;
     end
 
-    always @(negedge en) begin
-        en_fall_clock = clock_count;
-        settle_until = $realtime + longest_phase_ns();
-    end
+    always @(negedge en) en_fall_clock = clock_count;
 
     always @(negedge clk) if (done) begin
         done_cycles++;
@@ -168,7 +164,6 @@ module ctrl_bench;
 
     // STIMULUS
     task automatic launch();
-        while ($realtime < settle_until) @(negedge clk);
         @(negedge clk);
         clear_monitor();
         start = 1'b1;
@@ -211,19 +206,23 @@ module ctrl_bench;
     endtask
 
     // EXPECTED VALUES
-    // The sums that the controller must form from the recorded pairs.
+    // The sums that the controller must form from the recorded pairs, in half periods:
+    // each pair counts the rising and the falling clock edges between its two PHASE
+    // falls. The synchroniser delays are the same at both ends of a pair and cancel.
     task automatic recorded_sums(input int n, output longint sum_be, output longint sum_ptat);
         int count_be, count_ptat;
+        longint count;
         sum_be = 0;
         sum_ptat = 0;
         count_be = 0;
         count_ptat = 0;
         for (int k = 2; k <= falls && k <= MAX_PAIRS; k++) begin
+            count = fall_clock[k] - fall_clock[k - 1] + fall_falling[k] - fall_falling[k - 1];
             if (pair_be[k]) begin
-                if (count_be < n) sum_be += fall_clock[k] - fall_clock[k - 1];
+                if (count_be < n) sum_be += count;
                 if (count_be < n) count_be++;
             end else begin
-                if (count_ptat < n) sum_ptat += fall_clock[k] - fall_clock[k - 1];
+                if (count_ptat < n) sum_ptat += count;
                 if (count_ptat < n) count_ptat++;
             end
         end
@@ -266,10 +265,11 @@ module ctrl_bench;
             fail($sformatf("mu %0d, expected %0d from N_be %0d, N_ptat %0d", mu, mu_expected, sum_be, sum_ptat));
     endtask
 
-    // Bounds in real arithmetic from the model's pair durations. Every pair count is
-    // within one clock of its duration, and at a coherent clock these errors do not
-    // average, so X lies within 4(T_be -+ T_clk)/(T_ptat +- T_clk). Each format adds
-    // half an LSB of rounding.
+    // Bounds in real arithmetic from the model's pair durations. A pair's count from
+    // both timers is the number of clock edges of either direction between its two
+    // PHASE falls, so it lies within half a period of its duration. At a coherent
+    // clock these errors do not average, so X lies within
+    // 4(T_be -+ T_clk/2)/(T_ptat +- T_clk/2). Each format adds half an LSB of rounding.
     task automatic check_bounds();
         real t_be, t_ptat, x_exact, x_low, x_high, alpha, mu_exact, mu_low, mu_high;
         real a, b, reading_low, reading_high;
@@ -277,8 +277,8 @@ module ctrl_bench;
         t_ptat = pair_ns(1'b0);
         alpha = dut.ALPHA / 256.0;
         x_exact = 4.0 * t_be / t_ptat;
-        x_low = 4.0 * (t_be - period) / (t_ptat + period);
-        x_high = 4.0 * (t_be + period) / (t_ptat - period);
+        x_low = 4.0 * (t_be - period / 2.0) / (t_ptat + period / 2.0);
+        x_high = 4.0 * (t_be + period / 2.0) / (t_ptat - period / 2.0);
         if ($test$plusargs("verbose"))
             $display("%s: X %.5f in %.5f to %.5f, exact %.5f", label, x / 2048.0, x_low, x_high, x_exact);
         if (x < 2048.0 * x_low - 0.5 || x > 2048.0 * x_high + 0.5)
@@ -306,9 +306,11 @@ module ctrl_bench;
         bit seen;
         wait_done(from_model ? conversion_ns(n) : 2.0e6, seen);
         if (!seen) return;
+        // The later timer's last pair end is registered, added and judged before EN falls.
         if (falls != 2 * n + 1) fail($sformatf("EN high for %0d PHASE falls, expected %0d", falls, 2 * n + 1));
-        else if (en_fall_clock - fall_clock[falls] < 2 || en_fall_clock - fall_clock[falls] > 4 + ambiguous)
-            fail($sformatf("EN fell %0d clocks after the last pair", en_fall_clock - fall_clock[falls]));
+        else if (en_fall_clock - seen_clock(falls) < 3 - ambiguous || en_fall_clock - seen_clock(falls) > 3 + ambiguous)
+            fail($sformatf("EN fell %0d clocks after the last pair was seen, expected 3",
+                           en_fall_clock - seen_clock(falls)));
         if (done_clock - en_fall_clock > 80)
             fail($sformatf("done %0d clocks after EN fell", done_clock - en_fall_clock));
         if (from_model) check_bounds();
@@ -333,17 +335,22 @@ module ctrl_bench;
     endtask
 
     // Bench PHASE and TYPE: pairs of the sensor's order with given U and D lengths in
-    // clocks, driven on the falling clock edge.
+    // clocks, driven a quarter period after the rising clock edge, away from both edges.
+    task automatic clocks_after(input int count);
+        repeat (count) @(posedge clk);
+        #(period / 4.0);
+    endtask
+
     task automatic bench_pairs(input int pairs, input int be_half, input int ptat_half);
         bench_phase = 1'b0;
         bench_type = 1'b0;
-        repeat (50) @(negedge clk);
+        clocks_after(50);
         for (int pair = 1; pair <= pairs && en; pair++) begin
             bit be;
             be = pair >= 3 && pair % 2 == 1;
-            repeat (be ? be_half : ptat_half) @(negedge clk);
+            clocks_after(be ? be_half : ptat_half);
             bench_phase = 1'b1;
-            repeat (be ? be_half : ptat_half) @(negedge clk);
+            clocks_after(be ? be_half : ptat_half);
             bench_phase = 1'b0;
             bench_type = pair + 1 >= 3 && (pair + 1) % 2 == 1;
         end
@@ -363,33 +370,37 @@ module ctrl_bench;
         trim_b = -16'sd18880;             // -295.0 C
         #23.1 rst_n = 1'b1;
 
-        // Corners, temperatures and both clocks at n_pairs 16
+        // Corners, temperatures and the three clocks at n_pairs 16
         step = 0;
         for (int c = TT; c <= FF; c++)
             foreach (temperatures[t]) begin
                 convert(c, temperatures[t], 10.0, delays[step % 6], 6'd16);
-                convert(c, temperatures[t], 8.0, delays[(step + 3) % 6], 6'd16);
+                convert(c, temperatures[t], FAST, delays[(step + 3) % 6], 6'd16);
+                convert(c, temperatures[t], SLOW, delays[(step + 5) % 6], 6'd16);
                 step++;
             end
 
         // n_pairs 1 and 64 (field 0), odd counts
         foreach (delays[d]) convert(TT, 27.0, 10.0, delays[d], 6'd1);
-        convert(TT, -40.0, 8.0, 3.3, 6'd1);
+        convert(TT, -40.0, FAST, 3.3, 6'd1);
         convert(SS, 125.0, 10.0, 7.1, 6'd1);
-        convert(FF, 125.0, 8.0, 2.2, 6'd1);
+        convert(FF, 125.0, SLOW, 2.2, 6'd1);
         convert(TT, 27.0, 10.0, 4.4, 6'd0);
-        convert(SS, -40.0, 8.0, 1.9, 6'd0);
-        convert(FF, 85.0, 8.0, 6.1, 6'd63);
+        convert(SS, -40.0, FAST, 1.9, 6'd0);
+        convert(FF, 85.0, SLOW, 6.1, 6'd63);
         convert(TT, 100.0, 10.0, 0.3, 6'd5);
 
         // Clocks whose period divides T_be + T_ptat, where errors do not average
         set_conditions(TT, 27.0, 10.0, 0.0);
         cycle = pair_ns(1'b1) + pair_ns(1'b0);
         for (int d = 0; d < 4; d++) convert(TT, 27.0, cycle / $rtoi(cycle / 10.0 + 0.5), 2.5 * d + 0.37, 6'd16);
-        set_conditions(FF, 125.0, 8.0, 0.0);
+        set_conditions(FF, 125.0, FAST, 0.0);
         cycle = pair_ns(1'b1) + pair_ns(1'b0);
-        convert(FF, 125.0, cycle / $rtoi(cycle / 8.0 + 0.5), 5.55, 6'd16);
-        convert(FF, 125.0, cycle / $rtoi(cycle / 8.0 + 0.5), 5.55, 6'd1);
+        convert(FF, 125.0, cycle / $rtoi(cycle / FAST), 5.55, 6'd16);
+        convert(FF, 125.0, cycle / $rtoi(cycle / FAST), 5.55, 6'd1);
+        set_conditions(SS, -40.0, SLOW, 0.0);
+        cycle = pair_ns(1'b1) + pair_ns(1'b0);
+        convert(SS, -40.0, cycle / ($rtoi(cycle / SLOW) + 1), 3.1, 6'd16);
 
         // Trims: negative, positive, saturated, zero A with the most negative B
         trim_a = 16'd42432;
@@ -490,7 +501,7 @@ module ctrl_bench;
         normal_end(16, 1'b1);
 
         // Reset in the middle of pair 3, then a conversion after it
-        set_conditions(FF, 100.0, 8.0, 0.8);
+        set_conditions(FF, 100.0, FAST, 0.8);
         label = "reset mid-conversion";
         launch();
         wait_rise(3);
@@ -502,11 +513,11 @@ module ctrl_bench;
             fail("outputs not cleared by reset");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
-        convert(FF, 100.0, 8.0, 0.8, 6'd16);
+        convert(FF, 100.0, FAST, 0.8, 6'd16);
 
         // PHASE stuck low and high: timeout after 8192 clocks with no edge
         for (int level = 0; level < 2; level++) begin
-            set_conditions(TT, 27.0, 8.0, 0.0);
+            set_conditions(TT, 27.0, FAST, 0.0);
             label = $sformatf("PHASE stuck at %0d", level);
             phase_from_bench = 1'b1;
             bench_phase = level;
@@ -549,7 +560,7 @@ module ctrl_bench;
             if (seen) begin
                 if (falls != 2 * pairs_of(n_pairs) + 5)
                     fail($sformatf("EN high for %0d PHASE falls, expected %0d", falls, 2 * pairs_of(n_pairs) + 5));
-                else if (en_fall_clock - fall_clock[falls] > 4)
+                else if (en_fall_clock - fall_clock[falls] > 5)
                     fail($sformatf("EN fell %0d clocks after the last pair", en_fall_clock - fall_clock[falls]));
                 check_end(1'b0, 1'b1);
             end
@@ -569,7 +580,7 @@ module ctrl_bench;
 
         // Bench pairs at the longest that the timeout allows: 64 Vbe pairs of 16384
         // clocks pass 2**20 - 1 on the last one
-        set_conditions(TT, 27.0, 8.0, 0.0);
+        set_conditions(TT, 27.0, FAST, 0.0);
         label = "accumulator overflow";
         n_pairs = 6'd0;
         launch();
