@@ -21,7 +21,7 @@ Ports
    * - clk
      - in
      -
-     - 100 to 125 MHz
+     - 95 to 105 MHz
    * - rst_n
      - in
      -
@@ -88,11 +88,14 @@ Every output is a register, reset by rst_n.
 Sequence
 --------
 
-PHASE and TYPE pass two-flop synchronisers on both edges of the clock, and each pair is
-timed twice, once by a counter on the rising edges and once by a counter on the falling
-edges. The two counts of a pair add, so N_be and N_ptat are in half periods of the
-clock. The steps below hold for each of the two timers, which see the same pairs half a
-period apart.
+PHASE passes two two-flop synchronisers, one on the rising and one on the falling
+edges of the clock. A rising-edge flop retimes the falling-edge one, so every later
+register runs on the rising edge, and the half-period path between those two flops is
+the only one in the design. TYPE is synchronised on the rising edges and read by both
+timers. Each pair is timed twice, by one timer on each synchronised PHASE, and the
+two timers see the same pair ends half a period apart. The two counts of a pair add,
+so N_be and N_ptat are in half periods of the clock. The steps below hold for each
+timer.
 
 1. On start it samples n_pairs, clears valid and error, and raises EN. The sensor holds
    its plates until its ready signal is set, then runs pair 1 (PTAT) from VSS.
@@ -107,38 +110,42 @@ period apart.
 4. Counts add into N_be or N_ptat. A pair of a type that already has n_pairs counts is
    not added. Pair 2 is PTAT, so n_pairs of each type need 2·n_pairs pairs after
    pair 1.
-5. EN falls on the clock after the last pair. The division and the product take about
-   70 clocks, then valid (or error) is set and done pulses.
+5. A pair is added on the clock after the timer sees its end, and the sums and counts
+   are judged on the clock after that. EN falls when both timers have n_pairs of each
+   type, three clocks after the later timer sees the last pair end. The later timer
+   is at most one clock behind the first. The two timers' sums are then added in one
+   clock, the division and the product take about 75 clocks, then valid (or error) is
+   set and done pulses.
 
 A conversion ends with error set and EN low when
 
-- no synchronised PHASE edge arrives for 8192 clocks (65 us at 125 MHz; the longest
+- no synchronised PHASE edge arrives at either timer for 8192 clocks (78 us at
+  105 MHz; the longest
   legitimate wait is EN to the end of the first U phase, under 10 us, and the longest
   phase is a Vbe U phase under 8 us at every corner),
-- 2·n_pairs + 4 pairs pass without filling both types (TYPE stuck), or
-- an accumulator would pass 2^20 - 1 counts.
+- either timer passes 2·n_pairs + 4 pairs without filling both types (TYPE stuck), or
+- an accumulator of either timer would pass 2^20 - 1 counts.
 
 A start request while busy is ignored. Abort drops EN on the next clock edge and
-rst_n drops it at once. The synchronisers and edge detectors are cleared by rst_n and
-at every start.
+rst_n drops it at once. The synchronisers and edge detectors are cleared by rst_n
+only, and the timers are cleared whenever no conversion runs.
 
 Number formats and arithmetic
 -----------------------------
 
-Each timer has two 20-bit accumulators. At 125 MHz, 64 pairs and the longest Vbe
-pair (T_be under 16 us at ss, -40 C) one reaches 128000, so the format has a margin of
-eight.
+Each timer has two 20-bit accumulators. At 105 MHz, 64 pairs and the longest Vbe
+pair (T_be under 16 us at ss, -40 C) one reaches 107500, so the format has a margin of
+nine. N_be and N_ptat are the sums of the two timers' accumulators, 21 bits each.
 
 - X = round(4·2^11·N_be / N_ptat), saturated at 2^16 - 1 (X < 32).
 - mu = round(ALPHA·N_ptat·2^16 / (1024·N_be + ALPHA·N_ptat)), with ALPHA = 256·alpha
   as a synthesis parameter (mu < 1).
-
-N_be and N_ptat are the sums of the rising-edge and falling-edge counts, 21 bits each.
 - reading = sat(round(trim_a·mu / 2^16) + trim_b).
 
-Both quotients come from one restoring divider, one bit per clock. Rounding adds
-half of the divisor to the shifted dividend. The product is a shift-and-add over the
-16 bits of mu.
+Both quotients come from one non-restoring divider, one bit per clock, which gives the
+quotient bits of restoring division. Rounding adds half of the divisor to the shifted
+dividend. The product is a shift-and-add over the 16 bits of mu. For ALPHA = 3200 the
+divisor has 27 bits.
 
 Quantisation of the arithmetic, as temperature: X's LSB is 0.004 % of X at X = 13
 (0.01 C), mu's LSB times A (about 600 C) is 0.009 C and the reading's LSB is
@@ -158,9 +165,9 @@ at every temperature.
 - Timing on both clock edges halves that error, because the two timers see the pair
   edges half a period apart and at most one of them can round the wrong way by a
   whole count.
-- The clock runs at 100 to 125 MHz. At 100 MHz the shortest PTAT pair (about 1.7 us,
-  fast corner, 125 C) counts 340 half periods and its Vbe pair 650, so one half period
-  moves X by 0.45 % and the reading by up to 0.7 C at a coherent point. A coherent
+- The clock runs at 95 to 105 MHz. At 95 MHz the shortest PTAT pair (about 1.7 us,
+  fast corner, 125 C) counts 323 half periods and its Vbe pair 618, so one half period
+  moves X by 0.47 % and the reading by up to 0.75 C at a coherent point. A coherent
   trim point at 0 C carries its error to -40 C by a factor of 1.4.
 - Away from the coherent points the error falls with n_pairs. T_be + T_ptat moves by
   about 40 ns per C, so at 100 MHz a coherent point lies every 0.25 C.
@@ -229,11 +236,11 @@ Inaccuracy and agreement
 For each corner the model bench runs the model with the controller in Icarus at
 -40 to 125 C in steps of 5 C, for a set of clock cases:
 
-- 100 MHz at eight phases of the clock against EN (0 to 7/8 of a period),
-- the same at 125 MHz,
-- a clock just above 100 MHz whose period divides T_be + T_ptat at 0 C exactly, at
+- 95 MHz at eight phases of the clock against EN (0 to 7/8 of a period),
+- the same at 105 MHz,
+- a clock just above 95 MHz whose period divides T_be + T_ptat at 0 C exactly, at
   eight phases, so that one trim point is coherent,
-- for every temperature of the sweep, a clock just above 100 MHz that is coherent
+- for every temperature of the sweep, a clock just above 95 MHz that is coherent
   there, at four phases, converted at that temperature after the trim.
 
 For each case, the controller's mu at 0 and 100 C sets A and B (rounded to their

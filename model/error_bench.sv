@@ -6,8 +6,8 @@ module error_bench;
     parameter PARAMETERS = "parameters.txt";
 
     // SETTINGS
-    localparam real MINIMUM_CLOCK_MHZ = 100.0;
-    localparam real MAXIMUM_CLOCK_MHZ = 125.0;
+    localparam real MINIMUM_CLOCK_MHZ = 95.0;
+    localparam real MAXIMUM_CLOCK_MHZ = 105.0;
     localparam real TRIM_COLD = 0.0;
     localparam real TRIM_HOT = 100.0;
     localparam real FIRST = -40.0;
