@@ -88,14 +88,13 @@ Every output is a register, reset by rst_n.
 Sequence
 --------
 
-PHASE passes two two-flop synchronisers, one on the rising and one on the falling
-edges of the clock. A rising-edge flop retimes the falling-edge one, so every later
-register runs on the rising edge, and the half-period path between those two flops is
-the only one in the design. TYPE is synchronised on the rising edges and read by both
-timers. Each pair is timed twice, by one timer on each synchronised PHASE, and the
-two timers see the same pair ends half a period apart. The two counts of a pair add,
-so N_be and N_ptat are in half periods of the clock. The steps below hold for each
-timer.
+PHASE passes a two-flop synchroniser on each edge of the clock. A rising-edge flop
+retimes the falling-edge synchroniser, so every later register runs on the rising
+edge, and the half-period path into that flop is the only one in the design. TYPE is
+synchronised on the rising edges and read by both timers. Each pair is timed twice, by
+one timer on each synchronised PHASE, and the two timers see the same pair ends half a
+period apart. The two counts of a pair add, so N_be and N_ptat are in half periods of
+the clock. The steps below hold for each timer.
 
 1. On start it samples n_pairs, clears valid and error, and raises EN. The sensor holds
    its plates until its ready signal is set, then runs pair 1 (PTAT) from VSS.
@@ -120,9 +119,8 @@ timer.
 A conversion ends with error set and EN low when
 
 - no synchronised PHASE edge arrives at either timer for 8192 clocks (78 us at
-  105 MHz; the longest
-  legitimate wait is EN to the end of the first U phase, under 10 us, and the longest
-  phase is a Vbe U phase under 8 us at every corner),
+  105 MHz; the longest legitimate wait is EN to the end of the first U phase, under
+  10 us, and the longest phase is a Vbe U phase under 8 us at every corner),
 - either timer passes 2·n_pairs + 4 pairs without filling both types (TYPE stuck), or
 - an accumulator of either timer would pass 2^20 - 1 counts.
 
