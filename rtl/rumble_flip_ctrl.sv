@@ -164,8 +164,8 @@ module rumble_flip_ctrl #(
     wire [15:0] saturated = !offset_sum[17] && offset_sum[16:15] != 2'b00 ? 16'h7fff : offset_sum[15:0];
 
     // SYNCHRONISERS
-    // The falling-edge pair is retimed to the rising edge, and that half period from
-    // phase_half[1] to phase_retimed is the only path that is not a whole period.
+    // The falling-edge synchroniser is retimed on the rising edge. The half period from
+    // phase_half[1] to phase_retimed is the only path shorter than a whole period.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) phase_half <= '0;
         else phase_half <= {phase_half[0], phase};
