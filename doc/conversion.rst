@@ -41,11 +41,11 @@ Ports
    * - trim_a[15:0]
      - in
      - U10.6
-     - A in C, unsigned
+     - A in C, unsigned; sampled at start
    * - trim_b[15:0]
      - in
      - S9.6
-     - B in C, two's complement
+     - B in C, two's complement; sampled at start
    * - phase, type_be
      - in
      -
@@ -142,7 +142,7 @@ nine. N_be and N_ptat are the sums of the two timers' accumulators, 21 bits each
 
 Both quotients come from one non-restoring divider, one bit per clock, which gives the
 quotient bits of restoring division. Rounding adds half of the divisor to the shifted
-dividend. The product is a shift-and-add over the 16 bits of mu. For ALPHA = 3200 the
+dividend. The product is a shift-and-add over the 16 bits of mu. For ALPHA = 2944 the
 divisor has 27 bits.
 
 Quantisation of the arithmetic, as temperature: X's LSB is 0.004 % of X at X = 13
@@ -256,6 +256,9 @@ alpha
 -----
 
 alpha makes mu linear in temperature. With X = Vbe/dVbe, mu = alpha·dVbe/(Vbe +
-alpha·dVbe), so the denominator is a bandgap voltage. alpha is set from the model at
-tt for the least error after trim; it is a synthesis parameter because its best value
-does not move with process by more than the trim can absorb.
+alpha·dVbe), so the denominator is a bandgap voltage. alpha is a synthesis parameter,
+set from the model's exact pair times at the three corners for the least error after
+trim. The block-run tables of the model bench gave a best alpha of 11.52, with at most
+0.17 C from the pair times alone (0.12, 0.17 and 0.17 C at tt, ss and ff). ALPHA =
+2944 (alpha = 11.5) is within 0.01 C of that and leaves seven factors of two to cancel
+against 1024, which keeps the divider at 27 bits.

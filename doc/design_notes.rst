@@ -1197,8 +1197,8 @@ ff_1v98_125c, each at -40 C in the case where the clock was coherent with the
 oscillator at the 0 C trim point. The exact pair times alone gave 0.56 C at tt and
 0.85 C at ff with alpha 12.5, so the rest was the count quantisation that design
 review M1 predicted. The controller now times every pair on both clock edges, and
-alpha is 11.52 (ALPHA = 2949), which gives at most 0.17 C from the exact pair times at
-the three corners (0.12, 0.17 and 0.17 C at tt, ss and ff).
+alpha is 11.5 (ALPHA = 2944), which gives at most 0.18 C from the exact pair times at
+the three corners (0.14, 0.18 and 0.16 C at tt, ss and ff; the best alpha, 11.52, gives 0.17 C).
 
 A deliberate fault and the model
 --------------------------------

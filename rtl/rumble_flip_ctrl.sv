@@ -1,6 +1,6 @@
 // Conversion controller of the rumble-flip temperature sensor.
 module rumble_flip_ctrl #(
-    parameter int ALPHA = 3200          // 256 * alpha, 1 to 65535
+    parameter int ALPHA = 2944          // 256 * alpha, 1 to 65535
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -23,7 +23,7 @@ module rumble_flip_ctrl #(
 
     // WIDTHS
     // mu's quotient is formed with the factors of two that ALPHA shares with 1024
-    // cancelled, which narrows the divider (27 bits for ALPHA = 3200 against 34).
+    // cancelled, which narrows the divider (27 bits for ALPHA = 2944 against 34).
     function automatic int twos(input int value);
         int count;
         count = 0;
@@ -75,6 +75,7 @@ module rumble_flip_ctrl #(
     logic [1:0] phase_half;             // falling-edge synchroniser
     logic phase_retimed, start_last;
     logic [6:0] pairs;                  // n_pairs, 0 read as 64
+    logic [15:0] gain, offset;          // trim_a and trim_b, held from the start
     logic [4:0] step;
     logic dividing_x;
     logic [SUM_BITS-1:0] n_be, n_ptat;  // half periods
@@ -132,7 +133,7 @@ module rumble_flip_ctrl #(
     // The product register holds the partial sum above the multiplier bits not yet
     // used. The addend is formed a clock ahead from the next multiplier bit, which
     // keeps the multiplexer off the adder's path.
-    wire [SUM_BITS-1:0] multiplicand = state == SCALE ? n_ptat : SUM_BITS'(trim_a);
+    wire [SUM_BITS-1:0] multiplicand = state == SCALE ? n_ptat : SUM_BITS'(gain);
     wire [WIDE:0] partial_word = add(WIDE'(product[PRODUCT_BITS-1:16]), WIDE'(addend), 1'b0);
     wire [SUM_BITS:0] partial = partial_word[SUM_BITS:0];
 
@@ -159,7 +160,7 @@ module rumble_flip_ctrl #(
 
     // READING
     // Only the upper limit can be passed, because the product term is never negative.
-    wire [WIDE:0] offset_word = add(WIDE'(product[31:16]), WIDE'({{2{trim_b[15]}}, trim_b}), 1'b0);
+    wire [WIDE:0] offset_word = add(WIDE'(product[31:16]), WIDE'({{2{offset[15]}}, offset}), 1'b0);
     wire [17:0] offset_sum = offset_word[17:0];
     wire [15:0] saturated = !offset_sum[17] && offset_sum[16:15] != 2'b00 ? 16'h7fff : offset_sum[15:0];
 
@@ -305,7 +306,7 @@ module rumble_flip_ctrl #(
                     // trim_a * mu with half an LSB of the reading preloaded for rounding
                     if (step == 5'd19 && dividing_x) begin
                         product <= {SUM_BITS'(32768), mu};
-                        addend <= mu[0] ? SUM_BITS'(trim_a) : '0;
+                        addend <= mu[0] ? SUM_BITS'(gain) : '0;
                     end
                 end
 
@@ -327,6 +328,8 @@ module rumble_flip_ctrl #(
             mu <= '0;
             reading <= '0;
             pairs <= '0;
+            gain <= '0;
+            offset <= '0;
             step <= '0;
             dividing_x <= 1'b0;
         end else begin
@@ -346,6 +349,8 @@ module rumble_flip_ctrl #(
                         valid <= 1'b0;
                         error <= 1'b0;
                         pairs <= n_pairs == 6'd0 ? 7'd64 : {1'b0, n_pairs};
+                        gain <= trim_a;
+                        offset <= trim_b;
                     end
 
                     // Both timers must have their pairs, and the second ends its last
