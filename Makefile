@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
 
-.PHONY: sim test logic layout picture flow check clean crossings
+.PHONY: sim test logic layout picture flow check clean crossings plots noise sweep sweep-mismatch
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -61,3 +61,29 @@ build/crossings/%.log:
 	signoff sim -j 1 --samples 0 --out build/crossings/$(subst .,/,$*) $(CROSSINGS) \
 		$(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1; \
 		echo "exit $$?" >> $@
+
+# DATASHEET RUNS
+# Plots, the noise estimate and the longer model sweeps are not run by CI. SWEEP_RUN
+# is a signoff run folder whose model bench left a parameter table for each corner.
+SWEEP_RUN ?= build/signoff/rumble_flip/spec
+SWEEP_CORNERS := tt_1v80_27c ss_1v62_m40c ff_1v98_125c
+
+plots:
+	tclsh scripts/plots.tcl $(SWEEP_RUN)
+
+noise:
+	signoff sim signoff/noise/noise.toml noise --corner tt_1v80_27c --out build/noise
+
+sweep:
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	-$(MAKE) -j 3 $(foreach corner,$(SWEEP_CORNERS),build/sweep/$(corner).txt)
+	cat $(foreach corner,$(SWEEP_CORNERS),build/sweep/$(corner).txt)
+
+build/sweep/%.txt:
+	tclsh scripts/sweep.tcl $(SWEEP_RUN) $* > $@ 2>&1; echo "exit $$?" >> $@
+
+# Model bench with readout mismatch, three samples at tt_1v80_27c.
+sweep-mismatch:
+	signoff sim signoff/rumble_flip.toml model --corner tt_1v80_27c --samples 3 -j 3 \
+		--out build/sweep_mismatch

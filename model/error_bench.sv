@@ -44,11 +44,14 @@ module error_bench;
 
     // ONE CONVERSION
     real mu_value, reading_value;
+    real conversion_us;                 // start request to done
     integer failures = 0;
 
     task automatic convert(input real temperature);
+        real started;
         sensor.temperature = temperature;
         @(posedge clk);
+        started = $realtime;
         start <= 1'b1;
         @(posedge clk);
         start <= 1'b0;
@@ -59,6 +62,7 @@ module error_bench;
         end
         mu_value = mu / 65536.0;
         reading_value = $signed(reading) / 64.0;
+        conversion_us = ($realtime - started) * 1e-3;
     endtask
 
     // TWO-POINT TRIM
@@ -102,6 +106,8 @@ module error_bench;
             convert(temperature);
             $display("point %s %0.3f %0.2f %0.6f %0.4f", name, phase_share, temperature, mu_value,
                      reading_value - temperature);
+            if (phase_share == 0.0)
+                $display("duration %s %0.2f %0.3f", name, temperature, conversion_us);
         end
     endtask
 

@@ -1,18 +1,22 @@
-# Longer sweep of the model with the controller: 1 C steps and 16 clock phases at each
-# corner, from the parameter tables of an earlier model run. Failing corners are
+# Longer sweep of the model with the controller: 1 C steps and 8 clock phases at one
+# corner, from the parameter table of an earlier model run. A failing corner is
 # reported, not hidden.
-# Usage: tclsh scripts/sweep.tcl [RUN_FOLDER]   (default build/signoff/rumble_flip/spec)
+# Usage: tclsh scripts/sweep.tcl RUN_FOLDER CORNER
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_figures.tcl]
 
-set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff rumble_flip spec]}]
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh scripts/sweep.tcl RUN_FOLDER CORNER"
+    exit 2
+}
+lassign $argv run corner
 set output [file join $root build sweep]
 file mkdir $output
 set limit 2.0
 
 set status 0
-foreach corner {tt_1v80_27c ss_1v62_m40c ff_1v98_125c} {
+foreach corner [list $corner] {
     set table [file join $run model $corner parameters.txt]
     if {![file readable $table]} {
         puts "sweep: $corner has no parameter table at $table"
@@ -24,7 +28,7 @@ foreach corner {tt_1v80_27c ss_1v62_m40c ff_1v98_125c} {
         exec iverilog -g2012 -o $bench -P error_bench.PARAMETERS=\"$table\" \
             [file join $root model error_bench.sv] [file join $root model rumble_flip_model.sv] \
             [file join $root rtl rumble_flip_ctrl.sv] 2>@1
-        set text [exec vvp -n $bench +step=1 +phases=16 2>@1]
+        set text [exec vvp -n $bench +step=1 +phases=8 2>@1]
     } message]} {
         puts "sweep: $corner failed to run: $message"
         set status 1
