@@ -1262,8 +1262,14 @@ three quarters.
 - The layout of the -6.464 ns run has -4.81 ns at ss_100C_1v60 and +0.88 ns at
   tt_025C_1v80.
 
-The setup row stays open, and the clock and derate are not relaxed. The prefix adder,
-narrower divider and later pair add of ded5503 took the worst slack from -6.464 to
--1.099 ns. We expect the rest to need the pair's add moved a clock away from the
-decisions that use its carry (overflow and complete), or two clocks for each arithmetic step with a multicycle path, since the
-arithmetic takes about 70 clocks of a conversion that lasts about 165 us.
+The prefix adder, narrower divider and later pair add of ded5503 took the worst slack
+from -6.464 to -1.099 ns at 8 ns. The clock was then set to 100 MHz +-5 %, so the flow
+is constrained at 105 MHz (9.52 ns), and the same RTL gave +0.079 ns.
+
+- The controller with timers on both clock edges, its sums judged a clock after they
+  are added and a non-restoring divider (ee704ee) gave -0.066 ns at 9.52 ns, on
+  trim_b[1] to reading[4]. trim_b entered the offset sum straight from its pin, behind
+  the 2.38 ns input delay that the SDC gives every host input.
+- The controller now holds trim_a and trim_b in registers from the start request, as it
+  holds n_pairs. The flow then gave +0.194 ns setup and +0.126 ns hold at the slow
+  corner with no violation, in 416 s.
