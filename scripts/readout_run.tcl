@@ -10,6 +10,7 @@ namespace eval readout {
     variable windowShare 0.1              ;# references over the last tenth of each U phase
     variable slopeWindow {0.3 0.9}        ;# share of a phase over which its ramp is fitted
     variable capacitorSweep {0.3e-6 1.1e-6 1.0e6}   ;# window and dV/dt of the MIM sweep
+    variable earliest 500e-9              ;# a decision may come this long before its trip
 }
 
 proc readout::difference {table a b} {
@@ -47,7 +48,7 @@ proc readout::trip_time {times difference edge direction} {
             set trip $t
         }
     }
-    if {$trip eq "" || $edge - $trip > 30e-9} {
+    if {$trip eq "" || $edge - $trip > 1e-6} {
         error "readout: no $direction trip of P - INN just before the edge at $edge s"
     }
     return $trip
@@ -71,6 +72,7 @@ proc readout::slope {times values start stop} {
 proc readout::parameters {table edges {coupling 0.0}} {
     variable windowShare
     variable capacitorSweep
+    variable earliest
     if {[llength $edges] != 6} {
         error "readout: [llength $edges] edges, not 6"
     }
@@ -97,9 +99,10 @@ proc readout::parameters {table edges {coupling 0.0}} {
     set delays {}
     foreach k {2 3 4 5} {
         set direction [expr {$k % 2 == 0 ? "rise" : "fall"}]
+        set from [expr {max([lindex $trips $k] - $earliest, [lindex $edges [expr {$k - 1}]] + 200e-9)}]
         set output {}
         foreach t [waveform::crossings $times [waveform::column $table cmp_open] [expr {0.5 * $supply}] $direction] {
-            if {$t > [lindex $trips $k] - 30e-9 && $output eq ""} {
+            if {$t > $from && $output eq ""} {
                 set output $t
             }
         }

@@ -31,9 +31,13 @@ proc synthetic_readout {{swap 0} {offsetTime 0.0}} {
     set swing(ptat) [expr {$known(vcm) - $known(e)}]
     set swing(be) [expr {$known(vcm) - $known(m)}]
 
+    # The comparator's offset makes rising decisions early and falling ones late, and
+    # the bench steps CMP 20 ns after the trip or at the decision, whichever is later.
     set trips {}
     set edges {}
+    set outputs {}
     set start $known(release)
+    set lag $known(lag)
     foreach k {0 1 2 3 4 5} label {ptat ptat ptat ptat be be} {
         set up [expr {$k % 2 == 0}]
         if {$k < 2} {
@@ -42,25 +46,24 @@ proc synthetic_readout {{swap 0} {offsetTime 0.0}} {
             set d $known([expr {$up ? "d_u_" : "d_d_"}]$label)
             set load [expr {$up ? $c : $c + $known(downLoad)}]
             set carry [expr {$up ? $kappaQ : $kappaP}]
-            set duration [expr {$load * ($swing($label) + $d) / $known(current) + $carry * $known(lag)}]
+            set duration [expr {$load * ($swing($label) + $d) / $known(current) + $carry * $lag}]
         }
         set trip [expr {$start + $duration}]
+        set output [expr {$trip + $known(delay) + ($up ? -$offsetTime : $offsetTime)}]
+        set edge [expr {max($trip + $known(lag), $output + 1e-12)}]
+        set lag [expr {$edge - $trip}]
         lappend trips $trip
-        lappend edges [expr {$trip + $known(lag)}]
+        lappend outputs $output
+        lappend edges $edge
         lappend starts $start
         lappend labels $label
-        set start [expr {$trip + $known(lag)}]
+        set start $edge
     }
 
     # sample times
     set ps 1e-12
     set times [list 0.0 $known(enable) [expr {$known(enable) + $ps}] \
         [expr {$known(release) - $ps}] $known(release)]
-    # The comparator's offset makes rising decisions early and falling ones late.
-    set outputs {}
-    foreach trip $trips k {0 1 2 3 4 5} {
-        lappend outputs [expr {$trip + $known(delay) + ($k % 2 == 0 ? -$offsetTime : $offsetTime)}]
-    }
     foreach trip $trips edge $edges output $outputs {
         lappend times $trip $output [expr {$output + $ps}] $edge [expr {$edge + $ps}]
     }
@@ -149,6 +152,14 @@ test readout-8 {an offset that makes the rising decisions come before the trip} 
     lassign [synthetic_readout 0 8e-9] table edges
     near [dict get [readout::parameters $table $edges $known(coupling)] t_d] $known(delay) 1e-3
 } -result 1
+
+test readout-9 {an offset large enough that CMP waits for the falling decisions} -body {
+    lassign [synthetic_readout 0 60e-9] table edges
+    set values [readout::parameters $table $edges $known(coupling)]
+    list [near [dict get $values t_d] $known(delay) 1e-3] \
+        [near [dict get $values d_d_ptat] $known(d_d_ptat) 1e-4] \
+        [near [dict get $values d_u_be] $known(d_u_be) 1e-4]
+} -result {1 1 1}
 
 test readout-5 {five edges fail} -body {
     lassign [synthetic_readout] table edges

@@ -2,8 +2,8 @@ readout run: the sensor's blocks with ideal decisions, for the model
 
 * The comparator and the Schmitt trigger run on P and INN as in the circuit, but CMP
 * comes from the bench. The transient stops where P crosses INN and steps CMP 20 ns
-* later, once the comparator has decided, so its delay is measured on the ramp it
-* sees in the circuit and the flip cannot disturb it.
+* later, or once the comparator has decided if that is later, so its delay is
+* measured on the ramp it sees in the circuit and the flip cannot disturb it.
 
 * SUPPLIES
 .csparam vdd = {vdd}
@@ -85,7 +85,28 @@ dowhile decisions < 6
   delete all
   stop when time > $&step_at
   resume
+
+  * With a large offset the comparator decides after that, and CMP waits for it.
   let count = length(time)
+  let level = v(cmp_open)[count-1]
+  let half = 0.5 * vdd
+  delete all
+  if high = 0
+    if level < half
+      stop when v(cmp_open) > $&half
+      resume
+    end
+  else
+    if level > half
+      stop when v(cmp_open) < $&half
+      resume
+    end
+  end
+  let count = length(time)
+  if time[count-1] > 59u
+    echo "readout: the comparator did not decide within the run"
+    quit 1
+  end
   let edge_times[decisions] = time[count-1]
   let decisions = decisions + 1
   let high = 1 - high

@@ -1,0 +1,243 @@
+rumble-flip datasheet
+=====================
+
+rumble-flip is a die-temperature sensor for power-management chips on SKY130. It runs
+from 1.62 to 1.98 V over -40 to 125 C, is woken for one conversion at a time and
+draws under 10 nA between conversions. A relaxation oscillator ramps one split MIM
+capacitor with one PTAT current, through Vbe and through 4·dVbe in alternate pairs of
+phases, and flips the capacitor about a common-mode level after every phase, so the
+comparator's offset cancels over each pair and no reset is needed. The pair times
+give X = 4·T_be/T_ptat = Vbe/dVbe, which is free of R, C and the current. A
+synchronous controller times the pairs, forms mu = alpha/(X + alpha), which is linear
+in temperature, and outputs A·mu + B with A and B from a two-point trim.
+
+The IP has two parts:
+
+- rumble_flip, the analog macro: hand-written SPICE on the kit's devices, with the
+  readout core (comparator input pair, flip switches, split capacitor) drawn in Magic
+  and simulated from its extraction.
+- rumble_flip_ctrl, the controller: synthesisable SystemVerilog, taken through the
+  stock OpenROAD flow on sky130hd.
+
+Every figure below says whether it comes from the real-number model, from the
+schematic blocks or from the extracted readout core, and names the bench and the run.
+RUN_NAME_HERE
+
+Block diagram
+-------------
+
+::
+
+            VDDA                                              VDDD
+             |                                                 |
+   +---------+-----------------------------------------+  +---+-----------+
+   | ptat_core + ptat_opamp     readout_core           |  |  phase_logic  |
+   |  Q1:Q2 7:1, I_u = dVbe/R   P, Q, 2 x 1.25 pF       |  |  flip order,  |
+   |  I_R, legs A M E ------->  steering, floor         |<-+  blanking,    +--> PHASE
+   |  M = I_M*4R                switches, input pair    |  |  ready hold,  +--> TYPE
+   |  vbe_leg: VCM = E + 4dVbe     |                    |  |  floor select |
+   |  ready_detect, floor_cancel   comparator, schmitt -+->|               |
+   +------------------------------------------------+--+  +---------------+
+                                                    |           ^
+                                         EN --------+-----------+
+                                          ^
+   +--------------------------------------+--------------------------------+
+   | rumble_flip_ctrl (clk)  synchronisers on both clock edges, two pair   |
+   |  timers, N_be and N_ptat in half periods, divider, trim product       |
+   +--> x, mu, reading, busy, done, valid, error                           |
+   +-----------------------------------------------------------------------+
+
+Pins
+----
+
+.. list-table:: rumble_flip, analog macro
+   :header-rows: 1
+   :widths: 12 8 60
+
+   * - Pin
+     - Dir
+     - Function
+   * - VDDA
+     - supply
+     - analog blocks, 1.62 to 1.98 V
+   * - VDDD
+     - supply
+     - phase logic, same range
+   * - VSS
+     - ground
+     -
+   * - EN
+     - in
+     - 1 runs the sensor, 0 is power-down with every node at a rail
+   * - PHASE
+     - out
+     - 0 in U phases, 1 in D phases; each falling edge ends a pair
+   * - TYPE
+     - out
+     - 1 while the pair in progress ramps through Vbe; changes on the PHASE falling edge
+       that opens a pair
+
+.. list-table:: rumble_flip_ctrl, controller
+   :header-rows: 1
+   :widths: 16 6 10 58
+
+   * - Pin
+     - Dir
+     - Format
+     - Function
+   * - clk, rst_n
+     - in
+     -
+     - 100 MHz +-5 %; asynchronous reset, active low, released on clk
+   * - start, abort
+     - in
+     -
+     - start a conversion on a rising edge; abort drops EN on the next clock
+   * - n_pairs[5:0]
+     - in
+     - integer
+     - pairs of each type, 1 to 63, 0 reads as 64
+   * - trim_a[15:0], trim_b[15:0]
+     - in
+     - U10.6, S9.6
+     - A and B in C, held from the start request
+   * - phase, type_be
+     - in
+     -
+     - PHASE and TYPE of the macro
+   * - en
+     - out
+     -
+     - EN of the macro
+   * - busy, done, valid, error
+     - out
+     -
+     - conversion running; one-clock end pulse; result valid; timeout, pair budget or
+       overflow
+   * - x[15:0], mu[15:0], reading[15:0]
+     - out
+     - U5.11, U0.16, S9.6
+     - X, mu and A·mu + B in C
+
+doc/conversion.rst gives the controller's sequence, error rules and arithmetic.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - VDDA, VDDD
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Controller clock
+     - 95 to 105 MHz (100 MHz +-5 %)
+   * - n_pairs
+     - 16 for the figures below; 1 to 64
+
+Conversion
+----------
+
+A start request raises EN. The macro holds its plates until VCM is above E by two
+dVbe, then runs pair 1 (PTAT) from VSS, pair 2 (PTAT) and then Vbe and PTAT pairs in
+turn. The controller discards pair 1, times n_pairs pairs of each type on both clock
+edges, drops EN and computes X, mu and the reading in about 74 clocks. done then
+pulses with valid set.
+
+CONVERSION_TABLE_HERE
+
+Trim procedure
+--------------
+
+The trim takes two conversions per part, at two known temperatures near 0 and 100 C.
+
+1. Convert at T1 (near 0 C) and read mu1 = mu/2^16. trim_a and trim_b do not enter mu.
+2. Convert at T2 (near 100 C) and read mu2.
+3. A = (T2 - T1)/(mu2 - mu1) and B = T1 - A·mu1, about 680 C and -285 C.
+4. Write trim_a = round(64·A) and trim_b = round(64·B) (two's complement) before every
+   later start. reading/64 is then the temperature in C.
+
+alpha (11.5) is fixed in the controller. It was set from the model's pair times at
+the three corners so that mu is linear in temperature to within 0.18 C.
+
+Electrical characteristics
+--------------------------
+
+CHARACTERISTICS_HERE
+
+Resolution
+----------
+
+This is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices make no noise in a transient. ``make noise`` (benches/noise.sp) was run at
+tt_1v80_27c:
+
+NOISE_HERE
+
+Each pair holds two comparator decisions and two samples of its swing, taken as
+independent. A PTAT pair then moves by 0.29 % and a Vbe pair by 0.11 % (one sigma),
+and with 16 pairs of each type X moves by 0.077 %, or 0.12 C rms, since X changes by
+about 0.63 % per C. The estimate leaves out the ramp current's own noise and the
+correlation between the decisions.
+
+Longer sweeps
+-------------
+
+SWEEP_HERE
+
+Layout
+------
+
+The readout core is drawn by layout/readout_core.tcl with the kit's generated devices:
+a common-centroid input pair, the two capacitor halves with reversed plates, the
+floor, steering and plate switches, and the balance and cancel capacitors.
+
+.. image:: readout_core_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Cell
+     - 58.2 x 63.8 um, 3712 um2
+   * - DRC (KLayout deck and Magic), LVS
+     - clean, 28 devices and 32 ports
+   * - Extracted P to Q beside the 2.5 pF capacitor
+     - 115.5 fF
+   * - Extracted to VSS
+     - P 23.3 fF, Q 21.2 fF, INN 6.2 fF
+
+The other blocks are schematics with estimated wire loads, and the controller's
+layout stays in the flow's build folder.
+
+Plots
+-----
+
+``make plots SWEEP_RUN=<run>/build/signoff/rumble_flip/spec`` draws the first three
+from a signoff run's model and convert folders (scripts/plots.tcl, with gnuplot).
+
+.. image:: x_temperature.png
+
+X against temperature at the three corners, from the model's pair times.
+
+.. image:: error_temperature.png
+
+Worst error after the two-point trim over every clock case of the model bench, at
+each temperature, for each corner (model with the controller).
+
+.. image:: startup.png
+
+Start-up from EN at tt_1v80_27c, from the convert bench (transistors, extracted core).
+
+Limitations
+-----------
+
+- Dynamic element matching of the 7:1 ratio is not built.
+- The controller's power was not characterised; the energy above is the analog
+  macro's alone.
+- Every block other than the readout core is simulated from its schematic.
+- The resolution is an estimate from .noise.

@@ -113,9 +113,17 @@ balance capacitor XCPB (98 fF from P to VSS) was added.
 | `make picture` | redraws doc/readout_core_layout.png from that GDS |
 | `make check` | the project's own tests (`make test`), the layout, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make crossings` | each block's shortest bench once at each crossing corner of signoff/crossings/crossings.toml, two runs at a time, with a table in build/crossings/summary.md (not run by CI) |
+| `make logic` | the controller's self-checking bench around the model and its Icarus reset test, printing failures and unknown_outputs |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd (flow/flow.tcl), printing route violations and the worst setup and hold slack at the slow and fast corners |
+| `make noise` | the .noise estimate behind the datasheet's resolution (signoff/noise/noise.toml, not run by CI) |
+| `make sweep SWEEP_RUN=...` | the model with the controller at 1 C steps and eight clock phases at each corner, from the parameter tables of a signoff run folder (not run by CI) |
+| `make sweep-mismatch` | the model bench with readout mismatch, three samples at tt_1v80_27c (not run by CI) |
+| `make plots SWEEP_RUN=...` | the datasheet's plots from a signoff run folder, with gnuplot (not run by CI) |
 
 `make check` is what CI runs through `.ci/run`, which installs the Debian packages it
-uses (make, tcl, tcllib) and needs nothing in HOME.
+uses (make, tcl, tcllib), checks that the image's tools are there, and needs nothing
+in HOME. `make plots` needs gnuplot-nox from Debian, which CI does not install because
+it draws nothing.
 
 ## Tools
 
@@ -127,6 +135,9 @@ uses (make, tcl, tcllib) and needs nothing in HOME.
 - tclsh 8.6 with tcllib, for the measurement scripts and their tests.
 - Magic 8.3 with the sky130A tech files, for the readout core layout, and KLayout's
   Python module under `$PYTHON_EXE` for its picture.
+- Icarus Verilog 13 for the model, the controller's benches and its reset test.
+- Yosys with read_slang built in, and OpenROAD with OpenROAD-flow-scripts under
+  FLOW_HOME (platform sky130hd), for the controller's flow.
 
 ## Bench run times
 
@@ -158,8 +169,11 @@ samples.
 |---|---|
 | spice/ | one block a file, and the top-level wiring rumble_flip.spice |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | crossing and pair measurements, plate loads of the extracted core (Tcl) |
+| scripts/ | crossing and pair measurements, plate loads of the extracted core, the model bench, the logic benches' driver and the plots (Tcl) |
+| model/ | the real-number model of the macro and its error bench with the controller (SystemVerilog) |
+| rtl/ | the controller (SystemVerilog) |
+| flow/ | the controller's flow configuration, constraints and figure script |
 | layout/ | the Magic script of the readout core and its picture script |
-| tests/ | tests of the measurement scripts; test inputs in tests/cases/ |
+| tests/ | tests of the measurement scripts, the logic benches in tests/logic/, planted faults in tests/faults/; test inputs in tests/cases/ |
 | signoff/ | the locked limits, the configurations, the pending list, and crossings/ with the crossing corners |
-| doc/ | design review table, design notes and the readout core picture |
+| doc/ | datasheet, conversion note, design review table, design notes, plots and the readout core picture |
