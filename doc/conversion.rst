@@ -183,8 +183,11 @@ The model runs the flip oscillator as a sequence of phases. A phase of type k
 
 with V_be = VCM - M and V_ptat = VCM - E, taken at the U trips. In U, Q is held and P
 rises, but the D-to-U flip moves P with Q by C/(C + C_P), so the U time has C alone.
-In D, P is held and Q carries its own load C_Q. d_U and d_D are the additive terms
-of the flip: charge injection and the time I_R spends on its dump. t_d is the
+In D, P is held and Q carries its own load C_Q. d_U and d_D hold what the readout
+run shows beyond that: charge injection, the time I_R spends on its dump, and the
+voltage dependence of the plate loads, which the slopes take only over the middle
+of a ramp. At tt, 27 C d_U is about 2 mV of either type, and d_D is -12 mV on a Vbe
+ramp and -3 mV on a PTAT ramp, where the junctions on Q see the widest swing. t_d is the
 comparator and Schmitt delay, and each decision also carries the ramp past the trip
 by t_d times the ramp's slope, which the next phase must undo: kappa_P = C/(C + C_P)
 and kappa_Q = C/(C + C_Q).
@@ -195,8 +198,8 @@ changes on the PHASE falling edge that opens a pair: PTAT for pairs 1 and 2, the
 and PTAT in turn.
 
 Every parameter comes from block runs at the corner's process and supply, at -40, 0,
-27, 100 and 125 C, and the model interpolates each one in temperature with a
-quadratic through the three nearest points.
+27, 100 and 125 C, and the model interpolates each one in temperature with the
+polynomial through all five points.
 
 .. list-table::
    :header-rows: 1
@@ -219,14 +222,18 @@ quadratic through the three nearest points.
      - I_R over the ramp slope in U (C + C_P) and in D (C + C_Q)
    * - d_U, d_D of each type
      - readout run
-     - from the phase times between the ideal decision and the next trip
+     - from the phase times between the step of CMP and the next trip, less the
+       overshoot that the lag since the trip left
    * - t_d
-     - comparator_delay deck
-     - mean delay of both edges on a ramp of slope I_R/C
+     - readout run
+     - from each trip of pairs 2 and 3 to the Schmitt output, the mean of the rising
+       and the falling decisions, which leaves the comparator's offset out
 
-In the readout run the comparator and Schmitt trigger load P and INN but do not close
-the loop. The bench stops the transient where P crosses INN and steps CMP, so the
-phases end at the trips with no comparator delay.
+In the readout run the comparator and the Schmitt trigger run on P and INN as in the
+circuit, but do not close the loop. The bench stops the transient where P crosses
+INN and steps CMP 20 ns later, or at the comparator's decision if that is later, so
+the phase times carry no comparator delay beyond that known lag, and the flip cannot
+disturb the decision being measured.
 
 Inaccuracy and agreement
 ------------------------

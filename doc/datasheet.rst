@@ -175,7 +175,25 @@ This is an estimate from .noise, because ngspice has no periodic noise analysis 
 its devices make no noise in a transient. ``make noise`` (benches/noise.sp) was run at
 tt_1v80_27c:
 
-NOISE_HERE
+.. list-table::
+   :header-rows: 1
+
+   * - Noise
+     - Band
+     - rms
+   * - Comparator, referred to its input, at its balance point
+     - 100 kHz to 30 MHz
+     - 639 uV
+   * - VCM - E (PTAT swing)
+     - 1 kHz to 100 MHz
+     - 523 uV
+   * - VCM - M (Vbe swing)
+     - 1 kHz to 100 MHz
+     - 912 uV
+
+The comparator's band starts at 100 kHz because noise slower than a pair is an
+offset, which the flip cancels, and ends near 1/(2 pi t_d). The swings' band starts
+about a decade below the inverse conversion time.
 
 Each pair holds two comparator decisions and two samples of its swing, taken as
 independent. A PTAT pair then moves by 0.29 % and a Vbe pair by 0.11 % (one sigma),

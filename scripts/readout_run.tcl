@@ -106,7 +106,8 @@ proc readout::parameters {table edges {coupling 0.0}} {
                 set output $t
             }
         }
-        if {$output eq "" || $output > [lindex $edges $k]} {
+        # The log gives the edges to six digits, 10 ps at 6 us.
+        if {$output eq "" || $output > [lindex $edges $k] + 1e-9} {
             error "readout: the comparator did not decide before CMP was stepped at $k"
         }
         lappend delays [expr {$output - [lindex $trips $k]}]
