@@ -18,6 +18,9 @@ module error_bench;
     integer coherent_phases = 4;        // for the coherent clock of each temperature
     integer pairs = 16;                 // n_pairs, +pairs=N
     real step_c = STEP;                 // +step=C for the longer sweep
+    integer part = 0;                   // +part=I of +parts=N, each running every Nth case
+    integer parts = 1;
+    integer job = 0;
 
     // DEVICE AND CONTROLLER
     logic clk = 1'b0;
@@ -117,27 +120,32 @@ module error_bench;
         void'($value$plusargs("phases=%d", phases));
         void'($value$plusargs("pairs=%d", pairs));
         void'($value$plusargs("step=%f", step_c));
+        void'($value$plusargs("part=%d", part));
+        void'($value$plusargs("parts=%d", parts));
         n_pairs = pairs[5:0];
 
         #20 rst_n = 1'b1;
-        sensor.temperature = 27.0;
-        $display("x_model = %0.6f", sensor.x_exact());
-        for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += STEP) begin
-            sensor.temperature = temperature;
-            $display("curve %0.2f %0.6f %0.6e %0.6e", temperature, sensor.x_exact(),
-                     sensor.pair_time(1'b1), sensor.pair_time(1'b0));
+        if (part == 0) begin
+            sensor.temperature = 27.0;
+            $display("x_model = %0.6f", sensor.x_exact());
+            for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += STEP) begin
+                sensor.temperature = temperature;
+                $display("curve %0.2f %0.6f %0.6e %0.6e", temperature, sensor.x_exact(),
+                         sensor.pair_time(1'b1), sensor.pair_time(1'b0));
+            end
         end
 
         for (k = 0; k < phases; k++) begin
-            sweep("f_min", 1000.0 / MINIMUM_CLOCK_MHZ, real'(k) / phases);
-            sweep("f_max", 1000.0 / MAXIMUM_CLOCK_MHZ, real'(k) / phases);
-            sweep("coherent_trim", coherent_period(TRIM_COLD), real'(k) / phases);
+            if (job++ % parts == part) sweep("f_min", 1000.0 / MINIMUM_CLOCK_MHZ, real'(k) / phases);
+            if (job++ % parts == part) sweep("f_max", 1000.0 / MAXIMUM_CLOCK_MHZ, real'(k) / phases);
+            if (job++ % parts == part) sweep("coherent_trim", coherent_period(TRIM_COLD), real'(k) / phases);
         end
 
         // Each temperature with a clock coherent there, after a trim with that clock.
         for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += step_c) begin
             period = coherent_period(temperature);
             for (k = 0; k < coherent_phases; k++) begin
+                if (job++ % parts != part) continue;
                 set_clock(period, real'(k) / coherent_phases);
                 trim();
                 convert(temperature);

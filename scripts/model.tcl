@@ -7,7 +7,8 @@ source [file join $root scripts conversion.tcl]
 source [file join $root scripts model_figures.tcl]
 
 set temperatures {-40 0 27 100 125}
-set concurrent 2                          ;# ngspice runs at a time, one thread each
+set concurrent 6                          ;# ngspice runs at a time, one thread each
+set parts 4                               ;# error bench processes, each with every fourth case
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -131,15 +132,32 @@ if {[catch {
     exec iverilog -g2012 -o $bench -P error_bench.PARAMETERS=\"[file join $directory parameters.txt]\" \
         [file join $root model error_bench.sv] [file join $root model rumble_flip_model.sv] \
         [file join $root rtl rumble_flip_ctrl.sv] 2>@1
-    set output [exec vvp -n $bench {*}$extraArguments 2>@1]
+    # The cases are shared out over several vvp processes, whose outputs are kept in
+    # order, part 0 first.
+    set channels {}
+    for {set part 0} {$part < $parts} {incr part} {
+        lappend channels [open "|vvp -n $bench +part=$part +parts=$parts $extraArguments 2>@1" r]
+    }
+    set output {}
+    foreach channel $channels {
+        append output [read $channel]
+        if {[catch {close $channel} message]} {
+            error "model: the error bench failed: $message"
+        }
+    }
     set channel [open [file join $directory error_bench.log] w]
     puts $channel $output
     close $channel
-    foreach name {x_model conversion_failures} {
-        if {![regexp -line "^$name = (\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "model: the error bench printed no $name"
-        }
-        set figure($name) $value
+    if {![regexp -line {^x_model = (\S+)} $output -> figure(x_model)] || ![string is double -strict $figure(x_model)]} {
+        error "model: the error bench printed no x_model"
+    }
+    set failures [regexp -all -line -inline {^conversion_failures = (\d+)} $output]
+    if {[llength $failures] != 2 * $parts} {
+        error "model: [expr {[llength $failures] / 2}] of $parts error bench parts reported their conversions"
+    }
+    set figure(conversion_failures) 0
+    foreach {- value} $failures {
+        incr figure(conversion_failures) $value
     }
     if {$figure(conversion_failures) != 0} {
         error "model: $figure(conversion_failures) conversions of the error bench failed"
