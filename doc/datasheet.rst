@@ -147,7 +147,33 @@ turn. The controller discards pair 1, times n_pairs pairs of each type on both c
 edges, drops EN and computes X, mu and the reading in about 74 clocks. done then
 pulses with valid set.
 
-CONVERSION_TABLE_HERE
+.. list-table:: Conversion time, start request to done, n_pairs = 16, 95 MHz (model with the controller)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 25 C
+     - 125 C
+   * - tt, 1.80 V
+     - 213 us
+     - 161 us
+     - 113 us
+   * - ss, 1.62 V
+     - 267 us
+     - 201 us
+     - 142 us
+   * - ff, 1.98 V
+     - 165 us
+     - 124 us
+     - 88 us
+
+A conversion lasts t_r + T_1 + n_pairs·(T_be + T_ptat) plus about 80 clocks, where
+t_r is the ready time after EN (0.84 us at tt, 27 C, and 1.23 us at ss) and pair 1
+lasts a little longer than a PTAT pair. At tt,
+1.80 V and 25 C the macro draws 24.8 uA for 161 us, so 7.2 nJ from VDDA. The
+controller's flow report gives 6.8 mW at the slow corner with its default switching
+activity, which would make the controller, not the macro, the larger share of a
+conversion's energy. That figure was not taken with a conversion's own activity.
 
 Trim procedure
 --------------
@@ -166,7 +192,111 @@ the three corners so that mu is linear in temperature to within 0.18 C.
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS_HERE
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 16 10 12 14
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Limit
+     - Source
+     - Bench
+   * - Inaccuracy after trim at 0 and 100 C
+     - -40 to 125 C in 5 C steps, every clock case, n_pairs = 16
+     - 0.56 C tt, 0.38 C ss, 0.64 C ff
+     - 2.0 C (stretch 1.5 C)
+     - model with the controller
+     - model
+   * - Model X against the transistors
+     - 27 C
+     - 0.0059 % tt, 0.0025 % ss, 0.0039 % ff
+     - 0.5 %
+     - model; whole circuit, extracted core
+     - model
+   * - X at 27 C
+     - whole circuit
+     - 13.561 tt, 13.637 ss, 13.418 ff
+     -
+     - extracted core
+     - model
+   * - T_be and T_ptat pairs at 27 C
+     - tt, 1.80 V
+     - 7.50 us, 2.21 us
+     -
+     - extracted core
+     - convert
+   * - Period ratio against the reference ratio
+     - before trim
+     - 1.16 % tt, 1.85 % worst (ff)
+     - 2.0 % tt, 3.0 %
+     - extracted core
+     - convert
+   * - Enable to first valid pair
+     - from power-down, every corner
+     - 6.92 us (ss)
+     - 10 us
+     - extracted core
+     - convert
+   * - Supply current, enabled
+     - tt, 1.80 V, 27 C
+     - 24.8 uA
+     - 40 uA
+     - extracted core
+     - current
+   * - Power-down current
+     - ff, 1.98 V, 125 C
+     - 6.8 nA
+     - 1 uA
+     - extracted core
+     - current
+   * - T_be/T_ptat spread, sigma/mean
+     - 27 C, 30 mismatch samples, before trim
+     - 0.059 % (0.18 % at 3 sigma)
+     - 0.1 %
+     - extracted core
+     - spread
+   * - Supply sensitivity
+     - 1.62 to 1.98 V, 27 C
+     - 0.59 C (ff), 0.34 C tt, 0.07 C ss
+     - 1.0 C
+     - extracted core
+     - supply
+   * - PTAT op-amp phase margin
+     - every corner at -40, 27, 125 C
+     - 60.5 deg least
+     - 55 deg
+     - schematic
+     - opamp_ac
+   * - Bias start-up from EN
+     - every corner
+     - 2.61 us (ss)
+     - 5 us
+     - schematic
+     - bias_start
+   * - Comparator and Schmitt delay
+     - ramp of slope I_R/C
+     - 5.28 ns tt, 8.23 ns worst (ss, -40 C)
+     - 10 ns tt, 15 ns
+     - schematic
+     - comparator_delay
+   * - Controller
+     - sky130hd, 105 MHz, 5 % derate
+     - setup +0.194 ns (ss_n40C_1v60), hold +0.126 ns, no route violation; 3402
+       cells after synthesis, 35689 um2 of cells on a 77065 um2 die
+     - slack 0, no violation
+     - stock OpenROAD flow
+     - flow
+   * - Controller benches
+     - Icarus
+     - 0 failures, 0 unknown outputs after reset
+     - 0
+     - RTL with the model
+     - logic
+
+Values named tt, ss and ff are at the corners tt_1v80_27c, ss_1v62_m40c (R and C high)
+and ff_1v98_125c (R and C low) of process and supply. The model bench runs each corner
+at -40, 0, 27, 100 and 125 C whatever the corner's own temperature.
 
 Resolution
 ----------
@@ -204,7 +334,63 @@ correlation between the decisions.
 Longer sweeps
 -------------
 
-SWEEP_HERE
+``make sweep`` ran the model with the controller at 1 C steps and eight clock phases
+(4648 trimmed readings a corner) on the parameter tables of the model bench. Those
+tables are byte for byte the ones of the run named above (compared by checksum).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst error after trim
+     - Where
+     - Failed conversions
+   * - tt, 1.80 V
+     - 0.609 C
+     - clock coherent at the 0 C trim point, -1 C
+     - 0
+   * - ss, 1.62 V
+     - 0.484 C
+     - clock coherent at the 0 C trim point, 34 C
+     - 0
+   * - ff, 1.98 V
+     - 0.797 C
+     - clock coherent at -39 C
+     - 0
+
+The finer steps meet coherent points that the 5 C grid of CI passes by, and raise the
+worst error by 0.05 to 0.16 C. Every corner stays within the 2.0 C limit and the
+1.5 C stretch.
+
+``make sweep-mismatch`` ran the model bench at tt_1v80_27c with three fixed-seed
+mismatch samples, in which mismatch acts on every device of the block runs and of the
+whole circuit, and each sample is trimmed on its own. The 5 C grid and every clock
+case were kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - X at 27 C, transistors
+     - Model against transistors
+     - Inaccuracy after trim
+   * - 1
+     - 13.131
+     - 0.049 %
+     - 0.61 C
+   * - 2
+     - 12.657
+     - 0.0063 %
+     - 0.77 C
+   * - 3
+     - 13.391
+     - 0.0035 %
+     - 0.86 C
+
+Every sample is within both limits. X spreads by 0.37 (2.7 %) before trim, which the
+trim takes out. The worst error after trim is larger in every sample than at the
+nominal point, which fits alpha being set for the nominal curve, but no run separated
+the cause. Three samples say nothing about the tails of the spread.
 
 Layout
 ------

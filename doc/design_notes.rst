@@ -1273,3 +1273,15 @@ is constrained at 105 MHz (9.52 ns), and the same RTL gave +0.079 ns.
 - The controller now holds trim_a and trim_b in registers from the start request, as it
   holds n_pairs. The flow then gave +0.194 ns setup and +0.126 ns hold at the slow
   corner with no violation, in 416 s.
+
+CI time with the model bench
+----------------------------
+
+The fresh-clone CI of aa53fd0 passed (SIGNOFF PASS on both configurations) but took
+2127 s, against the 30-minute aim: the rows took 1329 s and the planted faults 790 s,
+most of it the model fault, which reruns the model bench at three corners. The model
+bench ran two ngspice runs at a time and then its error bench as one Icarus process of
+about 200 s. It now starts its six simulations together and shares the error bench's
+cases over four vvp processes. At tt_1v80_27c on an otherwise idle machine the bench
+went from about 7 minutes to 3.2 minutes, with the same figures (error_c 0.5625 C,
+x_error_pct 0.0059 %) and the same 952 trimmed readings.

@@ -79,11 +79,12 @@ write_file [file join $output startup.dat] $lines
 # GNUPLOT
 set doc [file join $root doc]
 set script [list \
-    "set terminal pngcairo size 640,400 font 'Sans,10'" \
+    "set terminal pngcairo size 640,400 font 'Sans,10' noenhanced" \
     "set grid" \
     "set key top right" \
     "set output '$doc/x_temperature.png'" \
     "set xlabel 'Temperature (C)'" \
+    "set xrange \[-40:125\]" \
     "set ylabel 'X = 4 T_be / T_ptat'" \
     "set key top right" \
     "plot '$output/x_tt_1v80_27c.dat' with lines lw 2 title 'tt, 1.80 V', '$output/x_ss_1v62_m40c.dat' with lines lw 2 title 'ss, 1.62 V', '$output/x_ff_1v98_125c.dat' with lines lw 2 title 'ff, 1.98 V'" \
@@ -92,7 +93,7 @@ set script [list \
     "set yrange \[0:2.2\]" \
     "plot '$output/error_tt_1v80_27c.dat' with linespoints title 'tt, 1.80 V', '$output/error_ss_1v62_m40c.dat' with linespoints title 'ss, 1.62 V', '$output/error_ff_1v98_125c.dat' with linespoints title 'ff, 1.98 V', 2.0 with lines dt 2 lc rgb 'red' title 'limit', 1.5 with lines dt 3 lc rgb 'gray40' title 'stretch'" \
     "set output '$doc/startup.png'" \
-    "set autoscale y" \
+    "set autoscale" \
     "set xlabel 'Time (us)'" \
     "set ylabel 'Voltage (V)'" \
     "set key bottom right" \

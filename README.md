@@ -10,7 +10,12 @@ controller turns X into a trimmed reading.
 
 The whole circuit is hand-written SPICE on the kit's devices: nfet_01v8, pfet_01v8,
 nfet_01v8_lvt, pfet_01v8_lvt, pnp_05v5, res_high_po, cap_mim_m3_1, and
-sky130_fd_sc_hd cells for the phase logic.
+sky130_fd_sc_hd cells for the phase logic. The controller rumble_flip_ctrl
+(rtl/, SystemVerilog) times the pairs on both edges of a 100 MHz clock and goes
+through the stock OpenROAD flow on sky130hd. A real-number model
+(model/rumble_flip_model.sv) takes its parameters from block runs at each corner and
+runs with the controller for the inaccuracy after trim. doc/datasheet.rst is the
+datasheet, doc/conversion.rst the controller's and the model's design note.
 
 ```
  VDDA                                                                  VDDD
@@ -34,10 +39,9 @@ sky130_fd_sc_hd cells for the phase logic.
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
 project). Rows not met or not built stand in signoff/pending with their figures.
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit
-f0c28c3 with an empty HOME on 2026-12-23 (19.7 minutes on 8 cores, exit 0), whose `signoff run
-signoff/rumble_flip.toml` ended in SIGNOFF OPEN (only the rows of the model and the
-controller open) and `signoff run signoff/readout_core.toml` in SIGNOFF PASS. Each row
+Every figure below comes from one run: CI_RUN_HERE, whose `signoff run
+signoff/rumble_flip.toml` and `signoff run signoff/readout_core.toml` both ended in
+SIGNOFF PASS. Each row
 was judged in the configuration signoff/rumble_flip.toml at the three corners of
 signoff/rumble_flip.limits.toml unless the row names fewer. The column "Judged on"
 says whether the bench held the readout core from its extracted layout, or only
@@ -52,14 +56,14 @@ detector, cancel rail, phase logic) is always a schematic with estimated wire lo
 | ratio_spread | sigma/mean <= 0.1 % | 0.059 % | spread, tt_1v80_27c, 30 samples | extracted core | met |
 | supply_sensitivity | <= 1.0 C | 0.59 C | supply, ff_1v98_125c at 27 C (0.34 C tt, 0.07 C ss) | extracted core | met |
 | opamp_phase_margin | >= 55 deg | 60.5 deg | opamp_ac, ff_1v98_125c at 27 C | schematic | met |
-| inaccuracy | <= 2.0 C | not built | model | | pending |
-| inaccuracy_stretch | <= 1.5 C | not built | model | | stretch, printed only; pending |
-| model_agreement | <= 0.5 % | not built | model | | pending |
+| inaccuracy | <= 2.0 C | 0.64 C | model, ff_1v98_125c (0.56 C tt, 0.38 C ss) | model with the controller, block runs with the extracted core | met |
+| inaccuracy_stretch | <= 1.5 C | 0.64 C | model, ff_1v98_125c | model with the controller | met (stretch, printed only) |
+| model_agreement | <= 0.5 % | 0.0059 % | model, tt_1v80_27c (0.0025 % ss, 0.0039 % ff) | model against the whole circuit with the extracted core | met |
 | function_typical | <= 2.0 % | 1.16 % | convert, tt_1v80_27c | extracted core | met |
 | function | <= 3.0 % | 1.85 % | convert, ff_1v98_125c | extracted core | met |
 | bias_startup | <= 5 us | 2.61 us | bias_start, ss_1v62_m40c | schematic | met |
-| logic_bench, logic_reset | 0 | not built | logic | | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | not built | flow | | pending |
+| logic_bench, logic_reset | 0 | 0, 0 | logic | RTL with the model, Icarus | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | 0, +0.194 ns, +0.126 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 at 105 MHz with a 5 % derate | routed controller, sky130hd | met |
 | floor_switch_drop (project) | <= 0.1 % | 0.066 % | switch_drop, ss_1v62_m40c | extracted core | met |
 | floor_switch_drop_m (project) | <= 0.1 % | 0.050 % | switch_drop, ff_1v98_125c | extracted core | met |
 | floor_switch_drop_m_low_supply (project) | <= 0.1 % | 0.067 % | switch_drop, ff_1v98_125c at 1.62 V | extracted core | met |
@@ -80,8 +84,12 @@ core, so comparator_delay carries a schematic copy of the pair in the bench and 
 the comparator on its schematic.
 
 Other figures of the same run at tt_1v80_27c: X = 13.56, T_be = 7.50 us, T_ptat =
-2.21 us, Vbe swing 701 mV, PTAT swing 204 mV. The planted steering fault
-(plate_to_plate_steering) was caught by flip_order, and the layout fault by lvs. The
+2.21 us, Vbe swing 701 mV, PTAT swing 204 mV. The whole circuit's X at 27 C is 13.561
+(tt), 13.637 (ss) and 13.418 (ff), and the model's 13.560, 13.638 and 13.418. All four
+planted faults were caught: the steering fault (plate_to_plate_steering) by
+flip_order, Rs of three units (rs_three_units, only the model sees it) by inaccuracy,
+the controller counting pair 1 (ctrl_counts_pair_one) by logic_bench, and the layout
+fault by lvs. The
 rows at 1.62 V on the ff corner hold the crossing of fast devices, 125 C and low supply
 (signoff/crossings/crossings.toml has it as ff_1v62_125c).
 
