@@ -169,8 +169,8 @@ at every temperature.
   trim point at 0 C carries its error to -40 C by a factor of 1.4.
 - Away from the coherent points the error falls with n_pairs. T_be + T_ptat moves by
   about 40 ns per C, so at 100 MHz a coherent point lies every 0.25 C.
-- n_pairs = 16 by default. A conversion then lasts about 165 us at 27 C and tt (EN to
-  done), and draws about 25 uA from the analog supply, so about 7.5 nJ.
+- n_pairs = 16 by default. A conversion then lasts about 161 us at 25 C and tt (start
+  to done, 95 MHz), and the macro draws 24.8 uA, so about 7.2 nJ from VDDA.
 
 Model
 -----

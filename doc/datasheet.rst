@@ -20,8 +20,12 @@ The IP has two parts:
   stock OpenROAD flow on sky130hd.
 
 Every figure below says whether it comes from the real-number model, from the
-schematic blocks or from the extracted readout core, and names the bench and the run.
-RUN_NAME_HERE
+schematic blocks or from the extracted readout core, and names its bench. Unless a
+section names another run, every figure and plot comes from one run: ``bash .ci/run``
+in a fresh clone of commit 21af41d with an empty HOME on 2026-12-24 (1798 s on 8
+cores, exit 0, SIGNOFF PASS on signoff/rumble_flip.toml and
+signoff/readout_core.toml). The plots were drawn from its run folder by ``make
+plots``.
 
 Block diagram
 -------------
@@ -303,7 +307,7 @@ Resolution
 
 This is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices make no noise in a transient. ``make noise`` (benches/noise.sp) was run at
-tt_1v80_27c:
+tt_1v80_27c on commit 21af41d:
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +339,9 @@ Longer sweeps
 -------------
 
 ``make sweep`` ran the model with the controller at 1 C steps and eight clock phases
-(4648 trimmed readings a corner) on the parameter tables of the model bench. Those
-tables are byte for byte the ones of the run named above (compared by checksum).
+(4648 trimmed readings a corner) on the parameter tables of earlier model bench runs,
+with the controller and the model as they are in 21af41d. Those tables
+are byte for byte the ones of the run named above (compared with cmp).
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +367,8 @@ The finer steps meet coherent points that the 5 C grid of CI passes by, and rais
 worst error by 0.05 to 0.16 C. Every corner stays within the 2.0 C limit and the
 1.5 C stretch.
 
-``make sweep-mismatch`` ran the model bench at tt_1v80_27c with three fixed-seed
+``make sweep-mismatch`` on commit aed150c, whose model bench gives the figures of the
+run named above at the nominal point, ran it at tt_1v80_27c with three fixed-seed
 mismatch samples, in which mismatch acts on every device of the block runs and of the
 whole circuit, and each sample is trimmed on its own. The 5 C grid and every clock
 case were kept.

@@ -1284,4 +1284,5 @@ bench ran two ngspice runs at a time and then its error bench as one Icarus proc
 about 200 s. It now starts its six simulations together and shares the error bench's
 cases over four vvp processes. At tt_1v80_27c on an otherwise idle machine the bench
 went from about 7 minutes to 3.2 minutes, with the same figures (error_c 0.5625 C,
-x_error_pct 0.0059 %) and the same 952 trimmed readings.
+x_error_pct 0.0059 %) and the same 952 trimmed readings. The fresh-clone CI of 21af41d
+then took 1798 s, with the faults at 430 s and every figure as before.

@@ -54,7 +54,8 @@ test or run that covers it.
      - TYPE is a flip-flop clocked on the PHASE falling edge that opens a pair. The
        measurement labels each pair from TYPE at the PHASE rising edge inside it.
      - phase_sequence (type_faults); convert through the TYPE pin; tests
-       figures-3; the controller's own bench is not built yet
+       figures-3; logic (logic_bench), which caught a closing-edge tag among
+       mutants run by hand on the controller before it timed both clock edges
    * - 5
      - Whole-pair averages of VCM, M and E carry the leg sources' mismatch, because
        the legs step at every flip (spread 0.5 to 0.8 % against the 0.1 % row).

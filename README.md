@@ -37,9 +37,11 @@ datasheet, doc/conversion.rst the controller's and the model's design note.
 ## Results
 
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
-project). Rows not met or not built stand in signoff/pending with their figures.
+project). Every row is met. signoff/pending holds only dynamic element matching of the
+7:1 ratio, which the specification leaves to later work.
 
-Every figure below comes from one run: CI_RUN_HERE, whose `signoff run
+Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit
+21af41d with an empty HOME on 2026-12-24 (1798 s on 8 cores, exit 0), whose `signoff run
 signoff/rumble_flip.toml` and `signoff run signoff/readout_core.toml` both ended in
 SIGNOFF PASS. Each row
 was judged in the configuration signoff/rumble_flip.toml at the three corners of
@@ -157,19 +159,26 @@ limit the step to 1 ns (doc/design_notes.rst, "Blanking timer and simulation tim
 
 | Bench | Runs | Time per run |
 |---|---|---|
-| convert | 3 corners | 188 to 429 s |
-| current | tt, ff | 199 to 250 s |
-| spread | 30 samples at tt | 114 s mean |
-| supply | 3 corners, 5 short conversions each | 436 to 543 s |
-| phase_sequence | 3 corners, and 3 more for the planted fault | 60 to 68 s |
-| comparator_delay | 3 corners at 3 temperatures, and tt alone | 11 to 15 s |
-| bias_start | 3 corners and 30 samples at ss | 2 to 3 s |
+| convert | 3 corners | 149 to 311 s |
+| current | tt, ff | 149 to 184 s |
+| spread | 30 samples at tt | 112 s mean |
+| supply | 3 corners, 5 short conversions each | 772 to 895 s |
+| model | 3 corners, and 3 more for the planted fault: 5 readout runs and the whole circuit to pair 4 together, then the error bench in 4 Icarus processes | 434 to 590 s |
+| phase_sequence | 3 corners, and 3 more for the planted fault | 84 to 154 s |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 11 to 22 s |
+| bias_start | 3 corners and 30 samples at ss | 2 to 9 s |
 | opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | a few seconds |
+| logic | once, Icarus | 120 s |
+| flow | once, OpenROAD on 2 threads | 549 s |
 
-The whole CI took 19.7 minutes, of which the rows of signoff/rumble_flip.toml took
-1107 s and its planted fault 63 s. The supply bench is the longest single run and ends
-last, because signoff starts the runs in the order of the rows, after the 30 spread
-samples.
+The whole CI took 1798 s, just under 30 minutes, of which the rows of
+signoff/rumble_flip.toml took 1360 s and its three planted faults 430 s, nearly all of
+it the model fault, which reruns the model bench at three corners. The model bench
+runs up to six single-threaded ngspice runs and then four vvp processes, so the runs
+in this table shared the cores more than before and took longer than they do alone
+(the model bench takes 3.2 minutes at tt_1v80_27c on an idle machine). The supply bench
+is the longest single run and ends last. The previous CI run, with the model bench
+running two simulations at a time and one vvp process, took 2127 s.
 
 ## Layout of the project
 
