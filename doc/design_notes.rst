@@ -1285,4 +1285,6 @@ about 200 s. It now starts its six simulations together and shares the error ben
 cases over four vvp processes. At tt_1v80_27c on an otherwise idle machine the bench
 went from about 7 minutes to 3.2 minutes, with the same figures (error_c 0.5625 C,
 x_error_pct 0.0059 %) and the same 952 trimmed readings. The fresh-clone CI of 21af41d
-then took 1798 s, with the faults at 430 s and every figure as before.
+then took 1798 s, with the faults at 430 s and every figure as before, but the run of
+4ee4b7e took 2087 s (faults 485 s) with the same figures, so the time varies by five
+minutes between runs and the aim is not held with margin.

@@ -178,7 +178,10 @@ runs up to six single-threaded ngspice runs and then four vvp processes, so the 
 in this table shared the cores more than before and took longer than they do alone
 (the model bench takes 3.2 minutes at tt_1v80_27c on an idle machine). The supply bench
 is the longest single run and ends last. The previous CI run, with the model bench
-running two simulations at a time and one vvp process, took 2127 s.
+running two simulations at a time and one vvp process, took 2127 s, and a fresh-clone
+run of the next commit (4ee4b7e, which changes only documents) took 2087 s with the
+same figures, so the 30-minute aim is not held with margin. It stands in
+signoff/pending as ci_time.
 
 ## Layout of the project
 
