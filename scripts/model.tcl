@@ -19,7 +19,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set directory $env(SIGNOFF_DIR)
-set extraArguments [lrange $argv 0 end]
 
 # DECKS
 # Each run gets the corner's header and netlist, then a temperature of its own.
@@ -84,7 +83,6 @@ proc finish {folder channel started} {
     }
 }
 
-set folders {}
 lappend queue [write_deck whole benches/model/whole.sp 27]
 foreach temperature $temperatures {
     lappend queue [write_deck readout_$temperature benches/model/readout.sp $temperature]
@@ -136,7 +134,7 @@ if {[catch {
     # order, part 0 first.
     set channels {}
     for {set part 0} {$part < $parts} {incr part} {
-        lappend channels [open "|vvp -n $bench +part=$part +parts=$parts $extraArguments 2>@1" r]
+        lappend channels [open "|vvp -n $bench +part=$part +parts=$parts 2>@1" r]
     }
     set output {}
     foreach channel $channels {
