@@ -1178,6 +1178,20 @@ decisions. The measurement now takes the output edge from 30 ns before each trip
 t_d is the mean of the two kinds, which leaves the offset out (4.3 ns there). tests
 readout-8 holds a case with rising decisions before the trip.
 
+Model readout run under mismatch
+--------------------------------
+
+The first ``make sweep-mismatch`` at tt_1v80_27c stopped in the readout runs of two of
+its three samples. In sample 1 at -40 C the comparator's offset moved its rising
+decisions 130 to 137 ns before the trips and its falling ones about 150 ns after, so
+the bench stepped CMP 20 ns after a trip while the comparator had not decided yet.
+The bench now waits for the comparator's decision where that comes later than the
+20 ns (the lag enters the phase times through the carry term), and the delay is taken
+from up to 500 ns before each trip. The logged edge times have six digits, 10 ps at
+6 us, which once put a decision that CMP had waited for just after its edge, so the
+check allows 1 ns. The second run of all three samples passed (datasheet, "Longer
+sweeps"), and tests readout-8 and readout-9 hold early and late decisions.
+
 Model interpolation stepped the reading by 0.13 C
 -------------------------------------------------
 
