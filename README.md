@@ -180,8 +180,8 @@ in this table shared the cores more than before and took longer than they do alo
 is the longest single run and ends last. The previous CI run, with the model bench
 running two simulations at a time and one vvp process, took 2127 s, and a fresh-clone
 run of the next commit (4ee4b7e, which changes only documents) took 2087 s with the
-same figures, so the 30-minute aim is not held with margin. It stands in
-signoff/pending as ci_time.
+same figures, and a run of 7efc39e took 2376 s (rows 1810 s), again with the same
+figures, so the 30-minute aim is not met. It stands in signoff/pending as ci_time.
 
 ## Layout of the project
 
