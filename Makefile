@@ -1,13 +1,14 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
 
-.PHONY: sim test logic layout picture flow check clean crossings plots noise sweep sweep-mismatch
+.PHONY: sim test logic layout picture flow check clean crossings plots noise sweep sweep-mismatch ci-times
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-sim:
+# The conversion simulates the drawn core from its extraction, so the layout comes first.
+sim: layout
 	signoff sim signoff/rumble_flip.toml convert --corner $(CORNER)
 
 test:
@@ -87,3 +88,16 @@ build/sweep/%.txt:
 sweep-mismatch:
 	signoff sim signoff/rumble_flip.toml model --corner tt_1v80_27c --samples 3 -j 3 \
 		--out build/sweep_mismatch
+
+# CI TIME
+# .ci/run in a fresh clone of HEAD with an empty HOME, timed by /usr/bin/time, and the
+# CPU and wall time of each bench from scripts/bench_times.tcl (not run by CI).
+ci-times:
+	rm -rf build/ci-times
+	mkdir -p build/ci-times/home
+	git clone -q . build/ci-times/clean
+	cd build/ci-times/clean && { HOME=$(CURDIR)/build/ci-times/home CI=true /usr/bin/time -v \
+		bash .ci/run > ../ci.log 2> ../time.log & tclsh $(CURDIR)/scripts/bench_times.tcl . $$! \
+		> ../benches.md; wait $$!; }
+	grep -E "Elapsed|User time|System time|Exit status" build/ci-times/time.log
+	cat build/ci-times/benches.md

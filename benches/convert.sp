@@ -3,6 +3,7 @@ convert: whole circuit from power-down through enable to settled pairs
 .include spice/rumble_flip.spice
 
 * SUPPLIES
+.csparam vdd = {vdd}
 VSUPA vdda_source 0 {vdd}
 RSUPA vdda_source vdda 1
 VSUPD vddd_source 0 {vdd}
@@ -11,8 +12,10 @@ CDECA vdda 0 100p
 CDECD vddd 0 100p
 
 * ENABLE
-* Power-down for 1 us first, so VCM starts discharged.
-VEN en_source 0 PWL(0 0 1u 0 1.0002u {vdd})
+* Power-down for 0.2 us first, from the power-down operating point, so VCM starts
+* discharged. With 1 us of power-down instead, spread sample 1 at tt_1v80_27c gave
+* a ratio and an X that differ by 1e-5.
+VEN en_source 0 PWL(0 0 0.2u 0 0.2002u {vdd})
 REN en_source en 1k
 
 XDUT vdda vddd 0 en phase type rumble_flip
@@ -32,27 +35,35 @@ set wr_vecnames
 save en phase type vddd xdut.vcm xdut.m xdut.e
 
 * RUN TO PAIR 7
-* The run goes on in 2 us steps until PHASE has fallen seven times, which ends pair 7.
 * Every corner then holds two settled pairs of each type after pair 2.
+* The run stops at each PHASE edge, a rise and then the fall that ends the pair, and
+* ends 20 ns after fall 7.
+let half = 0.5 * vdd
 let falls = 0
-let stop_time = 10u
-stop when time > $&stop_time
+let rising = 1
+stop when v(phase) > $&half
 tran 0.5n 120u 0 1n
 dowhile falls < 7
-  let high = v(phase) gt (0.5 * v(vddd))
-  let count = length(high)
-  let step = high[1,count-1] - high[0,count-2]
-  let falls = mean(step lt -0.5) * (count - 1)
-  if falls < 7
-    if stop_time > 110u
-      echo "convert: PHASE fell only $&falls times in 110 us"
-      quit 1
-    end
-    let stop_time = stop_time + 2u
-    delete all
-    stop when time > $&stop_time
-    resume
+  let now = time[length(time) - 1]
+  if now > 110u
+    echo "convert: PHASE fell only $&falls times in 110 us"
+    quit 1
   end
+  delete all
+  if rising = 1
+    stop when v(phase) < $&half
+    let rising = 0
+  else
+    let falls = falls + 1
+    let rising = 1
+    if falls < 7
+      stop when v(phase) > $&half
+    else
+      let tail = now + 20n
+      stop when time > $&tail
+    end
+  end
+  resume
 end
 
 let vcm = v(xdut.vcm)

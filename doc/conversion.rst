@@ -238,8 +238,8 @@ disturb the decision being measured.
 Inaccuracy and agreement
 ------------------------
 
-For each corner the model bench runs the model with the controller in Icarus at
--40 to 125 C in steps of 5 C, for a set of clock cases:
+For each corner the model bench runs the model with the controller at -40 to 125 C
+in steps of 5 C, for a set of clock cases:
 
 - 95 MHz at eight phases of the clock against EN (0 to 7/8 of a period),
 - the same at 105 MHz,
@@ -253,6 +253,14 @@ formats), the temperatures are converted again with them, and the error is the
 reading less the temperature. error_c is the largest over all cases. A 5 C grid alone
 would meet the coherent points only by chance, which is why each temperature gets
 its own coherent clock.
+
+The error bench is built with Verilator. On the tt_1v80_27c table of one model run,
+its 1,272 conversions took 12.7 s of CPU in Verilator, where a quarter of them took
+86 s in Icarus, and the two simulators printed the same lines. The controller's logic
+bench and reset test stay in Icarus, which shows unknown values. The model's waits end
+at once when EN falls (a fork of the delay and EN's falling edge, then disable fork),
+which both simulators take; Verilator does not take a disable of the named oscillator
+block from outside it.
 
 x_error_pct is 100·|X_model/X_transistor - 1| at 27 C. X_model comes from the model's
 own pair times. X_transistor is 4·T_3/((T_2 + T_4)/2) from the whole circuit,

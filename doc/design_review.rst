@@ -7,7 +7,8 @@ the plan and the specification added the cases R1 to R3. Rows C1 to C11 came fro
 the corner, mismatch and crossing runs. The conversion note (controller formats,
 clock, n_pairs and the model's terms) had a review of its own before the controller
 was written, which worked its cases by hand and in short scripts with a made-up
-sensor and ran no simulator (M1 to M6). Each row gives the failing
+sensor and ran no simulator (M1 to M6). Rows T1 and T2 came from running the project
+as CI does and as a new user would, in a fresh clone with an empty HOME. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none) and the
 test or run that covers it.
 
@@ -266,3 +267,24 @@ test or run that covers it.
      - C is the MIM pair from the readout run plus every extracted capacitance between
        P and Q in the corner's netlist.
      - model (model_agreement at every corner)
+   * - T1
+     - CI on a machine of two cores. The fresh-clone CI of b276c9c took 2077 s on eight
+       cores and about 250 CPU-minutes, so on two cores it would run past its 120-minute
+       limit and fail. The model bench's error bench took about 340 s of CPU at each of
+       its six corner runs in Icarus, its six ngspice runs and four vvp processes at each
+       of three corners oversubscribed the cores, the supply bench ran its five
+       conversions one after another, and runs went on up to 2 us past their last
+       edge.
+     - serious
+     - The error bench runs in Verilator (12.7 s of CPU at tt against about 340 s, the
+       same lines). Command benches run a third of the cores' runs at a time. The supply
+       bench runs its five conversions as separate runs of the spread deck. Every
+       conversion stops at its last PHASE edge, starts after 0.2 us of power-down, and
+       the current bench drops EN after pair 3. No row, corner or sample count changed.
+     - the fresh-clone run named in the README's run-time table (make ci-times)
+   * - T2
+     - make sim in a fresh clone failed at once, because the configuration simulates the
+       extracted readout core and nothing had drawn it: every row read "not measured".
+     - minor
+     - make sim draws the layout first.
+     - make sim in a fresh clone, time in the README's command table

@@ -18,9 +18,6 @@ module error_bench;
     integer coherent_phases = 4;        // for the coherent clock of each temperature
     integer pairs = 16;                 // n_pairs, +pairs=N
     real step_c = STEP;                 // +step=C for the longer sweep
-    integer part = 0;                   // +part=I of +parts=N, each running every Nth case
-    integer parts = 1;
-    integer job = 0;
 
     // DEVICE AND CONTROLLER
     logic clk = 1'b0;
@@ -53,11 +50,13 @@ module error_bench;
     task automatic convert(input real temperature);
         real started;
         sensor.temperature = temperature;
+        // start changes 1 ps after a rising edge, so the controller takes it on the
+        // next one, as from a register on the same clock.
         @(posedge clk);
         started = $realtime;
-        start <= 1'b1;
+        #0.001 start = 1'b1;
         @(posedge clk);
-        start <= 1'b0;
+        #0.001 start = 1'b0;
         do @(posedge clk); while (!done);
         if (!valid || error) begin
             $display("conversion failed at %0.1f C (valid %b, error %b)", temperature, valid, error);
@@ -81,8 +80,8 @@ module error_bench;
             $display("trim out of range: A %f, B %f", a, b);
             failures++;
         end
-        trim_a = $rtoi(a * 64.0 + 0.5);
-        trim_b = b >= 0.0 ? $rtoi(b * 64.0 + 0.5) : -$rtoi(-b * 64.0 + 0.5);
+        trim_a = 16'($rtoi(a * 64.0 + 0.5));
+        trim_b = 16'(b >= 0.0 ? $rtoi(b * 64.0 + 0.5) : -$rtoi(-b * 64.0 + 0.5));
     endtask
 
     // CASES
@@ -120,32 +119,27 @@ module error_bench;
         void'($value$plusargs("phases=%d", phases));
         void'($value$plusargs("pairs=%d", pairs));
         void'($value$plusargs("step=%f", step_c));
-        void'($value$plusargs("part=%d", part));
-        void'($value$plusargs("parts=%d", parts));
         n_pairs = pairs[5:0];
 
         #20 rst_n = 1'b1;
-        if (part == 0) begin
-            sensor.temperature = 27.0;
-            $display("x_model = %0.6f", sensor.x_exact());
-            for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += STEP) begin
-                sensor.temperature = temperature;
-                $display("curve %0.2f %0.6f %0.6e %0.6e", temperature, sensor.x_exact(),
-                         sensor.pair_time(1'b1), sensor.pair_time(1'b0));
-            end
+        sensor.temperature = 27.0;
+        $display("x_model = %0.6f", sensor.x_exact());
+        for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += STEP) begin
+            sensor.temperature = temperature;
+            $display("curve %0.2f %0.6f %0.6e %0.6e", temperature, sensor.x_exact(),
+                     sensor.pair_time(1'b1), sensor.pair_time(1'b0));
         end
 
         for (k = 0; k < phases; k++) begin
-            if (job++ % parts == part) sweep("f_min", 1000.0 / MINIMUM_CLOCK_MHZ, real'(k) / phases);
-            if (job++ % parts == part) sweep("f_max", 1000.0 / MAXIMUM_CLOCK_MHZ, real'(k) / phases);
-            if (job++ % parts == part) sweep("coherent_trim", coherent_period(TRIM_COLD), real'(k) / phases);
+            sweep("f_min", 1000.0 / MINIMUM_CLOCK_MHZ, real'(k) / phases);
+            sweep("f_max", 1000.0 / MAXIMUM_CLOCK_MHZ, real'(k) / phases);
+            sweep("coherent_trim", coherent_period(TRIM_COLD), real'(k) / phases);
         end
 
         // Each temperature with a clock coherent there, after a trim with that clock.
         for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += step_c) begin
             period = coherent_period(temperature);
             for (k = 0; k < coherent_phases; k++) begin
-                if (job++ % parts != part) continue;
                 set_clock(period, real'(k) / coherent_phases);
                 trim();
                 convert(temperature);

@@ -102,10 +102,19 @@ module rumble_flip_model #(
         type_be = 1'b0;
     end
 
-    // A new rising edge can come while the old run still waits out a phase, so the
-    // old run is disabled here rather than left to notice.
+    // A new rising edge can come while the old run still waits out a phase, so every
+    // wait ends at once when EN falls, and the old run returns to wait for the next
+    // rising edge.
+    task automatic hold(input real delay_ns, input integer this_run, output bit ended);
+        fork
+            #(delay_ns);
+            @(negedge en);
+        join_any
+        disable fork;
+        ended = !en || run != this_run;
+    endtask
+
     always @(negedge en) begin
-        disable oscillator;
         run = run + 1;
         phase = 1'b0;
         type_be = 1'b0;
@@ -113,19 +122,19 @@ module rumble_flip_model #(
 
     always @(posedge en) begin : oscillator
         integer this_run, pair;
-        bit be;
+        bit be, ended;
         this_run = run;
         phase = 1'b0;
         type_be = 1'b0;
-        #(at(T_R) * 1e9 + start_delay);
+        hold(at(T_R) * 1e9 + start_delay, this_run, ended);
         pair = 1;
         be = 1'b0;
-        while (en && run == this_run) begin
-            #((pair == 1 ? first_up_time() : up_time(be)) * 1e9);
-            if (!en || run != this_run) disable oscillator;
+        while (!ended) begin
+            hold((pair == 1 ? first_up_time() : up_time(be)) * 1e9, this_run, ended);
+            if (ended) break;
             phase = 1'b1;
-            #(down_time(be) * 1e9);
-            if (!en || run != this_run) disable oscillator;
+            hold(down_time(be) * 1e9, this_run, ended);
+            if (ended) break;
             pair = pair + 1;
             be = pair >= 3 && pair % 2 == 1;
             phase = 1'b0;

@@ -1,5 +1,5 @@
 # Prints the figures of a bench run as 'name = value' lines for signoff.
-# Usage: tclsh scripts/figures.tcl convert|spread|current|supply [DIRECTORY]
+# Usage: tclsh scripts/figures.tcl convert|spread|current [DIRECTORY]
 
 source [file join [file dirname [info script]] conversion.tcl]
 
@@ -35,18 +35,6 @@ if {[catch {
         current {
             set table [waveform::read [file join $directory current.dat]]
             print_figures [conversion::supply_current $table] {idd_on_ua idd_off_ua}
-        }
-        supply {
-            set xValues {}
-            foreach case {0 1 2 3 4} {
-                set table [waveform::read [file join $directory supply_case$case.dat]]
-                set x($case) [dict get [conversion::figures $table 1] x]
-            }
-            set figures [conversion::supply_shift [list $x(0) $x(1) $x(2)] $x(3) $x(4) 20.0]
-            dict set figures x_1v62 $x(0)
-            dict set figures x_1v80 $x(1)
-            dict set figures x_1v98 $x(2)
-            print_figures $figures {shift_c dxdt_per_c x_1v62 x_1v80 x_1v98}
         }
         default {
             error "figures: unknown mode '$mode'"

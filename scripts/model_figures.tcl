@@ -1,7 +1,9 @@
 # Figures of the model bench: the plate coupling from an extracted netlist, X of the
-# whole circuit, and the worst error of the error bench's points.
+# whole circuit, the error bench's run and the worst error of its points.
 
-namespace eval model {}
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
 
 # P TO Q COUPLING
 # Sum of the capacitors between nets p and q inside readout_core. A schematic core
@@ -74,4 +76,28 @@ proc model::worst_error {output} {
         error "model: the error bench printed no points"
     }
     return [list $worst $where $count]
+}
+
+# ERROR BENCH
+# Builds the error bench with the model and the controller in Verilator, in FOLDER,
+# reading the parameter table TABLE, runs it with the plusargs ARGUMENTS and returns
+# what it printed. Verilator runs it in a few seconds, where Icarus took minutes, and
+# gave the same lines for the same table. A build or run that fails raises an error.
+proc model::error_bench {folder table arguments} {
+    variable root
+    file delete -force $folder
+    file mkdir $folder
+    # ZERODLY: the bench's clock and the model's phases wait for delays set at run time.
+    if {[catch {
+        exec verilator --binary --timing -j 1 -Wno-ZERODLY --top-module error_bench \
+            -Mdir $folder -GPARAMETERS=\"$table\" \
+            [file join $root model error_bench.sv] [file join $root model rumble_flip_model.sv] \
+            [file join $root rtl rumble_flip_ctrl.sv] >& [file join $folder build.log]
+    } message]} {
+        error "model: the error bench did not build, see [file join $folder build.log]"
+    }
+    if {[catch {exec [file join $folder Verror_bench] {*}$arguments 2>@1} output]} {
+        error "model: the error bench failed: $output"
+    }
+    return $output
 }

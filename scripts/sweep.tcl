@@ -23,12 +23,8 @@ foreach corner [list $corner] {
         set status 1
         continue
     }
-    set bench [file join $output error_bench_$corner]
     if {[catch {
-        exec iverilog -g2012 -o $bench -P error_bench.PARAMETERS=\"$table\" \
-            [file join $root model error_bench.sv] [file join $root model rumble_flip_model.sv] \
-            [file join $root rtl rumble_flip_ctrl.sv] 2>@1
-        set text [exec vvp -n $bench +step=1 +phases=8 2>@1]
+        set text [model::error_bench [file join $output error_bench_$corner] $table {+step=1 +phases=8}]
     } message]} {
         puts "sweep: $corner failed to run: $message"
         set status 1

@@ -62,7 +62,8 @@ save en vddd rst phase type cmp cmp_open vcm m e i(vir) i(vcap) xreadout.p xread
 
 * DECISIONS
 * Six trips: pairs 1 and 2 (PTAT) and pair 3 (Vbe). The next crossing is armed only
-* 200 ns after each step of CMP, because the flip moves P and INN.
+* 200 ns after each step of CMP, because the flip moves P and INN. The run ends 20 ns
+* after the sixth step, which is the last edge that the parameters use.
 let decisions = 0
 let high = 0
 let edge_times = vector(6)
@@ -116,6 +117,9 @@ dowhile decisions < 6
     alter vdecide dc = 0
   end
   let hold_until = time[count-1] + 200n
+  if decisions = 6
+    let hold_until = time[count-1] + 20n
+  end
   delete all
   stop when time > $&hold_until
   resume
