@@ -12,9 +12,9 @@ CDECA vdda 0 100p
 CDECD vddd 0 100p
 
 * ENABLE
-* EN rises at 0.2 us. VOFF is stepped by the control section to take EN back to 0 V
+* EN rises at 1 us. VOFF is stepped by the control section to take EN back to 0 V
 * once pair 3 has ended.
-VEN en_source 0 PWL(0 0 0.2u 0 0.2002u {vdd})
+VEN en_source 0 PWL(0 0 1u 0 1.0002u {vdd})
 VOFF en_source en_switched dc 0
 REN en_switched en 1k
 

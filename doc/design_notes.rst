@@ -1302,3 +1302,48 @@ x_error_pct 0.0059 %) and the same 952 trimmed readings. The fresh-clone CI of 2
 then took 1798 s, with the faults at 430 s and every figure as before, but the run of
 4ee4b7e took 2087 s (faults 485 s) with the same figures, so the time varies by five
 minutes between runs and the aim is not held with margin.
+
+CI time on two cores
+--------------------
+
+The fresh-clone CI of b276c9c passed in 2339 s on eight cores with 14,531 s of CPU
+(242 minutes, /usr/bin/time around .ci/run), so on a machine of two cores it would
+pass its 120-minute limit. What each part cost, and what was done:
+
+- The model bench's error bench took about 340 s of CPU at each of its six corner runs
+  (three for the rows, three for the model fault) in Icarus. It is now built with
+  Verilator and runs in 12.7 s at tt_1v80_27c with the same lines, after a build of
+  about 25 s. Two changes were needed for Verilator. The model's oscillator was
+  stopped by a disable of its named block from the EN-falling process, which Verilator
+  does not take, so every wait is now a fork of the delay and EN's falling edge. And
+  the bench's start pulse, two non-blocking assignments in a task called from an
+  initial block, never reached the controller in Verilator, so start now changes 1 ps
+  after the clock edge, which the controller takes on the next edge as before.
+- The model bench started six ngspice runs and then four vvp processes at each of three
+  corners together, beside signoff's own eight jobs. It now runs a third of the cores
+  (nproc, rounded up) at a time: one on a machine of two cores, three on eight.
+- The supply bench ran its five short conversions one after another in one deck (about
+  15 minutes a corner under load, the longest single run). They are now five runs of
+  the spread deck, with a .temp and a .param vdd each, two at a time on eight cores.
+- Every conversion went on in steps of 2 us until its count of PHASE falls, so each
+  run simulated up to 2 us past its last edge. The runs now stop at each PHASE edge
+  and end 20 ns after the last fall. The current bench drops EN 20 ns after pair 3 and
+  ends 3 us later, where it ran to 25 us with EN falling at 22 us.
+- The first fresh-clone run of these changes (bfb68b0) also let EN rise at 0.2 us
+  instead of 1 us. It took 1729 s and 8,453 s of CPU, and every row kept its figure
+  within a tenth of its margin but one: supply_sensitivity at ff_1v98_125c read
+  0.530 C against 0.591 C, a move of 15 % of its margin, from X at 1.98 V moving by
+  3.3e-4. The model's whole-circuit run at ff_1v98_125c and 27 C (also 1.98 V) showed
+  the same: X 13.41810 with 1 us of power-down, whether the run stopped at its PHASE
+  edges or in steps of 1 us (1e-6 apart), but 13.42257 with 0.2 us and PHASE-edge
+  stops and 13.42050 with 0.2 us and 1 us steps. The cause was not separated: with EN
+  at 0.2 us the result also depends on where the run stops, which with 1 us it does
+  not. EN rises at 1 us again in every conversion.
+
+Larger time steps were tried on spread sample 1 at tt_1v80_27c and not kept. The 1 ns
+limit with gear took 121 s of CPU. Gear at 2 ns clocked the TYPE flop at the PHASE rise
+of pair 2 instead of the fall that ends it, so every pair read as a Vbe pair. The
+trapezoidal rule with xmu 0.4 at 5 ns read no Vbe pair at all. Gear at 5 ns
+with trtol 1 kept the labels and moved the ratio by 1e-4, for only a fifth less time.
+Device bypass (option bypass=1) took a fifth less time and moved the ratio by 4e-5,
+against a sigma of 5.9e-4 over the samples. The step limit stays at 1 ns.

@@ -277,10 +277,12 @@ test or run that covers it.
        edge.
      - serious
      - The error bench runs in Verilator (12.7 s of CPU at tt against about 340 s, the
-       same lines). Command benches run a third of the cores' runs at a time. The supply
-       bench runs its five conversions as separate runs of the spread deck. Every
-       conversion stops at its last PHASE edge, starts after 0.2 us of power-down, and
-       the current bench drops EN after pair 3. No row, corner or sample count changed.
+       same lines). Command benches run a third of the cores, rounded up, at a time.
+       The supply bench runs its five conversions as separate runs of the spread deck.
+       Every
+       conversion stops at its last PHASE edge, and the current bench drops EN after
+       pair 3. No row, corner or sample count changed. A shorter power-down before EN
+       moved supply_sensitivity at ff by 15 % of its margin and was put back.
      - the fresh-clone run named in the README's run-time table (make ci-times)
    * - T2
      - make sim in a fresh clone failed at once, because the configuration simulates the

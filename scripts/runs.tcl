@@ -23,14 +23,15 @@ proc runs::environment {bench} {
 
 # CONCURRENCY
 # signoff runs a command bench at its three corners together, beside its other jobs,
-# so each command takes a third of the cores that this process may use, and one run
-# at least. A machine of two cores then runs one at a time in each command.
+# so each command takes a third of the cores that this process may use, rounded up:
+# one run at a time on two cores, three on eight. With two on eight cores the model
+# fault, which runs alone at the end, left two cores idle and took 770 s.
 proc runs::concurrency {} {
     set cores 1
     if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
         set cores $count
     }
-    return [expr {max(1, $cores / 3)}]
+    return [expr {max(1, ($cores + 2) / 3)}]
 }
 
 # DECK

@@ -12,10 +12,10 @@ CDECA vdda 0 100p
 CDECD vddd 0 100p
 
 * ENABLE
-* Power-down for 0.2 us first, from the power-down operating point, so VCM starts
-* discharged. With 1 us of power-down instead, spread sample 1 at tt_1v80_27c gave
-* a ratio and an X that differ by 1e-5.
-VEN en_source 0 PWL(0 0 0.2u 0 0.2002u {vdd})
+* Power-down for 1 us first, so VCM starts discharged. EN at 0.2 us moved the whole
+* circuit's X at ff_1v98_125c and 27 C by 3.3e-4 (doc/design_notes.rst, "CI time on
+* two cores").
+VEN en_source 0 PWL(0 0 1u 0 1.0002u {vdd})
 REN en_source en 1k
 
 XDUT vdda vddd 0 en phase type rumble_flip
