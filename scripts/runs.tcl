@@ -8,6 +8,8 @@ namespace eval runs {
     variable active 0
     variable failed {}
     variable done 0
+    variable timer ""
+    variable cores ""
 }
 
 # SIGNOFF'S ENVIRONMENT
@@ -23,15 +25,41 @@ proc runs::environment {bench} {
 
 # CONCURRENCY
 # signoff runs a command bench at its three corners together, beside its other jobs,
-# so each command takes a third of the cores that this process may use, rounded up:
-# one run at a time on two cores, three on eight. With two on eight cores the model
-# fault, which runs alone at the end, left two cores idle and took 770 s.
-proc runs::concurrency {} {
+# so each command may run a third of the cores at a time, rounded up: one run on two
+# cores, three on eight. Beyond its first run, a command starts another only while
+# fewer processes are running on the machine than it has cores (from /proc/loadavg),
+# so that it fills cores that signoff leaves idle, as when the model fault runs alone
+# at the end, and does not crowd them while signoff's own jobs are running. signoff
+# sets OMP_NUM_THREADS=1 for its jobs, which nproc would read as one core, so nproc
+# runs without it.
+proc runs::cores {} {
     set cores 1
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            && [string is integer -strict $count] && $count > 0} {
         set cores $count
     }
-    return [expr {max(1, ($cores + 2) / 3)}]
+    return $cores
+}
+
+proc runs::concurrency {} {
+    return [expr {max(1, ([runs::cores] + 2) / 3)}]
+}
+
+# Cores with nothing running on them, less this process. None when /proc/loadavg
+# cannot be read.
+proc runs::idle_cores {} {
+    variable cores
+    if {$cores eq ""} {
+        set cores [runs::cores]
+    }
+    if {[catch {
+        set channel [open /proc/loadavg r]
+        set fields [split [string trim [read $channel]]]
+        close $channel
+    }] || ![regexp {^(\d+)/} [lindex $fields 3] -> running]} {
+        return 0
+    }
+    return [expr {$cores - ($running - 1)}]
 }
 
 # DECK
@@ -88,7 +116,9 @@ proc runs::launch {} {
     variable queue
     variable active
     variable limit
-    while {$active < $limit && [llength $queue] > 0} {
+    variable timer
+    while {$active < $limit && [llength $queue] > 0
+            && ($active == 0 || [runs::idle_cores] > 0)} {
         set folder [lindex $queue 0]
         set queue [lrange $queue 1 end]
         set channel [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
@@ -96,6 +126,15 @@ proc runs::launch {} {
         fileevent $channel readable [list runs::finish $folder $channel [clock milliseconds]]
         incr active
     }
+    # Runs held back for want of an idle core are tried again every 5 s.
+    if {$timer eq "" && $active < $limit && [llength $queue] > 0} {
+        set timer [after 5000 runs::retry]
+    }
+}
+
+proc runs::retry {} {
+    variable timer ""
+    runs::launch
 }
 
 proc runs::finish {folder channel started} {

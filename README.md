@@ -126,12 +126,13 @@ balance capacitor XCPB (98 fF from P to VSS) was added.
 | `make logic` | the controller's self-checking bench around the model and its Icarus reset test, printing failures and unknown_outputs |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd (flow/flow.tcl), printing route violations and the worst setup and hold slack at the slow and fast corners |
 | `make noise` | the .noise estimate behind the datasheet's resolution (signoff/noise/noise.toml, not run by CI) |
-| `make sweep SWEEP_RUN=...` | the model with the controller at 1 C steps and eight clock phases at each corner, from the parameter tables of a signoff run folder (not run by CI) |
+| `make sweep SWEEP_RUN=...` | the model with the controller at 1 C steps and eight clock phases at each corner, from the parameter tables of a signoff run folder, in Verilator (not run by CI) |
 | `make sweep-mismatch` | the model bench with readout mismatch, three samples at tt_1v80_27c (not run by CI) |
 | `make plots SWEEP_RUN=...` | the datasheet's plots from a signoff run folder, with gnuplot (not run by CI) |
+| `make ci-times` | `.ci/run` in a fresh clone of HEAD under build/ci-times with an empty HOME, timed by /usr/bin/time, with the CPU and wall time of each bench from scripts/bench_times.tcl (not run by CI) |
 
 `make check` is what CI runs through `.ci/run`, which installs the Debian packages it
-uses (make, tcl, tcllib), checks that the image's tools are there, and needs nothing
+uses (make, tcl, tcllib, g++), checks that the image's tools are there, and needs nothing
 in HOME. `make plots` needs gnuplot-nox from Debian, which CI does not install because
 it draws nothing.
 
@@ -145,7 +146,8 @@ it draws nothing.
 - tclsh 8.6 with tcllib, for the measurement scripts and their tests.
 - Magic 8.3 with the sky130A tech files, for the readout core layout, and KLayout's
   Python module under `$PYTHON_EXE` for its picture.
-- Icarus Verilog 13 for the model, the controller's benches and its reset test.
+- Icarus Verilog 13 for the controller's benches and its reset test (with the model),
+  and Verilator 5 with g++ for the model bench's error bench.
 - Yosys with read_slang built in, and OpenROAD with OpenROAD-flow-scripts under
   FLOW_HOME (platform sky130hd), for the controller's flow.
 
@@ -189,7 +191,7 @@ figures, so the 30-minute aim is not met. It stands in signoff/pending as ci_tim
 |---|---|
 | spice/ | one block a file, and the top-level wiring rumble_flip.spice |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | crossing and pair measurements, plate loads of the extracted core, the model bench, the logic benches' driver and the plots (Tcl) |
+| scripts/ | crossing and pair measurements, plate loads of the extracted core, the model and supply benches with their shared run queue, the logic benches' driver, the plots and the CI time per bench (Tcl) |
 | model/ | the real-number model of the macro and its error bench with the controller (SystemVerilog) |
 | rtl/ | the controller (SystemVerilog) |
 | flow/ | the controller's flow configuration, constraints and figure script |
