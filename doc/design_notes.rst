@@ -1320,8 +1320,13 @@ pass its 120-minute limit. What each part cost, and what was done:
   initial block, never reached the controller in Verilator, so start now changes 1 ps
   after the clock edge, which the controller takes on the next edge as before.
 - The model bench started six ngspice runs and then four vvp processes at each of three
-  corners together, beside signoff's own eight jobs. It now runs a third of the cores
-  (nproc, rounded up) at a time: one on a machine of two cores, three on eight.
+  corners together, beside signoff's own eight jobs. It now runs at most a third of
+  the cores (nproc, rounded up) at a time, one on a machine of two cores and three on
+  eight, and starts a run beyond its first only while fewer processes are running than
+  there are cores. The first two fresh-clone runs of these changes ran one at a time
+  in fact: signoff sets OMP_NUM_THREADS=1 for its jobs, and nproc reads that as one
+  core. The model fault then ran its three corners alone on three of the eight cores
+  for 770 s and 980 s at the end of those runs. nproc now runs without that variable.
 - The supply bench ran its five short conversions one after another in one deck (about
   15 minutes a corner under load, the longest single run). They are now five runs of
   the spread deck, with a .temp and a .param vdd each, two at a time on eight cores.
@@ -1347,3 +1352,15 @@ trapezoidal rule with xmu 0.4 at 5 ns read no Vbe pair at all. Gear at 5 ns
 with trtol 1 kept the labels and moved the ratio by 1e-4, for only a fifth less time.
 Device bypass (option bypass=1) took a fifth less time and moved the ratio by 4e-5,
 against a sigma of 5.9e-4 over the samples. The step limit stays at 1 ns.
+
+Three fresh-clone runs of these changes measured the result (make ci-times): 1729 s and
+141 CPU-minutes on bfb68b0, 2136 s and 170 on b0c90aa, and 2372 s and 252 on 5e9e3cf,
+all with SIGNOFF PASS and every planted fault caught. The work of the three is nearly
+the same, but the host was not: spread sample 1 alone on an idle machine, with the same
+16,417 time points and 47,958 Newton iterations, took 116 s of CPU at 07:44 and 164 s
+at 10:08, and a spread sample in the three runs took 87, 105 and 169 s. Counted in
+each run's own spread samples the whole CI is 90 to 97 samples, against the 30 that
+ratio_spread needs alone. Neither the 30-minute nor the 120-CPU-minute aim is held at
+the slower host speed, and ci_time stays pending. What is left is work that rows judge:
+30 spread samples, 15 supply runs, 30 readout runs and 6 whole-circuit runs of the
+model bench and its fault, 3 conversions to pair 7, and the controller's flow.

@@ -277,7 +277,8 @@ test or run that covers it.
        edge.
      - serious
      - The error bench runs in Verilator (12.7 s of CPU at tt against about 340 s, the
-       same lines). Command benches run a third of the cores, rounded up, at a time.
+       same lines). Command benches run up to a third of the cores, rounded up, at a
+       time, on cores that nothing else is using.
        The supply bench runs its five conversions as separate runs of the spread deck.
        Every
        conversion stops at its last PHASE edge, and the current bench drops EN after

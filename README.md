@@ -37,18 +37,28 @@ datasheet, doc/conversion.rst the controller's and the model's design note.
 ## Results
 
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
-project). Every row is met. signoff/pending holds only dynamic element matching of the
-7:1 ratio, which the specification leaves to later work.
+project). Every row is met. signoff/pending holds dynamic element matching of the 7:1
+ratio, which the specification leaves to later work, and ci_time, the project's aim
+of a CI within 30 minutes and 120 CPU-minutes, which is not held (see "Bench run
+times").
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit
-21af41d with an empty HOME on 2026-12-24 (1798 s on 8 cores, exit 0), whose `signoff run
+Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit 5e9e3cf
+with an empty HOME on 2026-12-24 (2372 s on 8 cores, exit 0), whose `signoff run
 signoff/rumble_flip.toml` and `signoff run signoff/readout_core.toml` both ended in
-SIGNOFF PASS. Each row
-was judged in the configuration signoff/rumble_flip.toml at the three corners of
-signoff/rumble_flip.limits.toml unless the row names fewer. The column "Judged on"
-says whether the bench held the readout core from its extracted layout, or only
-schematic blocks. Every other block (bias, comparator, Schmitt trigger, ready
-detector, cancel rail, phase logic) is always a schematic with estimated wire loads.
+SIGNOFF PASS. Against a fresh-clone run of b276c9c before these changes, whose figures
+are those that the table gave from 21af41d, only these figures moved, each by less than
+0.3 % of its margin to its limit: function_typical 1.16322 % (was 1.1629 %), function
+0.632137 % at ss and 1.85401 % at ff (0.632283, 1.85398), model_agreement 0.0052 % tt,
+0.0037 % ss, 0.0040 % ff (0.0059, 0.0025, 0.0039), supply_sensitivity 0.340473 C tt,
+0.0691684 C ss, 0.590612 C ff (0.339485, 0.0693966, 0.590553), supply_current 24.8174 uA
+(24.8181), powerdown_current 0.00682209 uA (0.00682214) and ratio_spread 0.0591598 %
+(0.0591237 %). No circuit changed: the runs now stop at their last PHASE edge, the
+supply cases run apart, and the current bench drops EN after pair 3. Each row was judged
+in the configuration signoff/rumble_flip.toml at the three corners of
+signoff/rumble_flip.limits.toml unless the row names fewer. The column "Judged on" says
+whether the bench held the readout core from its extracted layout, or only schematic
+blocks. Every other block (bias, comparator, Schmitt trigger, ready detector, cancel
+rail, phase logic) is always a schematic with estimated wire loads.
 
 | Row | Limit | Figure | Bench, worst corner | Judged on | Status |
 |---|---|---|---|---|---|
@@ -60,7 +70,7 @@ detector, cancel rail, phase logic) is always a schematic with estimated wire lo
 | opamp_phase_margin | >= 55 deg | 60.5 deg | opamp_ac, ff_1v98_125c at 27 C | schematic | met |
 | inaccuracy | <= 2.0 C | 0.64 C | model, ff_1v98_125c (0.56 C tt, 0.38 C ss) | model with the controller, block runs with the extracted core | met |
 | inaccuracy_stretch | <= 1.5 C | 0.64 C | model, ff_1v98_125c | model with the controller | met (stretch, printed only) |
-| model_agreement | <= 0.5 % | 0.0059 % | model, tt_1v80_27c (0.0025 % ss, 0.0039 % ff) | model against the whole circuit with the extracted core | met |
+| model_agreement | <= 0.5 % | 0.0052 % | model, tt_1v80_27c (0.0037 % ss, 0.0040 % ff) | model against the whole circuit with the extracted core | met |
 | function_typical | <= 2.0 % | 1.16 % | convert, tt_1v80_27c | extracted core | met |
 | function | <= 3.0 % | 1.85 % | convert, ff_1v98_125c | extracted core | met |
 | bias_startup | <= 5 us | 2.61 us | bias_start, ss_1v62_m40c | schematic | met |
@@ -153,37 +163,64 @@ it draws nothing.
 
 ## Bench run times
 
-Wall time of each ngspice run in the same fresh-clone run, with up to eight runs sharing
-the eight cores, so it is close to the CPU time of a single-threaded run. The time per
-simulated microsecond is what the architecture's run-time budget (10 s/us) is held
-against. Every run uses gear integration, and the transients that hold the phase logic
-limit the step to 1 ns (doc/design_notes.rst, "Blanking timer and simulation time").
+Measured with `make ci-times`: `bash .ci/run` in a fresh clone of commit 5e9e3cf with an
+empty HOME and CI=true on 8 cores on 2026-12-24, under /usr/bin/time, exit 0, both
+configurations SIGNOFF PASS and all four planted faults caught. The CPU time of each
+bench is what scripts/bench_times.tcl read from /proc once a second (up to a second of
+each process is missed), and its wall time is from the first to the last second in
+which a process of the bench was running, counted from the start of the run. The last
+column gives the bench's CPU time in units of one spread sample of the same run (169 s),
+which the host's speed does not move.
 
-| Bench | Runs | Time per run |
-|---|---|---|
-| convert | 3 corners | 149 to 311 s |
-| current | tt, ff | 149 to 184 s |
-| spread | 30 samples at tt | 112 s mean |
-| supply | 3 corners, 5 short conversions each | 772 to 895 s |
-| model | 3 corners, and 3 more for the planted fault: 5 readout runs and the whole circuit to pair 4 together, then the error bench in 4 Icarus processes | 434 to 590 s |
-| phase_sequence | 3 corners, and 3 more for the planted fault | 84 to 154 s |
-| comparator_delay | 3 corners at 3 temperatures, and tt alone | 11 to 22 s |
-| bias_start | 3 corners and 30 samples at ss | 2 to 9 s |
-| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | a few seconds |
-| logic | once, Icarus | 120 s |
-| flow | once, OpenROAD on 2 threads | 549 s |
+| Bench | Runs | CPU time | Wall time | In spread samples |
+|---|---|---|---|---|
+| spread | 30 samples at tt | 5078 s | 10 to 872 s | 30 |
+| supply | 3 corners, 5 short conversions each as separate runs | 2580 s | 731 to 1777 s | 15.2 |
+| model | 3 corners: 5 readout runs and the whole circuit to pair 4, then the error bench in Verilator | 2369 s | 820 to 1682 s | 14.0 |
+| fault rs_three_units | the model bench at 3 corners | 1934 s | 1780 to 2371 s | 11.4 |
+| convert | 3 corners, to pair 7 | 1065 s | 10 to 565 s | 6.3 |
+| flow | once, OpenROAD on 2 threads | 756 s | 874 to 1402 s | 4.5 |
+| phase_sequence | 3 corners | 279 s | 928 to 1233 s | 1.6 |
+| fault plate_to_plate_steering | phase_sequence at 3 corners | 268 s | 1779 to 1940 s | 1.6 |
+| current | tt, ff, to pair 3 and 3 us of power-down | 199 s | 10 to 118 s | 1.2 |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 143 s | 1234 to 1398 s | 0.8 |
+| bias_start | 3 corners and 30 samples at ss | 88 s | 865 to 1461 s | 0.5 |
+| fault ctrl_counts_pair_one | logic | 52 s | 1780 to 1831 s | 0.3 |
+| logic | once, Icarus | 45 s | 873 to 918 s | 0.3 |
+| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | 26 s | a few seconds each | 0.2 |
+| layout, tests, fault cap_halves_same_turn | | 5 s | 2 to 9 s | 0 |
+| all benches | | 14,888 s | | 88 |
 
-The whole CI took 1798 s, just under 30 minutes, of which the rows of
-signoff/rumble_flip.toml took 1360 s and its three planted faults 430 s, nearly all of
-it the model fault, which reruns the model bench at three corners. The model bench
-runs up to six single-threaded ngspice runs and then four vvp processes, so the runs
-in this table shared the cores more than before and took longer than they do alone
-(the model bench takes 3.2 minutes at tt_1v80_27c on an idle machine). The supply bench
-is the longest single run and ends last. The previous CI run, with the model bench
-running two simulations at a time and one vvp process, took 2127 s, and a fresh-clone
-run of the next commit (4ee4b7e, which changes only documents) took 2087 s with the
-same figures, and a run of 7efc39e took 2376 s (rows 1810 s), again with the same
-figures, so the 30-minute aim is not met. It stands in signoff/pending as ci_time.
+The whole run took 2372 s of wall time and 15,141 s of CPU (252 minutes; 253 from the
+kernel's counters), of which the rows of signoff/rumble_flip.toml took 1770 s and the
+planted faults 593 s. Neither aim, 30 minutes and 120 CPU-minutes, was met in this run.
+
+The host's speed moved by more than the changes did. The same work took very different
+CPU times in the three fresh-clone runs of these changes on the same day:
+
+| Run | Commit | Wall time | CPU time | One spread sample |
+|---|---|---|---|---|
+| before the changes | b276c9c | 2339 s | 14,531 s (242 min) | about 125 s (wall, under load) |
+| 1 | bfb68b0 | 1729 s | 8,453 s (141 min) | 87 s |
+| 2 | b0c90aa | 2136 s | 10,206 s (170 min) | 105 s |
+| 3 | 5e9e3cf | 2372 s | 15,141 s (252 min) | 169 s |
+
+Spread sample 1 run alone on an idle machine, the same deck with the same 16,417 time
+points and 47,958 Newton iterations both times, took 116 s of CPU at 07:44 and 164 s
+at 10:08. In units of each run's own mean spread sample the three runs cost 97, 97 and
+90 samples of CPU (run 1 raised EN 0.2 us after power-down, which was put back; run 3
+also filled idle cores during the faults). So at the host
+speed of run 1 the whole CI takes about 141 CPU-minutes, 70 minutes on 2 cores, and at
+that of run 3 about 252, which on 2 cores would pass the 120-minute limit. The
+largest shares are the 30 spread samples, the supply bench's 15 runs and the model
+bench with its fault (30 readout runs and 6 whole-circuit runs); each run is a
+transient held to a 1 ns step, which the phase logic needs (doc/design_notes.rst, "CI
+time on two cores"). ci_time stays in signoff/pending with these figures.
+
+The short commands, once each in a fresh clone of 5e9e3cf with an empty HOME, run
+beside each other at the host speed of run 3: make layout 1.2 s, make picture 1.6 s
+(redraws the committed picture unchanged), make test 0.2 s, make logic 40 s,
+make sim 276 s (the layout, then convert at tt_1v80_27c), make flow 462 s.
 
 ## Layout of the project
 
