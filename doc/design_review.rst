@@ -268,9 +268,9 @@ test or run that covers it.
        P and Q in the corner's netlist.
      - model (model_agreement at every corner)
    * - T1
-     - CI on a machine of two cores. The fresh-clone CI of b276c9c took 2077 s on eight
-       cores and about 250 CPU-minutes, so on two cores it would run past its 120-minute
-       limit and fail. The model bench's error bench took about 340 s of CPU at each of
+     - CI on a machine of two cores. A fresh-clone CI of b276c9c took 2339 s on eight
+       cores and 242 CPU-minutes (/usr/bin/time), so on two cores it would run past its
+       120-minute limit and fail. The model bench's error bench took about 340 s of CPU at each of
        its six corner runs in Icarus, its six ngspice runs and four vvp processes at each
        of three corners oversubscribed the cores, the supply bench ran its five
        conversions one after another, and runs went on up to 2 us past their last
@@ -283,8 +283,10 @@ test or run that covers it.
        Every
        conversion stops at its last PHASE edge, and the current bench drops EN after
        pair 3. No row, corner or sample count changed. A shorter power-down before EN
-       moved supply_sensitivity at ff by 15 % of its margin and was put back.
-     - the fresh-clone run named in the README's run-time table (make ci-times)
+       moved supply_sensitivity at ff by 15 % of its margin and was put back. The
+       three fresh-clone runs after the changes took 141, 170 and 252 CPU-minutes for
+       the same work as the host slowed; the aims are not held and ci_time is pending.
+     - the fresh-clone runs named in the README's run-time section (make ci-times)
    * - T2
      - make sim in a fresh clone failed at once, because the configuration simulates the
        extracted readout core and nothing had drawn it: every row read "not measured".

@@ -218,7 +218,7 @@ transient held to a 1 ns step, which the phase logic needs (doc/design_notes.rst
 time on two cores"). ci_time stays in signoff/pending with these figures.
 
 The short commands, once each in a fresh clone of 5e9e3cf with an empty HOME, run
-beside each other at the host speed of run 3: make layout 1.2 s, make picture 1.6 s
+beside each other at the host speed of run 3: make layout 1.4 s, make picture 1.8 s
 (redraws the committed picture unchanged), make test 0.2 s, make logic 40 s,
 make sim 276 s (the layout, then convert at tt_1v80_27c), make flow 462 s.
 
