@@ -217,10 +217,11 @@ bench with its fault (30 readout runs and 6 whole-circuit runs); each run is a
 transient held to a 1 ns step, which the phase logic needs (doc/design_notes.rst, "CI
 time on two cores"). ci_time stays in signoff/pending with these figures.
 
-The short commands, once each in a fresh clone of 5e9e3cf with an empty HOME, run
-beside each other at the host speed of run 3: make layout 1.4 s, make picture 1.8 s
-(redraws the committed picture unchanged), make test 0.2 s, make logic 40 s,
-make sim 276 s (the layout, then convert at tt_1v80_27c), make flow 462 s.
+The short commands, once each in a fresh clone of 5e9e3cf with an empty HOME at the
+host speed of run 3: make layout 1.4 s, make picture 1.8 s (redraws the committed
+picture unchanged) and make test 0.2 s one after another, then make logic 40 s, make
+sim 276 s (the layout, then convert at tt_1v80_27c) and make flow 462 s beside each
+other.
 
 ## Layout of the project
 
