@@ -6,12 +6,16 @@ RDD vdd_src vdda 1
 VEN en_src 0 pwl(0 0 2u 0 2.0002u {vdd})
 REN en_src en 1k
 
+* STATE
+* Rotation state 0 (SN0 low, SN1 to SN7 high) and chop low, as in power-down.
+VSNH snh 0 {vdd}
+
 * PTAT BIAS
 * The op-amp takes VB on INP and VA on INN: a rise in the unit current lifts VB
 * above VA by I*R, the op-amp raises PG and the mirror current falls.
-XCORE vdda 0 en pg va vb ir ia m e f icmp irdy ioa m ig ptat_core
+XCORE vdda 0 en pg va vb ir ia m e f icmp irdy ioa m ig 0 snh snh snh snh snh snh snh ptat_core
 XQIG 0 0 ig sky130_fd_pr__pnp_05v5_W0p68L0p68
-XOPAMP vdda 0 en ioa vb va pg ptat_opamp
+XOPAMP vdda 0 en ioa vb va pg 0 ptat_opamp
 XLEG vdda 0 en vcm e f vbe_leg
 
 * LOADS AS IN THE HOLD STATE

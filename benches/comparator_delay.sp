@@ -25,10 +25,14 @@ vhalf half 0 {vdd/2}
 ven en0 0 pwl(0 0 20n 0 {20n + edge} {vdd})
 ren en0 en 1k
 
+* STATE
+* Rotation state 0 (SN0 low, SN1 to SN7 high) and chop low, as in power-down.
+VSNH snh 0 {vdd}
+
 * BIAS BLOCKS
-xcore vdd_bias 0 en pg va vb ir ia im ie f icmp irdy ioa m ig ptat_core
+xcore vdd_bias 0 en pg va vb ir ia im ie f icmp irdy ioa m ig 0 snh snh snh snh snh snh snh ptat_core
 xqig 0 0 ig sky130_fd_pr__pnp_05v5_W0p68L0p68
-xopamp vdd_bias 0 en ioa vb va pg ptat_opamp
+xopamp vdd_bias 0 en ioa vb va pg 0 ptat_opamp
 xleg vdd_bias 0 en vcm e f vbe_leg
 vsensea ia vcm 0
 vsensem im m 0

@@ -32,7 +32,7 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-save en phase type vddd xdut.vcm xdut.m xdut.e
+save en phase type vddd xdut.vcm xdut.m xdut.e v.xdut.vsenseir#branch
 
 * RUN TO PAIR 3
 * Pair 2 is the first counted PTAT pair and pair 3 the first Vbe pair.
@@ -70,6 +70,7 @@ let vcm = v(xdut.vcm)
 let vm = v(xdut.m)
 let ve = v(xdut.e)
 let vddd = v(vddd)
-wrdata spread.dat vddd en phase type vcm vm ve
+let ir = v.xdut.vsenseir#branch
+wrdata spread.dat vddd en phase type vcm vm ve ir
 .endc
 .end

@@ -16,10 +16,14 @@ VLOW low 0 0
 VEN en_source 0 PWL(0 0 0.5u 0 0.5002u {vdd})
 REN en_source en 1k
 
+* STATE
+* Rotation state 0 (SN0 low, SN1 to SN7 high) and chop low, as in power-down.
+VSNH snh 0 {vdd}
+
 * BIAS
-XCORE vdda 0 en pg va vb ir ia im ie f icmp irdy ioa m ig ptat_core
+XCORE vdda 0 en pg va vb ir ia im ie f icmp irdy ioa m ig 0 snh snh snh snh snh snh snh ptat_core
 XQIG 0 0 ig sky130_fd_pr__pnp_05v5_W0p68L0p68
-XOPAMP vdda 0 en ioa vb va pg ptat_opamp
+XOPAMP vdda 0 en ioa vb va pg 0 ptat_opamp
 XLEG vdda 0 en vcm e f vbe_leg
 XDIODEC icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDIODER irdy irdy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58

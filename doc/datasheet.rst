@@ -39,8 +39,10 @@ Block diagram
    |  Q1:Q2 7:1, I_u = dVbe/R   P, Q, 2 x 1.25 pF       |  |  flip order,  |
    |  I_R, legs A M E ------->  steering, floor         |<-+  blanking,    +--> PHASE
    |  M = I_M*4R                switches, input pair    |  |  ready hold,  +--> TYPE
-   |  vbe_leg: VCM = E + 4dVbe     |                    |  |  floor select |
-   |  ready_detect, floor_cancel   comparator, schmitt -+->|               |
+   |  vbe_leg: VCM = E + 4dVbe     |                    |  |  floor select,|
+   |  ready_detect, floor_cancel   comparator, schmitt -+->|  rotation and |
+   |  8 core units rotate through Q2, A and M roles <---+--+  chop state   |
+   |  op-amp chopped at input and first-stage output <--+--+  SN0..7, CH   |
    +------------------------------------------------+--+  +---------------+
                                                     |           ^
                                          EN --------+-----------+
@@ -100,7 +102,8 @@ Pins
    * - n_pairs[5:0]
      - in
      - integer
-     - pairs of each type, 1 to 63, 0 reads as 64
+     - pairs of each type, rounded up to a whole cycle of 16: 1 to 16 read as 16, 17
+       to 32 as 32, 33 to 48 as 48, 49 to 63 and 0 as 64
    * - trim_a[15:0], trim_b[15:0]
      - in
      - U10.6, S9.6
@@ -140,7 +143,7 @@ Operating conditions
    * - Controller clock
      - 95 to 105 MHz (100 MHz +-5 %)
    * - n_pairs
-     - 16 for the figures below; 1 to 64
+     - 16 for the figures below; 16, 32, 48 or 64 after rounding
 
 Conversion
 ----------
@@ -148,8 +151,19 @@ Conversion
 A start request raises EN. The macro holds its plates until VCM is above E by two
 dVbe, then runs pair 1 (PTAT) from VSS, pair 2 (PTAT) and then Vbe and PTAT pairs in
 turn. The controller discards pair 1, times n_pairs pairs of each type on both clock
-edges, drops EN and computes X, mu and the reading in about 74 clocks. done then
-pulses with valid set.
+edges, drops EN and computes X, mu and the reading in 144 clocks. done then pulses
+with valid set.
+
+Dynamic element matching. Inside the macro a state of 16 steps once per couple, at
+the PHASE fall that opens a Vbe pair, while I_R is on its dump and both plates float:
+pairs 1 and 2 are in state 0, and Vbe pair 2j+1 and PTAT pair 2j+2 share state j
+(mod 16). The state's low bit chops the PTAT op-amp (at its input and at its first
+stage's output), and its upper three bits pick the core unit that takes Q2's role,
+with the next two units feeding the I_A and I_M outputs. EN low returns state 0. The
+controller counts the state from its own pair count, keeps the sums of each chop
+state apart and forms X = 2/(1/X_0 + 1/X_1), which cancels the op-amp's offset
+exactly, and it rounds n_pairs up to whole cycles so that each pair type sees each
+state equally.
 
 .. list-table:: Conversion time, start request to done, n_pairs = 16, 95 MHz (model with the controller)
    :header-rows: 1
@@ -171,7 +185,14 @@ pulses with valid set.
      - 124 us
      - 88 us
 
-A conversion lasts t_r + T_1 + n_pairs·(T_be + T_ptat) plus about 80 clocks, where
+The table comes from the run named at the top, before the controller's arithmetic grew
+from 74 to 144 clocks; each conversion is now 0.74 us longer at 95 MHz (215.2 us at
+-40 C and 114.6 us at 125 C at tt in the error bench on the stored table
+tests/cases/model_tt.txt). Rounded n_pairs of 32, 48 and 64 take about 423, 632 and
+840 us at tt, -40 C and 223, 331 and 439 us at 125 C (estimated from the model's pair
+times, not run).
+
+A conversion lasts t_r + T_1 + n_pairs·(T_be + T_ptat) plus about 147 clocks, where
 t_r is the ready time after EN (0.84 us at tt, 27 C, and 1.23 us at ss) and pair 1
 lasts a little longer than a PTAT pair. At tt,
 1.80 V and 25 C the macro draws 24.8 uA for 161 us, so 7.2 nJ from VDDA. The

@@ -1364,3 +1364,93 @@ ratio_spread needs alone. Neither the 30-minute nor the 120-CPU-minute aim is he
 the slower host speed, and ci_time stays pending. What is left is work that rows judge:
 30 spread samples, 15 supply runs, 30 readout runs and 6 whole-circuit runs of the
 model bench and its fault, 3 conversions to pair 7, and the controller's flow.
+
+Dynamic element matching
+------------------------
+
+A deck of ptat_core, ptat_opamp and vbe_leg with the ramp and leg currents steered as
+in a U phase, 30 fixed-seed samples at tt_1v80_27c, gave X a spread of 3.9 % sigma/mean
+(mean 13.38). The op-amp's offset (2.32 mV sigma) set most of it through I_u·R, and the
+I_A and I_M units and the resistor ratios 2.2 % more. With rotation and chopping,
+benches/dem_x_spread.sp (the same blocks stepped through the 16 states in one run a
+sample) gives 0.295 % combined as the controller combines it, against 3.02 % with the
+state held at 0 (``signoff sim signoff/rumble_flip.toml dem_x_spread -j 2``, 30
+samples, about 5.5 s of CPU a sample).
+
+- Rotation. Each of the eight core units reaches VB, IA, IM or VA through a one-of-eight
+  pfet_01v8_lvt selector driven straight by the active-low one-hot SN lines: 64
+  switches and no decoding, against 80 devices for four switches and a NAND3 a unit.
+  The former A and M output units feed VA as fixed units. The largest off-switch
+  current at ff, 125 C, 1.62 V with IA forced to 1.05 V was 1.6e-6 of a unit.
+- R became two parallel strings of eight segments (still 100 kohm, four times the
+  area), so its mismatch is like that of Rs; dem_x_spread went from 0.315 % to 0.295 %.
+  What is left is estimated (not simulated apart) as the pnp's IS between Q1 and Q2
+  (about 0.16 %), the ratio Rs/4R (0.14 %) and the two fixed units (0.12 %); the aim
+  of 0.15 % is not reached.
+- Chopper. With standard pfets as output switches, O1 sat at 0.96 V at ss, -40 C and
+  start-up there slowed to 4.1 us, one of 30 samples to 6.3 us: the switches are lvt.
+  The input transmission gates at 2 um cost 2 degrees of phase margin at ff, and the
+  switches took the margin at ff, 1.62 V, -40 C to 56.8 degrees; Cc went from 0.8 to
+  0.9 pF (worst 61.5 degrees, both chop states within 0.001 degree). Start-up at ss
+  rose from 2.61 to 3.14 us, under mismatch to 3.36 us (limit 5 us).
+- opamp_ac and noise computed their starting guesses at 27 C; at ss, 125 C and at ff,
+  27 C they fell into the zero-current state with the new devices. The guesses now
+  follow the run's temperature, with a reset before each operating point.
+- dem_x_spread runs without KLU: with it the transient stopped at the EN edge with
+  "timestep too small".
+- Phase logic. No flip of the present sequence has all four currents on their dumps at
+  once: at the PHASE fall that opens a Vbe pair (tt) I_R is dumped from 0.46 to
+  3.39 ns, I_A leaves its dump at 0.72 ns, I_M stays on its leg until 3.42 ns and I_E
+  stays on its leg throughout. The state therefore steps in the window in which I_R is
+  on its dump and both plates float (1.37 to 2.46 ns at tt), where no current reaches
+  P or Q; the unit switches' charge lands on VCM, M and E, which are not joined to a
+  plate then. Putting all four currents on their dumps would take a dump pulse at
+  Vbe-opening edges in the leg steering and a change of the flip order's rules, and
+  was not made. A ripple from CH pushed the unit counter's edges out of the window, so
+  the counter's clock is a gated copy of the chop flop's (dlclkp). The state is 15
+  kit cells (218 transistors): a toggle flop for CH, a four-flop Johnson counter and
+  eight NAND2 selects. The margins inside the window (first edge after it opens, last
+  edge before it closes) are 0.53 and 0.26 ns at tt, 1.06 and 0.47 ns at ss and 0.34
+  and 0.19 ns at ff (phase_sequence).
+- A whole cycle of the phase logic (34 pairs of 400 ns) costs about 520 s of CPU a
+  corner, against about 80 s for phase_sequence's six pairs, because each flip costs
+  5 to 8 s at reltol 1e-4. Two planted faults rerun a row's bench at every corner, so
+  the cycle runs in its own bench (dem_cycle, at tt), and phase_sequence judges the
+  steps' timing at every corner. At ss_1v62_m40c the cycle run lost a PHASE edge near
+  pair 32; in trial runs at tt with reltol 1e-3 and 3e-3 it lost one at pair 9, where
+  the blanking's settled flop took a clean clock edge with its data stable for 32 ns
+  and did not capture. Each loss followed a step at which CH fell and the unit
+  counter moved. Whether it is numerical or coupling in the circuit was not separated;
+  it is listed in signoff/pending as dem_cycle_ss.
+- dem_step_settle. A 5 mV source in series with INP, ahead of the input chopper, split
+  the two chop states' X by 6e-5 %: it only moves the input and is no offset. A delvto
+  of 5 mV on the first input device moved its threshold by 5 mV at tt, 27 C but by
+  22 mV at ff, 125 C, and a delvto scaled down from that read 21 mV, so the kit's
+  models do not take delvto linearly. The offset is now a current into D1, the first
+  input device's drain (behind the input chopper, ahead of the output chopper), scaled
+  in each run from two short runs so that half the chop states' difference of VB - VA
+  is 5 mV (5.08, 5.13 and 5.02 mV read back at tt, ss and ff). The stepping X against
+  the static X read 0.037 % at tt, 0.031 % at ss and 0.068 % at ff, against 0.05 %
+  (``signoff sim`` of the bench at each corner). The step from chop state s to the
+  other moves I_R by about 2a with a = Vos/dVbe, and the loop's transient takes a
+  charge of about 2a·I·tau from the Vbe pair that follows; in the combined 1/X the two
+  chop states' errors cancel to first order and leave about 2a²·tau/T_be. At ff the
+  Vbe pair is shortest (4.1 us against 8.3 us at tt), and the row is missed there.
+  It is listed in signoff/pending with this figure after one attempt.
+- Controller. The first cut with the chop states' sums apart ended the flow at
+  -2.16 ns of setup slack: an XOR of the pair count fed a 4:1 multiplexer in front of
+  the timers' adders, and a 43-bit adder formed S as a multiplicand. The chop state and
+  the selected sum are now registered at each pair's end, and one 20-step pass forms
+  S = P0·B1 + P1·B0 with S as a multiplier later. About 1 ns was still missing: ABC's
+  area recovery chained maj3 cells (0.8 to 1.0 ns each at the slow corner) into ripple
+  carries. Timed on synthesis netlists without wires, the new controller went from
+  -1.08 to +1.21 ns with maj3 excluded (1.4 % more cell area), the one before from
+  +0.03 to +1.83 ns. flow/config.mk now excludes maj3; the flow ends at +0.454 ns
+  setup and +0.110 ns hold with 54,602 um2 of cells (35,689 before), and the
+  arithmetic after EN falls takes 144 clocks (74 before).
+- ratio_spread. Under mismatch the chop step between pair 2 (state 0) and pair 3
+  (state 1) moves I_R by twice the offset over dVbe (about 9 % sigma), so the period
+  ratio of the spread bench's short conversion would measure the op-amp's offset, not
+  the readout. The macro's wiring has a zero-volt sense in I_R, and the spread bench
+  divides each pair's ramp charge (I_R integrated over the pair) by its swing; with a
+  constant I_R this is the period ratio (tests/conversion.test, figures-10).

@@ -8,7 +8,9 @@ the corner, mismatch and crossing runs. The conversion note (controller formats,
 clock, n_pairs and the model's terms) had a review of its own before the controller
 was written, which worked its cases by hand and in short scripts with a made-up
 sensor and ran no simulator (M1 to M6). Rows T1 and T2 came from running the project
-as CI does and as a new user would, in a fresh clone with an empty HOME. Each row gives the failing
+as CI does and as a new user would, in a fresh clone with an empty HOME. The plan for
+dynamic element matching and chopping had a review of its own, by reading and hand
+calculation (D1 to D6; D1 came from a mismatch run of the bias blocks). Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none) and the
 test or run that covers it.
 
@@ -293,3 +295,74 @@ test or run that covers it.
      - minor
      - make sim draws the layout first.
      - make sim in a fresh clone, time in the README's command table
+   * - D1
+     - X before trim carries the bias core's mismatch: 30 fixed-seed samples of ptat_core,
+       ptat_opamp and vbe_leg at tt gave X a spread of 3.9 % sigma/mean, mostly the
+       op-amp's offset (2.32 mV sigma) through I_u·R, and 2.2 % more from the I_A and
+       I_M units and the resistor ratios. After a two-point trim the worst sample was
+       0.84 C off from the bias core alone, after a one-point trim 5.4 C.
+     - serious
+     - The eight core units rotate through the Q2, I_A and I_M roles, the op-amp is
+       chopped at its input and at its first stage's output, and R is two strings of
+       eight segments. The spread is 0.295 % with the cycle combined (3.02 % with the
+       state held), against the 0.3 % row; the 0.15 % aim is not reached.
+     - dem_x_spread (30 samples at tt)
+   * - D2
+     - Rotation and chop stepped at every pair boundary from state 0: PTAT pairs see only
+       odd states and one chop state, Vbe pairs the others, so the offset in the PTAT
+       swing is not cancelled, while a state-visit check and a static 16-state average
+       both pass.
+     - serious
+     - The state steps once per couple at the PHASE fall that opens a Vbe pair, chop
+       toggles at every step, the controller rounds n_pairs up to whole cycles, and
+       dem_x_spread weights the states as the macro visits them.
+     - dem_step_window (every corner), dem_states_visited (tt), logic (each type sees each
+       state n/16 times, the controller's chop view against the model's)
+   * - D3
+     - A chop step moves I_u by twice the offset over dVbe, and the loop needs about
+       1.2 us to settle to 0.01 % while a PTAT U phase lasts 0.78 us at ff, 125 C: a row
+       for settling before the next trip is either trivially met or unmeetable, and
+       measures the wrong thing.
+     - serious
+     - The step comes at the Vbe-opening edge, so the short PTAT pair follows a settled
+       loop. The row compares the combined X of a stepping cycle with 5 mV planted at the
+       op-amp's input pair against the combined X of the static states. Met at tt
+       (0.037 %) and ss (0.031 %), missed at ff (0.068 % against 0.05 %), where the Vbe
+       pair is shortest; pending.
+     - dem_step_settle (every corner)
+   * - D4
+     - The mismatch rows at 30 samples, 3 corners and 5 temperatures are 450 runs, each
+       with a start-up transient, in a CI that already takes 30 to 40 minutes.
+     - serious
+     - One run a sample steps through the 16 states inside the deck (about 5.5 s of CPU a
+       sample), built to sweep temperature inside the same run later. The phase logic's
+       whole cycle (about 520 s a corner) runs at tt only, and the steps' timing at every
+       corner in phase_sequence's six pairs.
+     - the CI time in the README's run-time section
+   * - D5
+     - With the chop state held for a couple, X_s = Vbe/(dVbe + s·Vos), and a controller
+       that divides summed times keeps (Vos/dVbe)^2: about 1.3 % at -40 C for a 4.4 mV
+       offset, which a one-point trim cannot remove.
+     - serious
+     - The controller keeps the chop states' sums apart and forms X = 2/(1/X_0 + 1/X_1)
+       (X = 8·B0·B1/(P0·B1 + P1·B0)).
+     - logic (4.4 mV planted in the model at five temperatures and three corners: within
+       2 LSB of the offset-free X, where the summed ratio is 65 to 527 LSB off),
+       dem_step_settle
+   * - D6
+     - The plan steps the state while every current is on its dump node, but no flip of
+       the sequence has I_R, I_A, I_M and I_E dumped at once (at tt, I_M stays on M until
+       3.42 ns and I_E on E throughout, while I_A leaves its dump at 0.72 ns).
+     - minor
+     - The state steps while I_R is on its dump and both plates float (1.37 to 2.46 ns
+       at tt), so no rotation charge reaches P or Q; it lands on VCM, M and E, which are
+       decoupled and not joined to a plate then.
+     - dem_step_window (the steps' margins inside the window at every corner)
+   * - D7
+     - Under mismatch the chop step moves I_R between pair 2 (state 0) and pair 3 (state
+       1), so the period ratio of a short conversion carries the bias core's offset
+       (about 9 % sigma) and ratio_spread would no longer measure the readout.
+     - serious
+     - The spread bench integrates I_R over each pair (a zero-volt sense in the macro's
+       wiring) and compares the pairs' ramp charges with their swings.
+     - ratio_spread (30 samples)

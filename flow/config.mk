@@ -17,6 +17,13 @@ export SYNTH_HDL_FRONTEND = slang
 # (RTL at 32dd9be).
 export ADDER_MAP_FILE :=
 
+# ABC's area recovery chained maj3 cells (0.8 to 1.0 ns each at the slow corner) into
+# ripple carries on every adder. Without them the synthesised netlist's worst setup
+# slack, timed without wires, rose from -1.08 to +1.21 ns with the chop-combining
+# arithmetic, and from +0.03 to +1.83 ns on the controller before it, for 1.4 and
+# 1.9 % more cell area.
+export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
+
 # CORNERS
 # The slow view is ss at 1.60 V and -40 C, because at the low supply the cells are
 # slower cold than at 100 C (about 20 % on an inverter).

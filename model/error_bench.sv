@@ -16,7 +16,8 @@ module error_bench;
 
     integer phases = 8;                 // clock phases per case, +phases=N
     integer coherent_phases = 4;        // for the coherent clock of each temperature
-    integer pairs = 16;                 // n_pairs, +pairs=N
+    integer pairs = 16;                 // n_pairs, +pairs=N (rounded up to 16, 32, 48 or 64)
+    real chop_offset = 0.0;             // Vos/dVbe planted in the model, +chop_offset=R
     real step_c = STEP;                 // +step=C for the longer sweep
 
     // DEVICE AND CONTROLLER
@@ -119,7 +120,9 @@ module error_bench;
         void'($value$plusargs("phases=%d", phases));
         void'($value$plusargs("pairs=%d", pairs));
         void'($value$plusargs("step=%f", step_c));
+        void'($value$plusargs("chop_offset=%f", chop_offset));
         n_pairs = pairs[5:0];
+        sensor.chop_offset = chop_offset;
 
         #20 rst_n = 1'b1;
         sensor.temperature = 27.0;

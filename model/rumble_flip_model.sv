@@ -51,13 +51,36 @@ module rumble_flip_model #(
         return sum;
     endfunction
 
+    // CHOPPING AND ROTATION
+    // The macro's state: chop = state[0], unit = state[3:1]. EN low resets it to 0, and
+    // it steps once per couple, at the PHASE fall that opens a Vbe pair, so Vbe pair
+    // 2j+1 and PTAT pair 2j+2 share state j (mod 16), and pairs 1 and 2 are in state 0.
+    // The block parameters are the same in every state, so with chop_offset at 0 every
+    // state gives the same times. chop_offset (Vos/dVbe, set by the bench) plants an
+    // op-amp offset of sign +1 in chop 0 and -1 in chop 1: I_R = I_u and the PTAT
+    // swing 4R·I_A both scale by (1 + s·chop_offset), so X_s = Vbe/(dVbe + s·Vos) to
+    // first order, and the additive terms and t_d do not scale.
+    logic [3:0] state = 4'd0;
+    wire chop = state[0];
+    wire [2:0] unit = state[3:1];
+    real chop_offset = 0.0;
+
+    function automatic real chop_gain(input bit chop_state);
+        return chop_state ? 1.0 - chop_offset : 1.0 + chop_offset;
+    endfunction
+
     // PHASE TIMES
     // Seconds. V is VCM less the floor at the U trips. The D-to-U flip moves P with Q
     // by C/(C + C_P), so a U phase takes C alone, while a D phase ramps Q with its
     // load. Each decision lands t_d late, and the next phase undoes the ramp's
-    // overshoot, scaled by the same charge sharing.
+    // overshoot, scaled by the same charge sharing. g is the chop state's gain, 1.0
+    // for the offset-free times.
+    function automatic real swing_at(input bit be, input real g);
+        return be ? at(VCM_BE) - at(M) : (at(VCM_PTAT) - at(E)) * g;
+    endfunction
+
     function automatic real swing(input bit be);
-        return be ? at(VCM_BE) - at(M) : at(VCM_PTAT) - at(E);
+        return swing_at(be, 1.0);
     endfunction
 
     function automatic real kappa_p();
@@ -68,14 +91,22 @@ module rumble_flip_model #(
         return at(C) / (at(C) + at(C_Q));
     endfunction
 
-    function automatic real up_time(input bit be);
-        return at(C) * (swing(be) + at(be ? D_U_BE : D_U_PTAT)) / at(I_R)
+    function automatic real up_time_at(input bit be, input real g);
+        return at(C) * (swing_at(be, g) + at(be ? D_U_BE : D_U_PTAT)) / (at(I_R) * g)
              + at(T_D) * (1.0 + kappa_q());
     endfunction
 
-    function automatic real down_time(input bit be);
-        return (at(C) + at(C_Q)) * (swing(be) + at(be ? D_D_BE : D_D_PTAT)) / at(I_R)
+    function automatic real down_time_at(input bit be, input real g);
+        return (at(C) + at(C_Q)) * (swing_at(be, g) + at(be ? D_D_BE : D_D_PTAT)) / (at(I_R) * g)
              + at(T_D) * (1.0 + kappa_p());
+    endfunction
+
+    function automatic real up_time(input bit be);
+        return up_time_at(be, 1.0);
+    endfunction
+
+    function automatic real down_time(input bit be);
+        return down_time_at(be, 1.0);
     endfunction
 
     // Pair 1 starts from VSS with Q on E, so P starts at kappa_P times E.
@@ -86,6 +117,11 @@ module rumble_flip_model #(
 
     function automatic real pair_time(input bit be);
         return up_time(be) + down_time(be);
+    endfunction
+
+    // A pair's time in a chop state, with the planted offset.
+    function automatic real chop_pair_time(input bit be, input bit chop_state);
+        return up_time_at(be, chop_gain(chop_state)) + down_time_at(be, chop_gain(chop_state));
     endfunction
 
     function automatic real x_exact();
@@ -118,6 +154,7 @@ module rumble_flip_model #(
         run = run + 1;
         phase = 1'b0;
         type_be = 1'b0;
+        state = 4'd0;
     end
 
     always @(posedge en) begin : oscillator
@@ -126,17 +163,20 @@ module rumble_flip_model #(
         this_run = run;
         phase = 1'b0;
         type_be = 1'b0;
+        state = 4'd0;
         hold(at(T_R) * 1e9 + start_delay, this_run, ended);
         pair = 1;
         be = 1'b0;
         while (!ended) begin
-            hold((pair == 1 ? first_up_time() : up_time(be)) * 1e9, this_run, ended);
+            // Pair 1 is discarded and its U phase carries no offset.
+            hold((pair == 1 ? first_up_time() : up_time_at(be, chop_gain(state[0]))) * 1e9, this_run, ended);
             if (ended) break;
             phase = 1'b1;
-            hold(down_time(be) * 1e9, this_run, ended);
+            hold(down_time_at(be, chop_gain(state[0])) * 1e9, this_run, ended);
             if (ended) break;
             pair = pair + 1;
             be = pair >= 3 && pair % 2 == 1;
+            if (be) state = state + 4'd1;
             phase = 1'b0;
             type_be = be;
         end

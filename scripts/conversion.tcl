@@ -150,10 +150,28 @@ proc conversion::swing {table pair} {
     return [waveform::mean $times $difference $begin $stop]
 }
 
+# RAMP CHARGE
+# I_R integrated over a pair, from the column ir. The bias state steps at the start of
+# each Vbe pair, and under mismatch I_R steps with it (the op-amp's offset changes sign
+# with the chop state), so a pair's charge, not its duration, is what it ramps through
+# its own swing.
+proc conversion::charge {table pair} {
+    set times [waveform::column $table time]
+    set current [waveform::column $table ir]
+    set begin [dict get $pair start]
+    set end [dict get $pair end]
+    return [expr {[waveform::mean $times $current $begin $end] * ($end - $begin)}]
+}
+
 # FIGURES
 # Period ratio and references from the last two pairs of each type, or from the last
 # one of each type where a short run (perType 1) is enough, as in the spread samples.
-proc conversion::figures {table {perType 2}} {
+# With weight charge, ratio and ratio_error_pct compare the pairs' ramp charges with
+# their swings; x and the durations stay in time.
+proc conversion::figures {table {perType 2} {weight time}} {
+    if {$weight ni {time charge}} {
+        error "conversion: unknown weight '$weight'"
+    }
     set pairs [conversion::pairs $table]
     if {$perType >= 2} {
         conversion::settled $pairs
@@ -165,12 +183,17 @@ proc conversion::figures {table {perType 2}} {
         }
         set durationSum 0.0
         set swingSum 0.0
+        set chargeSum 0.0
         foreach pair $used {
             set durationSum [expr {$durationSum + [dict get $pair duration]}]
             set swingSum [expr {$swingSum + [conversion::swing $table $pair]}]
+            if {$weight eq "charge"} {
+                set chargeSum [expr {$chargeSum + [conversion::charge $table $pair]}]
+            }
         }
         set duration($label) [expr {$durationSum / $perType}]
         set swing($label) [expr {$swingSum / $perType}]
+        set charge($label) [expr {$chargeSum / $perType}]
     }
     if {$swing(ptat) <= 0.0 || $swing(vbe) <= 0.0} {
         error "conversion: a ramp swing is not positive"
@@ -178,14 +201,21 @@ proc conversion::figures {table {perType 2}} {
 
     set periodRatio [expr {$duration(vbe) / $duration(ptat)}]
     set referenceRatio [expr {$swing(vbe) / $swing(ptat)}]
+    set measured $periodRatio
+    if {$weight eq "charge"} {
+        if {$charge(ptat) <= 0.0 || $charge(vbe) <= 0.0} {
+            error "conversion: a ramp charge is not positive"
+        }
+        set measured [expr {$charge(vbe) / $charge(ptat)}]
+    }
     set result [dict create \
         t_be_us [expr {$duration(vbe) * 1e6}] \
         t_ptat_us [expr {$duration(ptat) * 1e6}] \
         v_be_mv [expr {$swing(vbe) * 1e3}] \
         v_ptat_mv [expr {$swing(ptat) * 1e3}] \
         x [expr {4.0 * $periodRatio}] \
-        ratio [expr {$periodRatio / $referenceRatio}] \
-        ratio_error_pct [expr {100.0 * abs($periodRatio / $referenceRatio - 1.0)}]]
+        ratio [expr {$measured / $referenceRatio}] \
+        ratio_error_pct [expr {100.0 * abs($measured / $referenceRatio - 1.0)}]]
     if {$perType >= 2} {
         set valid [conversion::first_valid $pairs]
         dict set result valid_from_pair [dict get $valid index]

@@ -30,7 +30,9 @@ if {[catch {
         }
         spread {
             set table [waveform::read [file join $directory spread.dat]]
-            print_figures [conversion::figures $table 1] {ratio x t_be_us t_ptat_us}
+            # The bias state steps between pair 2 and pair 3, so the ratio compares
+            # the pairs' ramp charges with their swings.
+            print_figures [conversion::figures $table 1 charge] {ratio x t_be_us t_ptat_us}
         }
         current {
             set table [waveform::read [file join $directory current.dat]]

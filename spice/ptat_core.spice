@@ -1,14 +1,20 @@
 .subckt ptat_core VDDA VSS EN PG VA VB IR IA IM IE IF ICMP IRDY IOA M IG
++ SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 
 * ENABLE
 XMENP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 
 * CORE UNITS
-* Eight identical units, seven to Q1 and one to Q2. VA and VB stay below 0.85 V, but
-* the core cascodes take CB as well, so that every mirror device sees the same drain
+* Eight identical rotating units. In state u (SNu low) unit u feeds VB (the Q2 role),
+* unit u+1 the IA output and unit u+2 the IM output (mod 8), and the other five feed
+* VA. Two fixed units (A and M below) also feed VA, so Q1 keeps seven units. Over the
+* eight states the Q2, A and M roles visit every unit once, so the ratio of Q1 to Q2
+* and the difference I_A - I_M average out.
+* The core cascodes take CB as well, so that every mirror device sees the same drain
 * voltage. X compares I_A with the core current, and grounded gates here would set
 * the two apart by the mirror's channel-length modulation.
+XMP0 X0 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP1 X1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP2 X2 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP3 X3 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
@@ -16,31 +22,133 @@ XMP4 X4 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 XMP5 X5 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP6 X6 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
 XMP7 X7 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
-XMP8 X8 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror, long L for matching
-XMC1 VA CB X1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
-XMC2 VA CB X2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
-XMC3 VA CB X3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
-XMC4 VA CB X4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
-XMC5 VA CB X5 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
-XMC6 VA CB X6 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
-XMC7 VA CB X7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
-XMC8 VB CB X8 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC0 D0 CB X0 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC1 D1 CB X1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC2 D2 CB X2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC3 D3 CB X3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC4 D4 CB X4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC5 D5 CB X5 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC6 D6 CB X6 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+XMC7 D7 CB X7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode, W/L 4 for a low Vsg, short for the X pole
+
+* ROTATION SWITCHES
+* Each unit drain D(u) is a one-of-eight pfet selector driven straight by the one-
+* hot select: SN(u) to VB, SN(u-1) to IA, SN(u-2) to IM, and SN(u-3) to SN(u-7) each
+* to VA. Exactly one switch of each unit conducts in every state, every SN line
+* loads each unit with one gate, and there is no decoding logic (four switches and a
+* NAND3 for the VA one would take ten devices a unit against these eight).
+* pfets because every node they join sits at least one lvt Vsg above VSS: VA and VB
+* 0.54 to 0.85 V, IA 0.7 to 1.05 V, and IM at one Vsg of the readout's pfet leg
+* switch (or at M, 0.2 V, where a bench ties it there, and then D sits one switch
+* Vsg up, 0.36 V at ff, 125 C to 0.69 V at ss, -40 C). lvt for overdrive at ss, -40
+* C with VA at 0.85 V, where a standard pfet has under 0.15 V. W/L 1/0.35 carries
+* 0.74 uA at ff, 125 C with tens of mV, which keeps D well under the 1.05 V to which
+* the cascodes stay saturated. Their resistance does not matter in series with a
+* cascode. An off switch has its gate at VDDA and both terminals below 1.1 V, so its
+* Vgs is reversed by 0.5 V or more. At ff, 125 C, 1.62 V with IA forced to 1.05 V
+* the largest off-switch current was 1.6e-6 of a unit (2.3e-8 with IA at 0.9 V), and
+* the A unit's cascode kept 0.11 V across it and moved its current by 0.02 % from
+* 0.9 to 1.05 V.
+* The two fixed units are not rotated: their mismatch still enters the Q1 to Q2
+* ratio, by an estimated 0.12 % of X at one sigma.
+XS00 D0 SN0 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS01 D0 SN7 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS02 D0 SN6 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS03 D0 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS04 D0 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS05 D0 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS06 D0 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS07 D0 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS10 D1 SN1 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS11 D1 SN0 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS12 D1 SN7 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS13 D1 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS14 D1 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS15 D1 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS16 D1 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS17 D1 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS20 D2 SN2 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS21 D2 SN1 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS22 D2 SN0 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS23 D2 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS24 D2 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS25 D2 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS26 D2 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS27 D2 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS30 D3 SN3 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS31 D3 SN2 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS32 D3 SN1 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS33 D3 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS34 D3 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS35 D3 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS36 D3 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS37 D3 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS40 D4 SN4 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS41 D4 SN3 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS42 D4 SN2 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS43 D4 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS44 D4 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS45 D4 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS46 D4 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS47 D4 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS50 D5 SN5 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS51 D5 SN4 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS52 D5 SN3 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS53 D5 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS54 D5 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS55 D5 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS56 D5 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS57 D5 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS60 D6 SN6 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS61 D6 SN5 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS62 D6 SN4 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS63 D6 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS64 D6 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS65 D6 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS66 D6 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS67 D6 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS70 D7 SN7 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
+XS71 D7 SN6 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS72 D7 SN5 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS73 D7 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS74 D7 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS75 D7 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS76 D7 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS77 D7 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 
 * BIPOLAR PAIR AND R
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 $ same device as Q2, the 7:1 ratio is in the currents
 XQ2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit of current
-XR1 VB R1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm segments
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm segments
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm segments
-XR4 R3 E2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ unit R is four 25 kohm segments
+* R is two parallel strings of eight 25 kohm segments, 100 kohm from 16 segments,
+* so that its mismatch matches that of Rs (16 segments in series in the Vbe leg):
+* the PTAT swing is 4 dVbe times Rs/4R, and rotation cannot average that ratio. Four
+* segments in series spread the ratio by 0.22 % sigma/mean in 30 samples.
+XRP1 VB RP1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRP2 RP1 RP2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRP3 RP2 RP3 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRP4 RP3 RP4 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRP5 RP4 RP5 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRP6 RP5 RP6 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRP7 RP6 RP7 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRP8 RP7 E2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ first string, 200 kohm
+XRQ1 VB RQ1 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
+XRQ2 RQ1 RQ2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
+XRQ3 RQ2 RQ3 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
+XRQ4 RQ3 RQ4 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
+XRQ5 RQ4 RQ5 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
+XRQ6 RQ5 RQ6 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
+XRQ7 RQ6 RQ7 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
+XRQ8 RQ7 E2 VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ second string, 200 kohm
 
 * OUTPUT UNITS
 XMPR XR PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
 XMCR IR CB XR VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
-XMPA XA PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCA IA CB XA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
-XMPM XM PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
-XMCM IM CB XM VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
+* The IA and IM outputs come from the rotating units above. The two units that fed
+* them before rotation now feed VA and complete Q1's seven units.
+XMPA XA PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fixed unit into VA
+XMCA VA CB XA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ fixed unit cascode
+XMPM XM PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fixed unit into VA
+XMCM VA CB XM VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ fixed unit cascode
 XMPE XE PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
 XMCE IE CB XE VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ unit cascode
 XMPC XC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit mirror
@@ -139,6 +247,7 @@ XMPG PG EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 XMDD DD EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMVA VA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage on VA
 XMVB VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage on VB
+XMU0 X0 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMU1 X1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMU2 X2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMU3 X3 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
@@ -146,7 +255,6 @@ XMU4 X4 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 XMU5 X5 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMU6 X6 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMU7 X7 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
-XMU8 X8 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMUR XR EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMUA XA EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage
 XMUM XM EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, L against leakage

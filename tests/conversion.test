@@ -73,6 +73,34 @@ test figures-9 {short run, one pair of each type} -body {
         [dict exists $figures t_valid_us]
 } -result {1 0}
 
+test figures-10 {with weight charge a step of I_R between the pairs leaves the ratio at 1} -body {
+    # The Vbe pair ramps its swing at 2 % less current than the PTAT pair, as after a
+    # bias state step, and so runs 2 % longer: its charge still matches its swing.
+    set half [expr {3.25 * 2.05e-6 / 0.98 / 2.0}]
+    set table [synthetic pairs 4 durations [list ptat {1.0e-6 1.05e-6} vbe [list $half $half]] \
+        ir {vbe 0.98e-6 ptat 1.0e-6}]
+    set time [conversion::figures $table 1]
+    set charge [conversion::figures $table 1 charge]
+    list [near [dict get $charge ratio] 1.0 1e-6] \
+        [near [dict get $time ratio] [expr {1.0 / 0.98}] 1e-6] \
+        [near [dict get $charge x] [dict get $time x] 1e-12]
+} -result {1 1 1}
+
+test figures-11 {weight charge needs the ir column} -body {
+    set lines [split [string trim [read [set channel [open [file join [temporaryDirectory] synthetic.dat]]]]] \n]
+    close $channel
+    set kept {}
+    foreach line $lines {
+        lappend kept [join [lrange $line 0 end-1] " "]
+    }
+    set path [makeFile [join $kept \n] no_ir.dat]
+    conversion::figures [waveform::read $path] 1 charge
+} -returnCodes error -match glob -result {*no column 'ir'*}
+
+test figures-12 {an unknown weight fails} -body {
+    conversion::figures [synthetic pairs 4] 1 area
+} -returnCodes error -result {conversion: unknown weight 'area'}
+
 test current-1 {enabled current over one pair of each type, power-down current at the end} -body {
     set figures [conversion::supply_current [synthetic disable 1]]
     set on [expr {(20e-6 * 6.5 + 24e-6 * 2.05) / 8.55 + 2e-6}]

@@ -18,9 +18,13 @@ CDECD vddd 0 100p
 VEN en_source 0 PWL(0 0 0.2u 0 0.2002u {vdd})
 REN en_source en 1k
 
+* STATE
+* Rotation state 0 (SN0 low, SN1 to SN7 high) and chop low, as in power-down.
+VSNH snh 0 {vdd}
+
 * BIAS
-XCORE vdda 0 en pg va vb ir_source ia im ie f icmp irdy ioa m ig ptat_core
-XOPAMP vdda 0 en ioa vb va pg ptat_opamp
+XCORE vdda 0 en pg va vb ir_source ia im ie f icmp irdy ioa m ig 0 snh snh snh snh snh snh snh ptat_core
+XOPAMP vdda 0 en ioa vb va pg 0 ptat_opamp
 XLEG vdda 0 en vcm e f vbe_leg
 VIR ir_source ir 0
 
@@ -35,7 +39,9 @@ CCMPOPEN cmp_open 0 10f $ about the phase logic's CMP pins
 
 * LOGIC
 XLOGIC vddd 0 en rdy cmp phase type rpn rqn rdn aln adn mln mdn eln edn
-+ qm qe qen pv pvn nv nvn nq nqn rst qed phase_logic
++ qm qe qen pv pvn nv nvn nq nqn rst qed lsn0 lsn1 lsn2 lsn3 lsn4 lsn5 lsn6 lsn7 lch phase_logic
+* The logic's rotation and chop outputs drive nothing here: the bias holds state 0, so
+* the block parameters are those of one state (the states are alike at a corner).
 
 * DECISIONS
 VDECIDE cmp_drive 0 dc 0

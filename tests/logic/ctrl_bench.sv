@@ -55,6 +55,24 @@ module ctrl_bench;
         endcase
     endfunction
 
+    // A pair's time in a chop state, with the planted offset.
+    function automatic real chop_pair_ns(input bit be, input bit chop_state);
+        case (corner)
+            TT: return model_tt.chop_pair_time(be, chop_state) * 1e9;
+            SS: return model_ss.chop_pair_time(be, chop_state) * 1e9;
+            default: return model_ff.chop_pair_time(be, chop_state) * 1e9;
+        endcase
+    endfunction
+
+    wire [3:0] model_state = corner == TT ? model_tt.state : corner == SS ? model_ss.state : model_ff.state;
+
+    // Plants Vos/dVbe in every corner's model, with the sign of the chop state.
+    task automatic plant_offset(input real relative);
+        model_tt.chop_offset = relative;
+        model_ss.chop_offset = relative;
+        model_ff.chop_offset = relative;
+    endtask
+
     function automatic real down_ns(input bit be);
         case (corner)
             TT: return model_tt.down_time(be) * 1e9;
@@ -90,7 +108,10 @@ module ctrl_bench;
     longint fall_clock [MAX_PAIRS + 1];
     longint fall_falling [MAX_PAIRS + 1];
     bit pair_be [MAX_PAIRS + 2];
+    bit pair_chop [MAX_PAIRS + 2];      // chop state of each pair, the model's when it drives PHASE
+    int pair_state [MAX_PAIRS + 2];
     int falls, ambiguous, en_rises, done_cycles;
+    int chop_checks, chop_errors, model_state_errors;
     longint en_rise_clock, en_fall_clock, done_clock;
 
     always @(posedge clk) begin
@@ -105,10 +126,22 @@ module ctrl_bench;
         if (en && $realtime == last_edge_time) ambiguous++;
     end
 
+    // The macro's state in pair k >= 2 is floor((k - 1)/2) mod 16. The model's state
+    // is taken, and checked against it, when the model drives PHASE; bench pairs take
+    // the sequence itself.
     always @(posedge phase_in) if (en) begin
         last_edge_time = $realtime;
         if ($realtime == last_clock_time || $realtime == last_falling_time) ambiguous++;
-        if (falls <= MAX_PAIRS) pair_be[falls + 1] = type_in;
+        if (falls <= MAX_PAIRS) begin
+            pair_be[falls + 1] = type_in;
+            pair_state[falls + 1] = phase_from_bench ? (falls / 2) % 16 : int'(model_state);
+            pair_chop[falls + 1] = pair_state[falls + 1] % 2;
+            if (!phase_from_bench && model_state != (falls / 2) % 16) begin
+                model_state_errors++;
+                fail($sformatf("model in state %0d in pair %0d, expected %0d", model_state, falls + 1,
+                               (falls / 2) % 16));
+            end
+        end
     end
 
     always @(negedge phase_in) if (en) begin
@@ -144,6 +177,36 @@ module ctrl_bench;
         done_clock = clock_count;
     end
 
+    // CHOP VIEW
+    // On the clock that adds a pair, each timer's chop state must be the macro's state
+    // of that pair, pair k = passed + 2. The visits of each type to each state are
+    // counted on timer 0. This runs through every conversion, aborted ones included.
+    int visits [2][16];                 // [type][state], timer 0
+
+    always @(posedge clk) if (rst_n) begin
+        for (int s = 0; s < 2; s++)
+            if (dut.ended[s] && dut.adds[s]) begin
+                int k;
+                k = int'(dut.passed[s]) + 2;
+                chop_checks++;
+                if (k > falls || k > MAX_PAIRS) begin
+                    chop_errors++;
+                    fail($sformatf("timer %0d adds pair %0d after %0d PHASE falls", s, k, falls));
+                end else begin
+                    if (dut.chop[s] !== pair_chop[k]) begin
+                        chop_errors++;
+                        fail($sformatf("timer %0d adds pair %0d in chop %b, the macro's state is %0d",
+                                       s, k, dut.chop[s], pair_state[k]));
+                    end
+                    if (dut.pair_be[s] !== pair_be[k]) begin
+                        chop_errors++;
+                        fail($sformatf("timer %0d adds pair %0d as type %b", s, k, dut.pair_be[s]));
+                    end
+                    if (s == 0) visits[pair_be[k]][pair_state[k]]++;
+                end
+            end
+    end
+
     task automatic clear_monitor();
         falls = 0;
         ambiguous = 0;
@@ -151,11 +214,17 @@ module ctrl_bench;
         done_cycles = 0;
         en_fall_clock = -1;
         done_clock = -1;
+        chop_checks = 0;
+        foreach (visits[t, k]) visits[t][k] = 0;
     endtask
 
     // FAILURES
     int failures = 0;
     string label;
+
+    function automatic real abs(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
 
     task automatic fail(input string message);
         failures++;
@@ -189,8 +258,11 @@ module ctrl_bench;
         return (2 * n + 6) * longest + 20000.0;
     endfunction
 
+    // n_pairs rounded up to a whole cycle of 16 states, 0 read as 64.
     function automatic int pairs_of(input logic [5:0] field);
-        return field == 6'd0 ? 64 : int'(field);
+        int n;
+        n = field == 6'd0 ? 64 : int'(field);
+        return (n + 15) / 16 * 16;
     endfunction
 
     // The flags after done, one done cycle, and EN seen to rise once.
@@ -206,26 +278,51 @@ module ctrl_bench;
     endtask
 
     // EXPECTED VALUES
-    // The sums that the controller must form from the recorded pairs, in half periods:
-    // each pair counts the rising and the falling clock edges between its two PHASE
-    // falls. The synchroniser delays are the same at both ends of a pair and cancel.
-    task automatic recorded_sums(input int n, output longint sum_be, output longint sum_ptat);
+    // The sums that the controller must form from the recorded pairs, in half periods,
+    // for each type and chop state: each pair counts the rising and the falling clock
+    // edges between its two PHASE falls. The synchroniser delays are the same at both
+    // ends of a pair and cancel.
+    task automatic recorded_sums(input int n, output longint be0, output longint be1, output longint ptat0,
+                                 output longint ptat1);
         int count_be, count_ptat;
         longint count;
-        sum_be = 0;
-        sum_ptat = 0;
+        be0 = 0;
+        be1 = 0;
+        ptat0 = 0;
+        ptat1 = 0;
         count_be = 0;
         count_ptat = 0;
         for (int k = 2; k <= falls && k <= MAX_PAIRS; k++) begin
             count = fall_clock[k] - fall_clock[k - 1] + fall_falling[k] - fall_falling[k - 1];
             if (pair_be[k]) begin
-                if (count_be < n) sum_be += count;
+                if (count_be < n && pair_chop[k]) be1 += count;
+                if (count_be < n && !pair_chop[k]) be0 += count;
                 if (count_be < n) count_be++;
             end else begin
-                if (count_ptat < n) sum_ptat += count;
+                if (count_ptat < n && pair_chop[k]) ptat1 += count;
+                if (count_ptat < n && !pair_chop[k]) ptat0 += count;
                 if (count_ptat < n) count_ptat++;
             end
         end
+    endtask
+
+    // x and mu from the chop states' sums, rounded half up and saturated as the
+    // controller does: X = 8 B0 B1/S and mu = ALPHA S/(2048 B0 B1 + ALPHA S) with
+    // S = P0 B1 + P1 B0. The quotient q carries one bit below the LSB.
+    function automatic longint rounded_of(input logic [127:0] q);
+        if (q >= 128'd131072) return 65535;
+        if ((q >> 1) + q[0] >= 128'd65536) return 65535;
+        return longint'((q >> 1) + q[0]);
+    endfunction
+
+    task automatic combined(input longint be0, input longint be1, input longint ptat0, input longint ptat1,
+                            output longint x_value, output longint mu_value);
+        logic [127:0] m1, s_sum, alpha;
+        alpha = dut.ALPHA;
+        m1 = 128'(be0) * 128'(be1);
+        s_sum = 128'(ptat0) * 128'(be1) + 128'(ptat1) * 128'(be0);
+        x_value = rounded_of((m1 << 15) / s_sum);
+        mu_value = rounded_of(((alpha * s_sum) << 17) / ((m1 << 11) + alpha * s_sum));
     endtask
 
     function automatic longint reading_of(input longint a, input longint mu_value, input longint b);
@@ -239,30 +336,25 @@ module ctrl_bench;
     // Integer results from the recorded counts, exact unless a PHASE edge was
     // ambiguous.
     task automatic check_exact(input int n);
-        longint sum_be, sum_ptat, alpha, x_expected, mu_expected, denominator, reading_expected;
-        alpha = dut.ALPHA;
-        recorded_sums(n, sum_be, sum_ptat);
-        if (sum_ptat == 0 || sum_be == 0) begin
-            fail("no pair of a type recorded");
+        longint be0, be1, ptat0, ptat1, x_expected, mu_expected, reading_expected;
+        recorded_sums(n, be0, be1, ptat0, ptat1);
+        if (ptat0 == 0 || ptat1 == 0 || be0 == 0 || be1 == 0) begin
+            fail("no pair of a type and chop state recorded");
             return;
         end
-        x_expected = (8192 * sum_be + sum_ptat / 2) / sum_ptat;
-        if (x_expected > 65535) x_expected = 65535;
-        denominator = 1024 * sum_be + alpha * sum_ptat;
-        mu_expected = (alpha * sum_ptat * 65536 + denominator / 2) / denominator;
-        if (mu_expected > 65535) mu_expected = 65535;
+        combined(be0, be1, ptat0, ptat1, x_expected, mu_expected);
         reading_expected = reading_of(trim_a, mu, $signed(trim_b));
         if ($signed(reading) != reading_expected)
             fail($sformatf("reading %0d is not A*mu + B from mu %0d (%0d)", $signed(reading), mu,
                            reading_expected));
         if ($test$plusargs("verbose"))
-            $display("%s: x %0d (%0d), mu %0d (%0d), reading %0d, N_be %0d, N_ptat %0d, ambiguous %0d",
-                     label, x, x_expected, mu, mu_expected, $signed(reading), sum_be, sum_ptat, ambiguous);
+            $display("%s: x %0d (%0d), mu %0d (%0d), reading %0d, B %0d %0d, P %0d %0d, ambiguous %0d",
+                     label, x, x_expected, mu, mu_expected, $signed(reading), be0, be1, ptat0, ptat1, ambiguous);
         if (ambiguous > 0) return;
         if (x != x_expected)
-            fail($sformatf("x %0d, expected %0d from N_be %0d, N_ptat %0d", x, x_expected, sum_be, sum_ptat));
+            fail($sformatf("x %0d, expected %0d from B %0d %0d, P %0d %0d", x, x_expected, be0, be1, ptat0, ptat1));
         if (mu != mu_expected)
-            fail($sformatf("mu %0d, expected %0d from N_be %0d, N_ptat %0d", mu, mu_expected, sum_be, sum_ptat));
+            fail($sformatf("mu %0d, expected %0d from B %0d %0d, P %0d %0d", mu, mu_expected, be0, be1, ptat0, ptat1));
     endtask
 
     // Bounds in real arithmetic from the model's pair durations. A pair's count from
@@ -270,15 +362,27 @@ module ctrl_bench;
     // PHASE falls, so it lies within half a period of its duration. At a coherent
     // clock these errors do not average, so X lies within
     // 4(T_be -+ T_clk/2)/(T_ptat +- T_clk/2). Each format adds half an LSB of rounding.
+    //
+    // With a planted offset each chop state s has its own pair times and bounds, and
+    // X is their harmonic mean, which rises with each: X lies between the harmonic
+    // means of the two states' lower and upper bounds.
+    function automatic real harmonic(input real a, input real b);
+        return 2.0 / (1.0 / a + 1.0 / b);
+    endfunction
+
     task automatic check_bounds();
-        real t_be, t_ptat, x_exact, x_low, x_high, alpha, mu_exact, mu_low, mu_high;
+        real t_be [2], t_ptat [2], x_exact, x_low, x_high, alpha, mu_exact, mu_low, mu_high;
         real a, b, reading_low, reading_high;
-        t_be = pair_ns(1'b1);
-        t_ptat = pair_ns(1'b0);
+        for (int c = 0; c < 2; c++) begin
+            t_be[c] = chop_pair_ns(1'b1, c);
+            t_ptat[c] = chop_pair_ns(1'b0, c);
+        end
         alpha = dut.ALPHA / 256.0;
-        x_exact = 4.0 * t_be / t_ptat;
-        x_low = 4.0 * (t_be - period / 2.0) / (t_ptat + period / 2.0);
-        x_high = 4.0 * (t_be + period / 2.0) / (t_ptat - period / 2.0);
+        x_exact = harmonic(4.0 * t_be[0] / t_ptat[0], 4.0 * t_be[1] / t_ptat[1]);
+        x_low = harmonic(4.0 * (t_be[0] - period / 2.0) / (t_ptat[0] + period / 2.0),
+                         4.0 * (t_be[1] - period / 2.0) / (t_ptat[1] + period / 2.0));
+        x_high = harmonic(4.0 * (t_be[0] + period / 2.0) / (t_ptat[0] - period / 2.0),
+                          4.0 * (t_be[1] + period / 2.0) / (t_ptat[1] - period / 2.0));
         if ($test$plusargs("verbose"))
             $display("%s: X %.5f in %.5f to %.5f, exact %.5f", label, x / 2048.0, x_low, x_high, x_exact);
         if (x < 2048.0 * x_low - 0.5 || x > 2048.0 * x_high + 0.5)
@@ -301,7 +405,23 @@ module ctrl_bench;
                            reading_low / 64.0, reading_high / 64.0, (a * mu_exact + b) / 64.0));
     endtask
 
+    // Each counted pair's chop state checked on both timers, and each type in each of
+    // the 16 states n/16 times.
+    task automatic check_visits(input int n);
+        if (chop_checks != 4 * n)
+            fail($sformatf("chop state checked on %0d pairs, expected %0d", chop_checks, 4 * n));
+        for (int t = 0; t < 2; t++)
+            for (int k = 0; k < 16; k++)
+                if (visits[t][k] != n / 16)
+                    fail($sformatf("%s pairs in state %0d %0d times, expected %0d", t ? "Vbe" : "PTAT", k,
+                                   visits[t][k], n / 16));
+    endtask
+
     // CONVERSIONS
+    // Clocks from EN falling to done, 144: merge 1, B0 + B1 1, two multiplier passes
+    // of 21, the scaling pass 42, two divisions of 20, the trim product 17, finish 1.
+    localparam int DONE_CLOCKS = 150;
+
     task automatic normal_end(input int n, input bit from_model);
         bit seen;
         wait_done(from_model ? conversion_ns(n) : 2.0e6, seen);
@@ -311,10 +431,13 @@ module ctrl_bench;
         else if (en_fall_clock - seen_clock(falls) < 3 - ambiguous || en_fall_clock - seen_clock(falls) > 3 + ambiguous)
             fail($sformatf("EN fell %0d clocks after the last pair was seen, expected 3",
                            en_fall_clock - seen_clock(falls)));
-        if (done_clock - en_fall_clock > 80)
+        if ($test$plusargs("verbose"))
+            $display("%s: done %0d clocks after EN fell", label, done_clock - en_fall_clock);
+        if (done_clock - en_fall_clock > DONE_CLOCKS)
             fail($sformatf("done %0d clocks after EN fell", done_clock - en_fall_clock));
         if (from_model) check_bounds();
         check_exact(n);
+        check_visits(n);
         check_end(1'b1, 1'b0);
     endtask
 
@@ -389,6 +512,61 @@ module ctrl_bench;
         convert(SS, -40.0, FAST, 1.9, 6'd0);
         convert(FF, 85.0, SLOW, 6.1, 6'd63);
         convert(TT, 100.0, 10.0, 0.3, 6'd5);
+        convert(TT, 27.0, 10.0, 1.1, 6'd17);
+        convert(FF, -40.0, SLOW, 2.3, 6'd33);
+
+        // n_pairs rounded up to a whole cycle for every field, read on the clock after
+        // start, then aborted
+        set_conditions(TT, 27.0, 10.0, 0.0);
+        for (int field = 0; field < 64; field++) begin
+            label = $sformatf("n_pairs %0d rounded", field);
+            n_pairs = field;
+            launch();
+            if (dut.pairs !== pairs_of(field))
+                fail($sformatf("%0d pairs of each type, expected %0d", dut.pairs, pairs_of(field)));
+            repeat (field % 7) @(negedge clk);
+            abort = 1'b1;
+            @(negedge clk);
+            abort = 1'b0;
+            check_end(1'b0, 1'b0);
+        end
+
+        // A planted op-amp offset of 4.4 mV in dVbe = (kT/q) ln 7, with the sign of the
+        // chop state. Dividing summed times would keep (Vos/dVbe)**2 (0.8 % of X at 27 C,
+        // 140 to 300 LSB over the range, checked to be at least 50); the harmonic mean of
+        // the chop states' X cancels it to within 2 LSB (the model's additive terms and
+        // t_d do not scale with the offset and leave about 1 LSB at -40 C). The
+        // controller's x and mu follow the formula exactly (check_exact) and the
+        // combined X within the clock bounds (check_bounds).
+        foreach (temperatures[t]) begin
+            real relative, x_nominal, x_summed, x_chopped, t_be [2], t_ptat [2];
+            relative = 4.4e-3 / (8.617333e-5 * (temperatures[t] + 273.15) * $ln(7.0));
+            plant_offset(relative);
+            for (int c = TT; c <= FF; c++) begin
+                set_conditions(c, temperatures[t], 10.0, 0.0);
+                for (int k = 0; k < 2; k++) begin
+                    t_be[k] = chop_pair_ns(1'b1, k);
+                    t_ptat[k] = chop_pair_ns(1'b0, k);
+                end
+                x_nominal = 4.0 * pair_ns(1'b1) / pair_ns(1'b0);
+                x_summed = 4.0 * (t_be[0] + t_be[1]) / (t_ptat[0] + t_ptat[1]);
+                x_chopped = harmonic(4.0 * t_be[0] / t_ptat[0], 4.0 * t_be[1] / t_ptat[1]);
+                label = $sformatf("offset %.4f at %0.0f C", relative, temperatures[t]);
+                if ($test$plusargs("verbose"))
+                    $display("%s: X %.6f offset-free, %.6f combined, %.6f summed", label, x_nominal, x_chopped,
+                             x_summed);
+                if (abs(x_chopped - x_nominal) * 2048.0 > 2.0)
+                    fail($sformatf("combined X %.6f is %.2f LSB from the offset-free %.6f", x_chopped,
+                                   (x_chopped - x_nominal) * 2048.0, x_nominal));
+                if (abs(x_summed - x_nominal) * 2048.0 < 50.0)
+                    fail($sformatf("the planted offset moves a summed X by only %.2f LSB",
+                                   (x_summed - x_nominal) * 2048.0));
+            end
+            convert(TT, temperatures[t], 10.0, delays[t], 6'd16);
+            convert(SS, temperatures[t], FAST, delays[t + 1], 6'd32);
+            convert(FF, temperatures[t], SLOW, 0.5 * delays[t], 6'd0);
+        end
+        plant_offset(0.0);
 
         // Clocks whose period divides T_be + T_ptat, where errors do not average
         set_conditions(TT, 27.0, 10.0, 0.0);
@@ -431,7 +609,7 @@ module ctrl_bench;
         @(negedge en);
         repeat (20) @(negedge clk);
         start = 1'b1;
-        normal_end(4, 1'b1);
+        normal_end(pairs_of(4), 1'b1);
         repeat (50) @(negedge clk);
         if (en || busy) fail("a start level held high started a conversion");
         start = 1'b0;
@@ -574,25 +752,29 @@ module ctrl_bench;
         type_from_bench = 1'b1;
         n_pairs = 6'd1;
         launch();
-        bench_pairs(3, 200, 20);
-        normal_end(1, 1'b0);
+        bench_pairs(2 * pairs_of(1) + 1, 200, 20);
+        normal_end(pairs_of(1), 1'b0);
         if (x !== 16'hffff) fail($sformatf("x %h not saturated", x));
 
-        // Bench pairs at the longest that the timeout allows: 64 Vbe pairs of 16384
-        // clocks pass 2**20 - 1 on the last one
+        // Bench pairs at the longest that the timeout allows: each chop state's sum
+        // holds 32 Vbe pairs of 16384 clocks and passes 2**19 - 1 on its last one, pair
+        // 127 for chop 1 (states 1, 3, ..., 63), so the conversion ends at pair 127
         set_conditions(TT, 27.0, FAST, 0.0);
         label = "accumulator overflow";
         n_pairs = 6'd0;
         launch();
-        bench_pairs(129, 8192, 100);
-        wait_done(1000.0, seen);
+        fork
+            bench_pairs(129, 8192, 100);
+            wait_done(130.0 * 16384.0 * FAST, seen);
+        join
         if (seen) begin
-            if (falls != 129) fail($sformatf("EN high for %0d PHASE falls, expected 129", falls));
+            if (falls != 127) fail($sformatf("EN high for %0d PHASE falls, expected 127", falls));
             check_end(1'b0, 1'b1);
         end
         phase_from_bench = 1'b0;
         type_from_bench = 1'b0;
 
+        $display("chop_errors = %0d, model_state_errors = %0d", chop_errors, model_state_errors);
         $display("failures = %0d", failures);
         $finish;
     end
