@@ -6,7 +6,11 @@ MIM capacitor with one PTAT current through Vbe and through 4·dVbe in alternate
 of phases. The capacitor is flipped about a common-mode level VCM after every phase,
 so the comparator's offset cancels over each pair and no reset is needed. The pair
 times give X = 4·T_be/T_ptat = Vbe/dVbe, free of R, C and the current, and a
-controller turns X into a trimmed reading.
+controller turns X into a trimmed reading. Dynamic element matching keeps the bias
+core's mismatch out of X: the eight core units rotate through the roles of Q2 and of
+the I_A and I_M outputs, and the PTAT op-amp is chopped, in a cycle of 16 states that
+the phase logic steps once per Vbe and PTAT couple; the controller combines the two
+chop states so that the op-amp's offset cancels.
 
 The whole circuit is hand-written SPICE on the kit's devices: nfet_01v8, pfet_01v8,
 nfet_01v8_lvt, pfet_01v8_lvt, pnp_05v5, res_high_po, cap_mim_m3_1, and
@@ -31,6 +35,7 @@ datasheet, doc/conversion.rst the controller's and the model's design note.
   |   Q3, Rs = 4R, F  \                                                    |
   |   VCM = E + 4dVbe  +--------------> ready_detect (VCM > F) -------------+
   |     IG --> floor_cancel: QC steps to a pnp rail in PTAT D phases (from QED)
+  |   SN0..SN7 (unit in Q2's role), CH (op-amp chop) <--- phase_logic, once per couple
  EN --> every block (0 is power-down, every node at a rail)
 ```
 
