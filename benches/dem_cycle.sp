@@ -158,8 +158,11 @@ foreach dem_run 2
         let cand = vecmax(tx_$s - (1 - e))
         let last = (last + cand + abs(last - cand))/2
       end
+      * CH turns over only at the steps that leave unit 0: step m takes state m - 1
+      * to m, so CH has one edge at steps 1 and 9 of a cycle and none at the others.
       let ch_edges = floor(mean(x_ch * flip)*length(flip) + 0.5)
-      let dem_faults = dem_faults + (ch_edges ne 1) + (first lt ws) + (last gt we)
+      let ch_due = (steps - 8*floor(steps/8)) eq 1
+      let dem_faults = dem_faults + (ch_edges ne ch_due) + (first lt ws) + (last gt we)
       let gap = first - ws
       let early = (early + gap - abs(early - gap))/2
       let gap = we - last
@@ -244,7 +247,8 @@ foreach dem_run 2
       let nlow = nlow + (level lt vh)
       let unit = unit + $j*(level lt vh)
     end
-    let seen = 2*unit + chop
+    * state j from the unit (j mod 8) and the chop (1 in states 1 to 8)
+    let seen = unit + 8*(chop eq (unit eq 0))
     let state_wrong = state_wrong + (nlow ne 1) + (seen ne smp_exp[k])
     let pair = smp_pair[k]
     if (pair ge 2) and (pair le 33) and ($dem_run eq 2) and (seen le 15)

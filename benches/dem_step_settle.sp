@@ -8,7 +8,9 @@ dem_step_settle: stepping transient of the rotation and chop state with a plante
 * at the start of that reset before each Vbe pair, as the phase logic steps it inside
 * the flip. Pair 1 and pair 2 are PTAT pairs in state 0, then Vbe pair 2j+1 and PTAT
 * pair 2j+2 share state j; the controller counts PTAT pairs 2 to 32 and Vbe pairs 3 to
-* 33, which see each of the 16 states once.
+* 33, which see each of the 16 states once. State j has unit j mod 8, and the chop
+* is 1 in states 1 to 8: as in the phase logic, it turns over only at the steps that
+* leave unit 0.
 *
 * The same circuit then holds each state for 4 us and times one Vbe and one PTAT pair
 * in it: the static states. Both sets are combined as the controller combines them,
@@ -140,8 +142,8 @@ dowhile pair <= 33
     if odd = 1
       let couple = couple + 1
       let state = couple - 16 * floor(couple / 16)
-      let chop = state - 2 * floor(state / 2)
-      let u = floor(state / 2)
+      let chop = (state ge 1) * (state le 8)
+      let u = state - 8 * floor(state / 8)
       alter vunit dc = $&u
       let chop_level = chop * vdd
       alter vchop dc = $&chop_level
@@ -192,8 +194,8 @@ end
 * STATIC STATES
 let state = 0
 dowhile state < 16
-  let chop = state - 2 * floor(state / 2)
-  let u = floor(state / 2)
+  let chop = (state ge 1) * (state le 8)
+  let u = state - 8 * floor(state / 8)
   alter vunit dc = $&u
   let chop_level = chop * vdd
   alter vchop dc = $&chop_level
@@ -242,16 +244,16 @@ dowhile state < 16
     end
     let kind = kind + 1
   end
-  if state = 14
+  if state = 7
     let n = length(time) - 1
-    let vab_14 = v(vb)[n] - v(va)[n]
+    let vab_7 = v(vb)[n] - v(va)[n]
   end
   let state = state + 1
 end
 
 * COMBINING
 * Stepping run: PTAT pair 2 is in state 0 and PTAT pair 2j+2 in state j; Vbe pair
-* 2j+1 is in state j mod 16. Chop is the state's lowest bit.
+* 2j+1 is in state j mod 16. State j has unit j mod 8 and chop 1 in states 1 to 8.
 let be0 = 0
 let be1 = 0
 let pt0 = 0
@@ -265,7 +267,7 @@ dowhile pair <= 33
     let state = (pair - 2) / 2
   end
   let state = state - 16 * floor(state / 16)
-  let chop = state - 2 * floor(state / 2)
+  let chop = (state ge 1) * (state le 8)
   if odd = 1
     if chop = 0
       let be0 = be0 + step_t[pair]
@@ -291,7 +293,7 @@ let spt0 = 0
 let spt1 = 0
 let state = 0
 dowhile state < 16
-  let chop = state - 2 * floor(state / 2)
+  let chop = (state ge 1) * (state le 8)
   if chop = 0
     let sbe0 = sbe0 + static_be[state]
     let spt0 = spt0 + static_pt[state]
@@ -305,10 +307,10 @@ let x0_static = 4 * sbe0 / spt0
 let x1_static = 4 * sbe1 / spt1
 let x_static = 2 / (1 / x0_static + 1 / x1_static)
 
-* The planted offset, from VB - VA at the ends of the static states 14 (chop 0) and
-* 15 (chop 1), and of the static states 0 and 1 for unit 0.
+* The planted offset, from VB - VA at the ends of the static states 7 (unit 7, chop
+* 1) and 15 (unit 7, chop 0).
 let n = length(time) - 1
-let vos_mv = 1000 * abs(v(vb)[n] - v(va)[n] - vab_14) / 2
+let vos_mv = 1000 * abs(v(vb)[n] - v(va)[n] - vab_7) / 2
 if abs(vos_mv - 5) > 0.25
   echo "dem_step_settle: the planted offset is $&vos_mv mV, not 5 mV"
   quit 1

@@ -2,8 +2,8 @@ dem_x_spread: X over a whole rotation and chop cycle under mismatch
 
 * The bias core, the chopped op-amp and the Vbe leg step through the 16 states of the
 * macro's cycle inside one transient, so one mismatch draw holds across the states.
-* Couple c = 0..15 holds CH = c[0] and unit u = c[3:1] (SNu low), so each (unit, chop)
-* state occurs once, as the phase logic visits them. The currents are steered as in
+* Couple c = 0..15 holds unit u = c mod 8 (SNu low) and CH = 1 for 1 <= c <= 8, so
+* each (unit, chop) state occurs once, as the phase logic visits them. The currents are steered as in
 * the sensor: I_A into VCM, I_M into the matched leg M, I_E into the Vbe leg E, and
 * I_R into a plate held at 0.6 V, mid-range of the ramp.
 *
@@ -44,8 +44,8 @@ REN en_source en 1k
 * STATE
 * VCOUPLE holds c = 0 through start-up and the first TST after TON, then steps it by
 * one every TST up to 15, so couple c ends at TON + (c + 1) TST. The behavioural
-* drivers decode c into CH = c[0] and the active-low one-hot unit select SNu for
-* u = c[3:1], each with a 0.5 ns edge, as a logic gate's output would have.
+* drivers decode c into CH (1 for 1 <= c <= 8) and the active-low one-hot unit select
+* SNu for u = c mod 8, each with a 0.5 ns edge, as a logic gate's output would have.
 VCOUPLE couple 0 PWL(0 0 {ton + tst} 0 {ton + tst + 1n} 1 {ton + 2*tst} 1
 + {ton + 2*tst + 1n} 2 {ton + 3*tst} 2 {ton + 3*tst + 1n} 3 {ton + 4*tst} 3
 + {ton + 4*tst + 1n} 4 {ton + 5*tst} 4 {ton + 5*tst + 1n} 5 {ton + 6*tst} 5
@@ -54,8 +54,8 @@ VCOUPLE couple 0 PWL(0 0 {ton + tst} 0 {ton + tst + 1n} 1 {ton + 2*tst} 1
 + {ton + 10*tst + 1n} 10 {ton + 11*tst} 10 {ton + 11*tst + 1n} 11 {ton + 12*tst} 11
 + {ton + 12*tst + 1n} 12 {ton + 13*tst} 12 {ton + 13*tst + 1n} 13 {ton + 14*tst} 13
 + {ton + 14*tst + 1n} 14 {ton + 15*tst} 14 {ton + 15*tst + 1n} 15)
-BUNIT unit 0 V = floor(v(couple)/2 + 0.25)
-BCH chd 0 V = (v(couple) - 2*floor(v(couple)/2 + 0.25)) > 0.5 ? {vdd} : 0
+BUNIT unit 0 V = floor(v(couple) + 0.25) - 8*floor(floor(v(couple) + 0.25)/8)
+BCH chd 0 V = (v(couple) > 0.5 && v(couple) < 8.5) ? {vdd} : 0
 BSN0 sn0d 0 V = abs(v(unit) - 0) < 0.5 ? 0 : {vdd}
 BSN1 sn1d 0 V = abs(v(unit) - 1) < 0.5 ? 0 : {vdd}
 BSN2 sn2d 0 V = abs(v(unit) - 2) < 0.5 ? 0 : {vdd}
@@ -145,7 +145,7 @@ foreach tc 27
   let pt1 = 0
   let k = 0
   dowhile k < 16
-    let chop = k - 2 * floor(k / 2)
+    let chop = (k ge 1) * (k le 8)
     if chop = 0
       let be0 = be0 + be[k]
       let pt0 = pt0 + pt[k]

@@ -157,9 +157,11 @@ with valid set.
 Dynamic element matching. Inside the macro a state of 16 steps once per couple, at
 the PHASE fall that opens a Vbe pair, while I_R is on its dump and both plates float:
 pairs 1 and 2 are in state 0, and Vbe pair 2j+1 and PTAT pair 2j+2 share state j
-(mod 16). The state's low bit chops the PTAT op-amp (at its input and at its first
-stage's output), and its upper three bits pick the core unit that takes Q2's role,
-with the next two units feeding the I_A and I_M outputs. EN low returns state 0. The
+(mod 16). In state j core unit u = j mod 8 takes Q2's role and the two units before
+it feed the I_A and I_M outputs, so the unit that joins Q2's role comes from Q1's; the
+PTAT op-amp is chopped (at its input and at its first stage's output) in states 1 to
+8, so the chop turns over only at the two steps a cycle that leave unit 0. EN low
+returns state 0. The
 controller counts the state from its own pair count, keeps the sums of each chop
 state apart and forms X = 2/(1/X_0 + 1/X_1), which cancels the op-amp's offset
 exactly, and it rounds n_pairs up to whole cycles so that each pair type sees each

@@ -1406,12 +1406,15 @@ samples, about 5.5 s of CPU a sample).
   P or Q; the unit switches' charge lands on VCM, M and E, which are not joined to a
   plate then. Putting all four currents on their dumps would take a dump pulse at
   Vbe-opening edges in the leg steering and a change of the flip order's rules, and
-  was not made. A ripple from CH pushed the unit counter's edges out of the window, so
-  the counter's clock is a gated copy of the chop flop's (dlclkp). The state is 15
-  kit cells (218 transistors): a toggle flop for CH, a four-flop Johnson counter and
-  eight NAND2 selects. The margins inside the window (first edge after it opens, last
-  edge before it closes) are 0.53 and 0.26 ns at tt, 1.06 and 0.47 ns at ss and 0.34
-  and 0.19 ns at ff (phase_sequence).
+  was not made. The unit counter, a four-flop Johnson counter, takes the step clock
+  directly. CH turns over only at the steps that leave unit 0 (see dem_step_settle
+  below); its flop is clocked by a gated copy of the step clock (dlclkp) enabled by a
+  NOR2 of j0 and j3, because a ripple from the counter would push its edge out of the
+  window. The state is 16 kit cells (222 transistors): the clock AND, the gate and its
+  NOR2, a flop for CH, the Johnson counter and eight NAND2 selects. The margins inside
+  the window (first edge after it opens, last edge before it closes) are 0.66 and
+  0.37 ns at tt, 1.23 and 0.62 ns at ss and 0.47 and 0.26 ns at ff (``signoff sim
+  signoff/rumble_flip.toml phase_sequence`` at each corner).
 - A whole cycle of the phase logic (34 pairs of 400 ns) costs about 520 s of CPU a
   corner, against about 80 s for phase_sequence's six pairs, because each flip costs
   5 to 8 s at reltol 1e-4. Two planted faults rerun a row's bench at every corner, so
@@ -1420,8 +1423,11 @@ samples, about 5.5 s of CPU a sample).
   pair 32; in trial runs at tt with reltol 1e-3 and 3e-3 it lost one at pair 9, where
   the blanking's settled flop took a clean clock edge with its data stable for 32 ns
   and did not capture. Each loss followed a step at which CH fell and the unit
-  counter moved. Whether it is numerical or coupling in the circuit was not separated;
-  it is listed in signoff/pending as dem_cycle_ss.
+  counter moved. Whether it was numerical or coupling in the circuit was not
+  separated. With the state logic of dem_step_settle below (the counter on the step
+  clock, CH through its own gated clock) the cycle kept every edge at all three
+  corners (``signoff sim signoff/rumble_flip.toml dem_cycle`` at tt, ss and ff, 240 to
+  270 s each); the row still runs at tt only.
 - dem_step_settle. A 5 mV source in series with INP, ahead of the input chopper, split
   the two chop states' X by 6e-5 %: it only moves the input and is no offset. A delvto
   of 5 mV on the first input device moved its threshold by 5 mV at tt, 27 C but by
@@ -1431,12 +1437,23 @@ samples, about 5.5 s of CPU a sample).
   in each run from two short runs so that half the chop states' difference of VB - VA
   is 5 mV (5.08, 5.13 and 5.02 mV read back at tt, ss and ff). The stepping X against
   the static X read 0.037 % at tt, 0.031 % at ss and 0.068 % at ff, against 0.05 %
-  (``signoff sim`` of the bench at each corner). The step from chop state s to the
-  other moves I_R by about 2a with a = Vos/dVbe, and the loop's transient takes a
-  charge of about 2a·I·tau from the Vbe pair that follows; in the combined 1/X the two
-  chop states' errors cancel to first order and leave about 2a²·tau/T_be. At ff the
-  Vbe pair is shortest (4.1 us against 8.3 us at tt), and the row is missed there.
-  It is listed in signoff/pending with this figure after one attempt.
+  (``signoff sim`` of the bench at each corner), with CH turning over at every step.
+  The step from chop state s to the other moves I_R by about 2a with a = Vos/dVbe,
+  and the loop's transient takes a charge from the Vbe pair that follows; in the
+  combined 1/X the two chop states' errors cancel to first order and leave about
+  2a²·tau/T_be. Second attempt: CH turns over only at 2 of the 16 steps, those that
+  leave unit 0, so that residual falls by eight. It read 0.089 % at ff: the chop was
+  not the cause. The pair times of that run showed every Vbe pair of the stepping
+  cycle 3 ns (0.085 %) longer than in the static states, in both chop states, and the
+  two pairs after a chop turn-over 13 and 16 ns off with opposite signs, which cancel.
+  After each step I_R dipped by 2 % for about 200 ns: the unit that joined VB came
+  from IA, and its drain fell from VCM to VB (0.23 V at ff, 125 C), on the loop's
+  high-impedance side. Third attempt: the roles rotate the other way (the IA and IM
+  units are u-1 and u-2), so the unit that joins VB comes from VA, and the one that
+  joins the loop group comes from IM into VA, Q1's emitter, where the charge sees
+  about 1/gm of Q1 rather than R. The dip is 0.13 %, and the row reads 0.0042 % at tt,
+  0.0041 % at ss and 0.0061 % at ff. With the new switch order, CH turning over at
+  every step read 0.015 % at ff; the two turn-overs a cycle are kept.
 - Controller. The first cut with the chop states' sums apart ended the flow at
   -2.16 ns of setup slack: an XOR of the pair count fed a 4:1 multiplexer in front of
   the timers' adders, and a 43-bit adder formed S as a multiplicand. The chop state and

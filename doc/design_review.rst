@@ -313,9 +313,10 @@ test or run that covers it.
        swing is not cancelled, while a state-visit check and a static 16-state average
        both pass.
      - serious
-     - The state steps once per couple at the PHASE fall that opens a Vbe pair, chop
-       toggles at every step, the controller rounds n_pairs up to whole cycles, and
-       dem_x_spread weights the states as the macro visits them.
+     - The state steps once per couple at the PHASE fall that opens a Vbe pair, the unit
+       steps at every step and the chop at the steps that leave unit 0 (states 1 to 8
+       chopped), the controller rounds n_pairs up to whole cycles, and dem_x_spread
+       weights the states as the macro visits them.
      - dem_step_window (every corner), dem_states_visited (tt), logic (each type sees each
        state n/16 times, the controller's chop view against the model's)
    * - D3
@@ -326,9 +327,11 @@ test or run that covers it.
      - serious
      - The step comes at the Vbe-opening edge, so the short PTAT pair follows a settled
        loop. The row compares the combined X of a stepping cycle with 5 mV planted at the
-       op-amp's input pair against the combined X of the static states. Met at tt
-       (0.037 %) and ss (0.031 %), missed at ff (0.068 % against 0.05 %), where the Vbe
-       pair is shortest; pending.
+       op-amp's input pair against the combined X of the static states. First read
+       0.068 % at ff against 0.05 %; the cause was the unit step, whose drain charge
+       landed on VB and dipped I_R by 2 % at the start of every Vbe pair. The roles now
+       rotate so that the unit joining VB comes from VA, and the chop turns over twice
+       a cycle: 0.0042 % tt, 0.0041 % ss, 0.0061 % ff.
      - dem_step_settle (every corner)
    * - D4
      - The mismatch rows at 30 samples, 3 corners and 5 temperatures are 450 runs, each

@@ -52,8 +52,9 @@ module rumble_flip_model #(
     endfunction
 
     // CHOPPING AND ROTATION
-    // The macro's state: chop = state[0], unit = state[3:1]. EN low resets it to 0, and
-    // it steps once per couple, at the PHASE fall that opens a Vbe pair, so Vbe pair
+    // The macro's state j: unit = j mod 8, and chop = 1 in states 1 to 8 (the chop turns
+    // over only at the steps that leave unit 0). EN low resets it to 0, and it steps once
+    // per couple, at the PHASE fall that opens a Vbe pair, so Vbe pair
     // 2j+1 and PTAT pair 2j+2 share state j (mod 16), and pairs 1 and 2 are in state 0.
     // The block parameters are the same in every state, so with chop_offset at 0 every
     // state gives the same times. chop_offset (Vos/dVbe, set by the bench) plants an
@@ -61,8 +62,11 @@ module rumble_flip_model #(
     // swing 4R·I_A both scale by (1 + s·chop_offset), so X_s = Vbe/(dVbe + s·Vos) to
     // first order, and the additive terms and t_d do not scale.
     logic [3:0] state = 4'd0;
-    wire chop = state[0];
-    wire [2:0] unit = state[3:1];
+    function automatic bit chop_of(input logic [3:0] j);
+        return j >= 4'd1 && j <= 4'd8;
+    endfunction
+    wire chop = chop_of(state);
+    wire [2:0] unit = state[2:0];
     real chop_offset = 0.0;
 
     function automatic real chop_gain(input bit chop_state);
@@ -169,10 +173,10 @@ module rumble_flip_model #(
         be = 1'b0;
         while (!ended) begin
             // Pair 1 is discarded and its U phase carries no offset.
-            hold((pair == 1 ? first_up_time() : up_time_at(be, chop_gain(state[0]))) * 1e9, this_run, ended);
+            hold((pair == 1 ? first_up_time() : up_time_at(be, chop_gain(chop_of(state)))) * 1e9, this_run, ended);
             if (ended) break;
             phase = 1'b1;
-            hold(down_time_at(be, chop_gain(state[0])) * 1e9, this_run, ended);
+            hold(down_time_at(be, chop_gain(chop_of(state))) * 1e9, this_run, ended);
             if (ended) break;
             pair = pair + 1;
             be = pair >= 3 && pair % 2 == 1;

@@ -24,7 +24,8 @@ module rumble_flip_ctrl #(
     // CHOP STATES
     // The macro steps its rotation and chop state once per couple, at the PHASE fall
     // that opens a Vbe pair, and EN low resets it: pair k >= 2 is in state
-    // floor((k - 1)/2) mod 16, with chop = state[0]. Each timer takes the state from
+    // floor((k - 1)/2) mod 16, with unit state mod 8 and chop 1 in states 1 to 8 (the
+    // chop turns over at the steps that leave unit 0). Each timer takes the state from
     // its own count of pairs since EN and keeps the chop states' sums apart. n_pairs
     // is rounded up to a whole cycle of 16 states, so each type sees each state
     // equally: PTAT pairs 2 to 2n see states 0 to n - 1, Vbe pairs 3 to 2n + 1 states
@@ -134,8 +135,8 @@ module rumble_flip_ctrl #(
     wire running = state == RUN;
 
     // PAIR END
-    // Pair k = passed + 2 is in state floor((passed + 1)/2), whose bit 0 is
-    // passed[1] ^ passed[0]. At the pair's end the timer registers that chop state and
+    // Pair k = passed + 2 is in state floor((passed + 1)/2) mod 16, chopped in states
+    // 1 to 8. At the pair's end the timer registers that chop state and
     // the sum that the pair goes to, so the add on the next clock has no multiplexer
     // ahead of it. The previous pair's add is two clocks or more behind.
     logic [1:0] rise, fall, edges, adds, complete, over_budget, timeout, chop_now;
@@ -154,7 +155,8 @@ module rumble_flip_ctrl #(
         assign adds[s] = pair_be[s] ? room_be : room_ptat;
         assign complete[s] = filled_be & filled_ptat;
         assign over_budget[s] = {1'b0, passed[s]} + 9'd1 == {1'b0, pairs, 1'b0} + 9'd4;
-        assign chop_now[s] = passed[s][1] ^ passed[s][0];
+        wire [3:0] pair_state = 4'((passed[s] + 8'd1) >> 1);
+        assign chop_now[s] = pair_state != 4'd0 && pair_state <= 4'd8;
         assign selected[s] = tag_be[s] ? sum_be[2 * s + chop_now[s]] : sum_ptat[2 * s + chop_now[s]];
 
         // The carry is kept as the accumulator's top bit and judged on the next clock.

@@ -127,30 +127,41 @@ Xsel down5 selnext run VSS VSS VDDD VDDD sel seln sky130_fd_sc_hd__dfrbp_1 $ lig
 Xtype state sel run VSS VSS VDDD VDDD TYPE sky130_fd_sc_hd__dfrtn_1 $ 20 fF pin load
 
 * ROTATION AND CHOP STATE
-* A couple counter c = 0..15 with CH = c[0] and unit u = c[3:1], cleared by run, so
-* every conversion starts in state 0 (SN0 low, CH low). It steps once per couple, at
-* the PHASE falling edge that opens a Vbe pair, so pairs 1 and 2 (PTAT) keep state 0,
-* pair 3 opens state 1, pair 4 shares it, and each type sees each of the 16 states
-* once in 16 couples. TYPE is high only in Vbe pairs and changes only at a PHASE
-* falling edge, about 1.2 ns before up3 rises (tt), so the clock rises once, at up3 of
-* the edge that opens a Vbe pair, and falls at the next U-to-D edge.
+* A couple counter j = 0..15, cleared by run, so every conversion starts in state 0
+* (SN0 low, CH low). It steps once per couple, at the PHASE falling edge that opens a
+* Vbe pair, so pairs 1 and 2 (PTAT) keep state 0, pair 3 opens state 1, pair 4 shares
+* it, and each type sees each of the 16 states once in 16 couples. The unit u = j mod
+* 8 steps at every step; CH turns over only at the steps that leave unit 0, so states
+* 1 to 8 are chopped and states 9 to 15 and 0 are not: CH = 1 for 1 <= j <= 8. Each
+* chop turn-over moves the unit current by twice the op-amp's offset, and the loop's
+* transient takes its charge from the Vbe pair that follows. Turning CH over at every
+* step put that charge into every Vbe pair, of opposite sign in the two chop states,
+* which the combined 1/X leaves as 2 (Vos/dVbe)^2 tau/T_be (0.068 % at ff with 5 mV);
+* two turn-overs in 16 couples leave an eighth of it. A turn-over still comes at the
+* first step, so the six pairs of benches/phase_sequence.sp see a CH edge at every
+* corner.
+* TYPE is high only in Vbe pairs and changes only at a PHASE falling edge, about 1.2
+* ns before up3 rises (tt), so the clock rises once, at up3 of the edge that opens a
+* Vbe pair, and falls at the next U-to-D edge.
 * The edges land while I_R is on its dump and both plates float: P off VCM (PV, PVN),
 * Q off the comparator input (NQ, NQN), before Q closes on M (QM, from up5) and before
 * I_R returns to P. I_A is already on VCM, and I_M and I_E are on M and E, but none of
 * VCM, M or E is joined to P or Q in the window. No flip of this sequence has all four
 * currents on their dumps at once.
 Xdemck up3 TYPE VSS VSS VDDD VDDD dem_clock sky130_fd_sc_hd__and2_1 $ light internal load
-* The chop flop toggles at every step and drives the op-amp's choppers directly.
-Xchop dem_clock chn run VSS VSS VDDD VDDD CH chn sky130_fd_sc_hd__dfrbp_1 $ about 25 fF of chopper gates
-* The unit counter steps when CH falls. A gated copy of the same clock, rather than a
-* ripple from CH, keeps its edges one flop delay after ck, inside the window.
-Xunitck dem_clock CH VSS VSS VDDD VDDD unit_clock sky130_fd_sc_hd__dlclkp_1 $ latches CH while ck is low
 * Four-flop Johnson counter: eight states, one bit changes per step, so each select
 * is one NAND2 of two adjacent bits and no select glitches when the unit steps.
-Xj0 unit_clock j3n run VSS VSS VDDD VDDD j0 j0n sky130_fd_sc_hd__dfrbp_1 $ twisted feedback
-Xj1 unit_clock j0 run VSS VSS VDDD VDDD j1 j1n sky130_fd_sc_hd__dfrbp_1 $ shift
-Xj2 unit_clock j1 run VSS VSS VDDD VDDD j2 j2n sky130_fd_sc_hd__dfrbp_1 $ shift
-Xj3 unit_clock j2 run VSS VSS VDDD VDDD j3 j3n sky130_fd_sc_hd__dfrbp_1 $ shift
+Xj0 dem_clock j3n run VSS VSS VDDD VDDD j0 j0n sky130_fd_sc_hd__dfrbp_1 $ twisted feedback
+Xj1 dem_clock j0 run VSS VSS VDDD VDDD j1 j1n sky130_fd_sc_hd__dfrbp_1 $ shift
+Xj2 dem_clock j1 run VSS VSS VDDD VDDD j2 j2n sky130_fd_sc_hd__dfrbp_1 $ shift
+Xj3 dem_clock j2 run VSS VSS VDDD VDDD j3 j3n sky130_fd_sc_hd__dfrbp_1 $ shift
+* The chop flop toggles when the clock meets unit 0 (j0 and j3 low). A gated copy of
+* the same clock, rather than a ripple from the counter, keeps its edge one latch and
+* one flop delay after dem_clock, inside the window. The gate reads the counter
+* before the step: the latch holds it while dem_clock is high.
+Xunit0 j0 j3 VSS VSS VDDD VDDD at_unit0 sky130_fd_sc_hd__nor2_1 $ light internal load
+Xchopck dem_clock at_unit0 VSS VSS VDDD VDDD chop_clock sky130_fd_sc_hd__dlclkp_1 $ latches at_unit0 while dem_clock is low
+Xchop chop_clock chn run VSS VSS VDDD VDDD CH chn sky130_fd_sc_hd__dfrbp_1 $ about 25 fF of chopper gates
 * Active-low one-hot selects, j0..j3 = 0000 1000 1100 1110 1111 0111 0011 0001 for u = 0..7.
 Xsn0 j0n j3n VSS VSS VDDD VDDD SN0 sky130_fd_sc_hd__nand2_1 $ 8 unit switch gates, about 30 fF
 Xsn1 j0 j1n VSS VSS VDDD VDDD SN1 sky130_fd_sc_hd__nand2_1 $ same
@@ -185,5 +196,6 @@ Cwetake etake VSS 1f
 Cwsel sel VSS 2f
 Cwseln seln VSS 1f
 Cwdemck dem_clock VSS 1f
-Cwunitck unit_clock VSS 2f
+Cwchopck chop_clock VSS 1f
+Cwunit0 at_unit0 VSS 1f
 .ends

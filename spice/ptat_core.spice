@@ -7,7 +7,7 @@ XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 
 * CORE UNITS
 * Eight identical rotating units. In state u (SNu low) unit u feeds VB (the Q2 role),
-* unit u+1 the IA output and unit u+2 the IM output (mod 8), and the other five feed
+* unit u-1 the IA output and unit u-2 the IM output (mod 8), and the other five feed
 * VA. Two fixed units (A and M below) also feed VA, so Q1 keeps seven units. Over the
 * eight states the Q2, A and M roles visit every unit once, so the ratio of Q1 to Q2
 * and the difference I_A - I_M average out.
@@ -33,8 +33,16 @@ XMC7 D7 CB X7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16
 
 * ROTATION SWITCHES
 * Each unit drain D(u) is a one-of-eight pfet selector driven straight by the one-
-* hot select: SN(u) to VB, SN(u-1) to IA, SN(u-2) to IM, and SN(u-3) to SN(u-7) each
-* to VA. Exactly one switch of each unit conducts in every state, every SN line
+* hot select: SN(u) to VB, SN(u+1) to IA, SN(u+2) to IM, and SN(u+3) to SN(u+7) each
+* to VA. At each step a unit moves VA to VB, VB to IA, IA to IM and IM to VA, so the
+* unit that joins VB comes from VA, a few mV away. Each move recharges the unit's
+* drain D to its new node, and the charge comes from that node. In the order u+1 to
+* IA (IA to VB at each step) D fell from VCM to VB, 0.23 V at ff, 125 C, and the
+* charge on the high-impedance VB side kicked the loop: I_R dipped 2 % for about
+* 200 ns at the start of every Vbe pair, and X of a stepping cycle read 0.088 % above
+* the static states' X. In this order the unit that joins the loop group comes from IM
+* into VA, Q1's emitter, where the charge sees about 1/gm of Q1 rather than R: the
+* dip is 0.13 % and the error 0.005 % (dem_step_settle, ff_1v98_125c). Exactly one switch of each unit conducts in every state, every SN line
 * loads each unit with one gate, and there is no decoding logic (four switches and a
 * NAND3 for the VA one would take ten devices a unit against these eight).
 * pfets because every node they join sits at least one lvt Vsg above VSS: VA and VB
@@ -52,69 +60,69 @@ XMC7 D7 CB X7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16
 * The two fixed units are not rotated: their mismatch still enters the Q1 to Q2
 * ratio, by an estimated 0.12 % of X at one sigma.
 XS00 D0 SN0 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS01 D0 SN7 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS02 D0 SN6 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS03 D0 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS01 D0 SN1 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS02 D0 SN2 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS03 D0 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS04 D0 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS05 D0 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS06 D0 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS07 D0 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS05 D0 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS06 D0 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS07 D0 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS10 D1 SN1 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS11 D1 SN0 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS12 D1 SN7 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS13 D1 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS11 D1 SN2 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS12 D1 SN3 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS13 D1 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS14 D1 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS15 D1 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS16 D1 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS17 D1 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS15 D1 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS16 D1 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS17 D1 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS20 D2 SN2 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS21 D2 SN1 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS22 D2 SN0 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS23 D2 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS21 D2 SN3 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS22 D2 SN4 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS23 D2 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS24 D2 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS25 D2 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS26 D2 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS27 D2 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS25 D2 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS26 D2 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS27 D2 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS30 D3 SN3 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS31 D3 SN2 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS32 D3 SN1 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS33 D3 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS31 D3 SN4 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS32 D3 SN5 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS33 D3 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS34 D3 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS35 D3 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS36 D3 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS37 D3 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS35 D3 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS36 D3 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS37 D3 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS40 D4 SN4 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS41 D4 SN3 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS42 D4 SN2 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS43 D4 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS41 D4 SN5 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS42 D4 SN6 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS43 D4 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS44 D4 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS45 D4 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS46 D4 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS47 D4 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS45 D4 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS46 D4 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS47 D4 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS50 D5 SN5 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS51 D5 SN4 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS52 D5 SN3 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS53 D5 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS51 D5 SN6 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS52 D5 SN7 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS53 D5 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS54 D5 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS55 D5 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS56 D5 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS57 D5 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS55 D5 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS56 D5 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS57 D5 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS60 D6 SN6 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS61 D6 SN5 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS62 D6 SN4 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS63 D6 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS61 D6 SN7 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS62 D6 SN0 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS63 D6 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS64 D6 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS65 D6 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS66 D6 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS67 D6 SN7 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS65 D6 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS66 D6 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS67 D6 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS70 D7 SN7 VB VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q2 role
-XS71 D7 SN6 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
-XS72 D7 SN5 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
-XS73 D7 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS71 D7 SN0 IA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ A role
+XS72 D7 SN1 IM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ M role
+XS73 D7 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 XS74 D7 SN3 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS75 D7 SN2 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS76 D7 SN1 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
-XS77 D7 SN0 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS75 D7 SN4 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS76 D7 SN5 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
+XS77 D7 SN6 VA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Q1 share
 
 * BIPOLAR PAIR AND R
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 $ same device as Q2, the 7:1 ratio is in the currents

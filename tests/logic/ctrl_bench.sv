@@ -135,7 +135,7 @@ module ctrl_bench;
         if (falls <= MAX_PAIRS) begin
             pair_be[falls + 1] = type_in;
             pair_state[falls + 1] = phase_from_bench ? (falls / 2) % 16 : int'(model_state);
-            pair_chop[falls + 1] = pair_state[falls + 1] % 2;
+            pair_chop[falls + 1] = pair_state[falls + 1] >= 1 && pair_state[falls + 1] <= 8;
             if (!phase_from_bench && model_state != (falls / 2) % 16) begin
                 model_state_errors++;
                 fail($sformatf("model in state %0d in pair %0d, expected %0d", model_state, falls + 1,
@@ -758,7 +758,8 @@ module ctrl_bench;
 
         // Bench pairs at the longest that the timeout allows: each chop state's sum
         // holds 32 Vbe pairs of 16384 clocks and passes 2**19 - 1 on its last one, pair
-        // 127 for chop 1 (states 1, 3, ..., 63), so the conversion ends at pair 127
+        // 113 for chop 1 (states 1 to 8, 17 to 24, 33 to 40 and 49 to 56), so the
+        // conversion ends at pair 113
         set_conditions(TT, 27.0, FAST, 0.0);
         label = "accumulator overflow";
         n_pairs = 6'd0;
@@ -768,7 +769,7 @@ module ctrl_bench;
             wait_done(130.0 * 16384.0 * FAST, seen);
         join
         if (seen) begin
-            if (falls != 127) fail($sformatf("EN high for %0d PHASE falls, expected 127", falls));
+            if (falls != 113) fail($sformatf("EN high for %0d PHASE falls, expected 113", falls));
             check_end(1'b0, 1'b1);
         end
         phase_from_bench = 1'b0;
