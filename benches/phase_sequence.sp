@@ -507,7 +507,7 @@ echo "idd_off_na = $&idd_off_na"
 * ROTATION AND CHOP STATE
 * Checked over the six pairs above (two steps, EN low in state 2 at 10.6 us). The
 * same check walks a whole cycle of 16 couples in benches/dem_cycle.sp (dem_run 2
-* there), which costs about 520 s of CPU a corner against about 80 s for this deck.
+* there), which costs 240 to 420 s of CPU a corner against 75 to 140 s for this deck.
 * The state (CH, and the one low select SNu) may change only at a PHASE falling edge
 * that opens a Vbe pair, and there only inside the window in which I_R is on its dump
 * and both plates float: from the last of RDN low, RQN high, P off VCM (PV low, PVN

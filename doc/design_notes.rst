@@ -1415,8 +1415,10 @@ samples, about 5.5 s of CPU a sample).
   the window (first edge after it opens, last edge before it closes) are 0.66 and
   0.37 ns at tt, 1.23 and 0.62 ns at ss and 0.47 and 0.26 ns at ff (``signoff sim
   signoff/rumble_flip.toml phase_sequence`` at each corner).
-- A whole cycle of the phase logic (34 pairs of 400 ns) costs about 520 s of CPU a
-  corner, against about 80 s for phase_sequence's six pairs, because each flip costs
+- A whole cycle of the phase logic (34 pairs of 400 ns) cost about 520 s of CPU a
+  corner with the first state logic and 240 to 270 s with the present one, run alone
+  (417 s in CI beside other runs), against about 75 to 140 s for phase_sequence's six
+  pairs, because each flip costs
   5 to 8 s at reltol 1e-4. Two planted faults rerun a row's bench at every corner, so
   the cycle runs in its own bench (dem_cycle, at tt), and phase_sequence judges the
   steps' timing at every corner. At ss_1v62_m40c the cycle run lost a PHASE edge near
@@ -1465,6 +1467,22 @@ samples, about 5.5 s of CPU a sample).
   +0.03 to +1.83 ns. flow/config.mk now excludes maj3; the flow ends at +0.454 ns
   setup and +0.110 ns hold with 54,602 um2 of cells (35,689 before), and the
   arithmetic after EN falls takes 144 clocks (74 before).
+- Controller, again. With the chop in states 1 to 8 the chop decode became a compare
+  of (passed + 1)/2, and the flow of the fresh-clone CI run of 32403cc ended at
+  -0.569 ns of setup slack at the slow corner. The decode is not on the failing path:
+  ABC mapped the divider's 48-bit step differently, and the path began at the
+  remainder's sign, which fanned out through three buffers as the operand inversion
+  and carry in of the adder. The step now forms the difference and the sum side by
+  side and the sign picks one behind them, and the chop decode reads passed mod 32
+  (1 to 16). Timed on synthesis netlists at the slow corner with reg-to-reg paths
+  only and buffering but no wires, the controller went from -0.06 to +1.03 ns (the one
+  before the chop change: +1.21 ns); the same netlist with or3 and or4 cells excluded
+  gave +0.90 ns and was not taken, and the plain + and - operators in place of the
+  prefix adder gave -0.81 ns. ``make flow`` ends at +0.391 ns setup and +0.095 ns hold
+  with 54,834 um2 of cells (734 s). The stock flow reads no clock period from
+  flow/constraint.sdc, whose period is a Tcl variable, so ABC maps with the typical
+  library and no delay target; targets of 9520, 4000 and 3000 ps set directly left
+  the netlist unchanged.
 - ratio_spread. Under mismatch the chop step between pair 2 (state 0) and pair 3
   (state 1) moves I_R by twice the offset over dVbe (about 9 % sigma), so the period
   ratio of the spread bench's short conversion would measure the op-amp's offset, not

@@ -339,7 +339,7 @@ test or run that covers it.
      - serious
      - One run a sample steps through the 16 states inside the deck (about 5.5 s of CPU a
        sample), built to sweep temperature inside the same run later. The phase logic's
-       whole cycle (about 520 s a corner) runs at tt only, and the steps' timing at every
+       whole cycle (240 to 420 s of CPU a corner) runs at tt only, and the steps' timing at every
        corner in phase_sequence's six pairs.
      - the CI time in the README's run-time section
    * - D5

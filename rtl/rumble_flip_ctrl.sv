@@ -155,8 +155,8 @@ module rumble_flip_ctrl #(
         assign adds[s] = pair_be[s] ? room_be : room_ptat;
         assign complete[s] = filled_be & filled_ptat;
         assign over_budget[s] = {1'b0, passed[s]} + 9'd1 == {1'b0, pairs, 1'b0} + 9'd4;
-        wire [3:0] pair_state = 4'((passed[s] + 8'd1) >> 1);
-        assign chop_now[s] = pair_state != 4'd0 && pair_state <= 4'd8;
+        // States 1 to 8 are pairs with passed mod 32 from 1 to 16.
+        assign chop_now[s] = passed[s][4:0] != 5'd0 && passed[s][4:0] <= 5'd16;
         assign selected[s] = tag_be[s] ? sum_be[2 * s + chop_now[s]] : sum_ptat[2 * s + chop_now[s]];
 
         // The carry is kept as the accumulator's top bit and judged on the next clock.
@@ -226,12 +226,15 @@ module rumble_flip_ctrl #(
     // The remainder is loaded with half the dividend's upper part, so the first step
     // compares the upper part with the divisor and sets the saturation bit. A negative
     // remainder is kept and the next step adds the divisor back, which gives the
-    // quotient bits of restoring division with no multiplexer behind the adder.
+    // quotient bits of restoring division. The step forms both the difference and the
+    // sum and the sign picks one behind the adders: with the sign ahead of them, as an
+    // operand inversion and carry in, it fanned out to every bit of the adder through
+    // buffers and ended the flow at -0.569 ns of setup slack at the slow corner.
     wire negative = remainder[DIVISOR_BITS];
     wire [DIVISOR_BITS:0] shifted = {remainder[DIVISOR_BITS-1:0], quotient[17]};
-    wire [DIVISOR_BITS:0] operand = {1'b0, divisor} ^ {(DIVISOR_BITS + 1){~negative}};
-    wire [WIDE:0] difference_word = add(WIDE'(shifted), WIDE'(operand), ~negative);
-    wire [DIVISOR_BITS:0] difference = difference_word[DIVISOR_BITS:0];
+    wire [WIDE:0] less_word = add(WIDE'(shifted), WIDE'(~{1'b0, divisor}), 1'b1);
+    wire [WIDE:0] more_word = add(WIDE'(shifted), WIDE'({1'b0, divisor}), 1'b0);
+    wire [DIVISOR_BITS:0] difference = negative ? more_word[DIVISOR_BITS:0] : less_word[DIVISOR_BITS:0];
     wire fits = ~difference[DIVISOR_BITS];
 
     // One more quotient bit compares twice the remainder with the divisor, which
