@@ -21,11 +21,13 @@ The IP has two parts:
 
 Every figure below says whether it comes from the real-number model, from the
 schematic blocks or from the extracted readout core, and names its bench. Unless a
-section names another run, every figure and plot comes from one run: ``bash .ci/run``
-in a fresh clone of commit 21af41d with an empty HOME on 2026-12-24 (1798 s on 8
-cores, exit 0, SIGNOFF PASS on signoff/rumble_flip.toml and
-signoff/readout_core.toml). The plots were drawn from its run folder by ``make
-plots``.
+section names another run, every figure comes from one run: ``bash .ci/run`` in a
+fresh clone of commit ccda97c with an empty HOME on 2026-12-24 (3230 s on 8 cores, exit
+0, SIGNOFF PASS on signoff/rumble_flip.toml and signoff/readout_core.toml), with
+dynamic element matching running. The plots, the conversion-time table, the
+resolution estimate and the longer sweeps come from the fresh-clone run of 21af41d
+(1798 s, SIGNOFF PASS on both configurations), before dynamic element matching, and
+were not run again; the plots were drawn from its run folder by ``make plots``.
 
 Block diagram
 -------------
@@ -187,7 +189,8 @@ state equally.
      - 124 us
      - 88 us
 
-The table comes from the run named at the top, before the controller's arithmetic grew
+The table comes from the fresh-clone run of 21af41d, before dynamic element matching
+and before the controller's arithmetic grew
 from 74 to 144 clocks; each conversion is now 0.74 us longer at 95 MHz (215.2 us at
 -40 C and 114.6 us at 125 C at tt in the error bench on the stored table
 tests/cases/model_tt.txt). Rounded n_pairs of 32, 48 and 64 take about 423, 632 and
@@ -231,19 +234,19 @@ Electrical characteristics
      - Bench
    * - Inaccuracy after trim at 0 and 100 C
      - -40 to 125 C in 5 C steps, every clock case, n_pairs = 16
-     - 0.56 C tt, 0.38 C ss, 0.64 C ff
+     - 0.75 C tt, 0.50 C ss, 0.77 C ff
      - 2.0 C (stretch 1.5 C)
      - model with the controller
      - model
    * - Model X against the transistors
      - 27 C
-     - 0.0059 % tt, 0.0025 % ss, 0.0039 % ff
+     - 0.0011 % tt, 0.0037 % ss, 0.035 % ff
      - 0.5 %
      - model; whole circuit, extracted core
      - model
    * - X at 27 C
      - whole circuit
-     - 13.561 tt, 13.637 ss, 13.418 ff
+     - 13.561 tt, 13.637 ss, 13.423 ff
      -
      - extracted core
      - model
@@ -255,13 +258,13 @@ Electrical characteristics
      - convert
    * - Period ratio against the reference ratio
      - before trim
-     - 1.16 % tt, 1.85 % worst (ff)
+     - 1.17 % tt, 1.86 % worst (ff)
      - 2.0 % tt, 3.0 %
      - extracted core
      - convert
    * - Enable to first valid pair
      - from power-down, every corner
-     - 6.92 us (ss)
+     - 7.00 us (ss)
      - 10 us
      - extracted core
      - convert
@@ -273,31 +276,44 @@ Electrical characteristics
      - current
    * - Power-down current
      - ff, 1.98 V, 125 C
-     - 6.8 nA
+     - 7.7 nA
      - 1 uA
      - extracted core
      - current
    * - T_be/T_ptat spread, sigma/mean
      - 27 C, 30 mismatch samples, before trim
-     - 0.059 % (0.18 % at 3 sigma)
+     - 0.057 % (0.17 % at 3 sigma)
      - 0.1 %
      - extracted core
      - spread
+   * - X spread from the bias core and legs, sigma/mean
+     - 27 C, 30 mismatch samples, before trim, tt
+     - 0.295 % with rotation and chopping over a whole cycle; 3.16 % with the state
+       held at 0
+     - 0.3 % (aim 0.15 %)
+     - schematic
+     - dem_x_spread
+   * - X of a stepping cycle against its static states
+     - 5 mV planted at the op-amp's input pair, every corner
+     - 0.0061 % (ff), 0.0042 % tt, 0.0041 % ss
+     - 0.05 %
+     - schematic
+     - dem_step_settle
    * - Supply sensitivity
      - 1.62 to 1.98 V, 27 C
-     - 0.59 C (ff), 0.34 C tt, 0.07 C ss
+     - 0.54 C (ff), 0.36 C tt, 0.064 C ss
      - 1.0 C
      - extracted core
      - supply
    * - PTAT op-amp phase margin
-     - every corner at -40, 27, 125 C
-     - 60.5 deg least
+     - every corner at -40, 27, 125 C, both chop states
+     - 63.1 deg least (61.5 deg at ff, 1.62 V)
      - 55 deg
      - schematic
      - opamp_ac
    * - Bias start-up from EN
      - every corner
-     - 2.61 us (ss)
+     - 3.14 us (ss), 3.36 us in 30 mismatch samples
      - 5 us
      - schematic
      - bias_start
@@ -309,8 +325,8 @@ Electrical characteristics
      - comparator_delay
    * - Controller
      - sky130hd, 105 MHz, 5 % derate
-     - setup +0.194 ns (ss_n40C_1v60), hold +0.126 ns, no route violation; 3402
-       cells after synthesis, 35689 um2 of cells on a 77065 um2 die
+     - setup +0.391 ns (ss_n40C_1v60), hold +0.095 ns, no route violation; 5487
+       cells after synthesis, 54834 um2 of cells on a 119381 um2 die
      - slack 0, no violation
      - stock OpenROAD flow
      - flow
@@ -364,7 +380,7 @@ Longer sweeps
 ``make sweep`` ran the model with the controller at 1 C steps and eight clock phases
 (4648 trimmed readings a corner) on the parameter tables of earlier model bench runs,
 with the controller and the model as they are in 21af41d. Those tables
-are byte for byte the ones of the run named above (compared with cmp).
+are byte for byte the ones of the fresh-clone run of 21af41d (compared with cmp).
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +407,7 @@ worst error by 0.05 to 0.16 C. Every corner stays within the 2.0 C limit and the
 1.5 C stretch.
 
 ``make sweep-mismatch`` on commit aed150c, whose model bench gives the figures of the
-run named above at the nominal point, ran it at tt_1v80_27c with three fixed-seed
+fresh-clone run of 21af41d at the nominal point, ran it at tt_1v80_27c with three fixed-seed
 mismatch samples, in which mismatch acts on every device of the block runs and of the
 whole circuit, and each sample is trimmed on its own. The 5 C grid and every clock
 case were kept.

@@ -1375,7 +1375,9 @@ I_A and I_M units and the resistor ratios 2.2 % more. With rotation and chopping
 benches/dem_x_spread.sp (the same blocks stepped through the 16 states in one run a
 sample) gives 0.295 % combined as the controller combines it, against 3.02 % with the
 state held at 0 (``signoff sim signoff/rumble_flip.toml dem_x_spread -j 2``, 30
-samples, about 5.5 s of CPU a sample).
+samples, about 5.5 s of CPU a sample). After the roles' order changed (dem_step_settle
+below) the fresh-clone CI run of ccda97c gave 0.295 % (0.2947 %) and 3.16 % with the
+state held at 0, whose roles now fall on other units.
 
 - Rotation. Each of the eight core units reaches VB, IA, IM or VA through a one-of-eight
   pfet_01v8_lvt selector driven straight by the active-low one-hot SN lines: 64
@@ -1456,6 +1458,14 @@ samples, about 5.5 s of CPU a sample).
   about 1/gm of Q1 rather than R. The dip is 0.13 %, and the row reads 0.0042 % at tt,
   0.0041 % at ss and 0.0061 % at ff. With the new switch order, CH turning over at
   every step read 0.015 % at ff; the two turn-overs a cycle are kept.
+- The convert bench's log holds one "doAnalyses: Too many iterations without
+  convergence" at each corner, at the stop on the first PHASE rise; the run
+  goes on and its figures were the same in the fresh-clone runs of 32403cc and
+  ccda97c. Its cause was not looked into.
+- CI budget. dem_x_spread and dem_step_settle took 219 s of CI wall time together in
+  the fresh-clone run of ccda97c, against 180 s: dem_step_settle's three runs took 36 s
+  of CPU each on an idle machine and 55 s there, and waited for cores that the model
+  and supply benches held. It is recorded with ci_time in signoff/pending.
 - Controller. The first cut with the chop states' sums apart ended the flow at
   -2.16 ns of setup slack: an XOR of the pair count fed a 4:1 multiplexer in front of
   the timers' adders, and a 43-bit adder formed S as a multiplicand. The chop state and

@@ -304,8 +304,9 @@ test or run that covers it.
      - serious
      - The eight core units rotate through the Q2, I_A and I_M roles, the op-amp is
        chopped at its input and at its first stage's output, and R is two strings of
-       eight segments. The spread is 0.295 % with the cycle combined (3.02 % with the
-       state held), against the 0.3 % row; the 0.15 % aim is not reached.
+       eight segments. The spread is 0.295 % with the cycle combined (3.16 % with the
+       state held, fresh-clone CI run of ccda97c), against the 0.3 % row; the 0.15 %
+       aim is not reached.
      - dem_x_spread (30 samples at tt)
    * - D2
      - Rotation and chop stepped at every pair boundary from state 0: PTAT pairs see only

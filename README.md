@@ -42,46 +42,45 @@ datasheet, doc/conversion.rst the controller's and the model's design note.
 ## Results
 
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
-project). Every row is met. signoff/pending holds dynamic element matching of the 7:1
-ratio, which the specification leaves to later work, and ci_time, the project's aim
-of a CI within 30 minutes and 120 CPU-minutes, which is not held (see "Bench run
-times").
+project). Every row is met. signoff/pending holds only ci_time, the project's aim of a
+CI within 30 minutes and 120 CPU-minutes, which is not held (see "Bench run times").
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit 5e9e3cf
-with an empty HOME on 2026-12-24 (2372 s on 8 cores, exit 0), whose `signoff run
+Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit ccda97c
+with an empty HOME on 2026-12-24 (3230 s on 8 cores, exit 0), whose `signoff run
 signoff/rumble_flip.toml` and `signoff run signoff/readout_core.toml` both ended in
-SIGNOFF PASS. Against a fresh-clone run of b276c9c before these changes, whose figures
-are those that the table gave from 21af41d, only these figures moved, each by less than
-0.3 % of its margin to its limit: function_typical 1.16322 % (was 1.1629 %), function
-0.632137 % at ss and 1.85401 % at ff (0.632283, 1.85398), model_agreement 0.0052 % tt,
-0.0037 % ss, 0.0040 % ff (0.0059, 0.0025, 0.0039), supply_sensitivity 0.340473 C tt,
-0.0691684 C ss, 0.590612 C ff (0.339485, 0.0693966, 0.590553), supply_current 24.8174 uA
-(24.8181), powerdown_current 0.00682209 uA (0.00682214) and ratio_spread 0.0591598 %
-(0.0591237 %). No circuit changed: the runs now stop at their last PHASE edge, the
-supply cases run apart, and the current bench drops EN after pair 3. Each row was judged
-in the configuration signoff/rumble_flip.toml at the three corners of
-signoff/rumble_flip.limits.toml unless the row names fewer. The column "Judged on" says
-whether the bench held the readout core from its extracted layout, or only schematic
-blocks. Every other block (bias, comparator, Schmitt trigger, ready detector, cancel
-rail, phase logic) is always a schematic with estimated wire loads.
+SIGNOFF PASS. The bias core now rotates its units and chops its op-amp, so figures
+moved against the fresh-clone run of 5e9e3cf before dynamic element matching (old
+figure in brackets): first_pair 7.00 us (6.92), supply_current 24.83 uA (24.82),
+powerdown_current 0.0077 uA (0.0068), ratio_spread 0.057 % (0.059 %),
+supply_sensitivity 0.54 C ff, 0.36 C tt, 0.064 C ss (0.59, 0.34, 0.069), phase margin
+63.1 deg (60.5, Cc from 0.8 to 0.9 pF), inaccuracy 0.75 C tt, 0.50 C ss, 0.77 C ff
+(0.56, 0.38, 0.64), model_agreement 0.0011 % tt, 0.0037 % ss, 0.035 % ff (0.0052,
+0.0037, 0.0040), function_typical 1.171 % (1.163 %), function 1.860 % ff (1.854 %),
+bias_startup 3.14 us (2.61 us) and bias_startup_mismatch 3.36 us (2.69 us), both from
+the chopper's switches in the op-amp. Each row was judged in the configuration
+signoff/rumble_flip.toml at the three corners of signoff/rumble_flip.limits.toml
+unless the row names fewer. The column "Judged on" says whether the bench held the
+readout core from its extracted layout, or only schematic blocks. Every other block
+(bias, comparator, Schmitt trigger, ready detector, cancel rail, phase logic) is
+always a schematic with estimated wire loads.
 
 | Row | Limit | Figure | Bench, worst corner | Judged on | Status |
 |---|---|---|---|---|---|
-| first_pair | <= 10 us | 6.92 us | convert, ss_1v62_m40c | extracted core | met |
+| first_pair | <= 10 us | 7.00 us | convert, ss_1v62_m40c | extracted core | met |
 | supply_current | <= 40 uA | 24.8 uA | current, tt_1v80_27c | extracted core | met |
-| powerdown_current | <= 1 uA | 0.0068 uA | current, ff_1v98_125c | extracted core | met |
-| ratio_spread | sigma/mean <= 0.1 % | 0.059 % | spread, tt_1v80_27c, 30 samples | extracted core | met |
-| supply_sensitivity | <= 1.0 C | 0.59 C | supply, ff_1v98_125c at 27 C (0.34 C tt, 0.07 C ss) | extracted core | met |
-| opamp_phase_margin | >= 55 deg | 60.5 deg | opamp_ac, ff_1v98_125c at 27 C | schematic | met |
-| inaccuracy | <= 2.0 C | 0.64 C | model, ff_1v98_125c (0.56 C tt, 0.38 C ss) | model with the controller, block runs with the extracted core | met |
-| inaccuracy_stretch | <= 1.5 C | 0.64 C | model, ff_1v98_125c | model with the controller | met (stretch, printed only) |
-| model_agreement | <= 0.5 % | 0.0052 % | model, tt_1v80_27c (0.0037 % ss, 0.0040 % ff) | model against the whole circuit with the extracted core | met |
-| function_typical | <= 2.0 % | 1.16 % | convert, tt_1v80_27c | extracted core | met |
-| function | <= 3.0 % | 1.85 % | convert, ff_1v98_125c | extracted core | met |
-| bias_startup | <= 5 us | 2.61 us | bias_start, ss_1v62_m40c | schematic | met |
+| powerdown_current | <= 1 uA | 0.0077 uA | current, ff_1v98_125c | extracted core | met |
+| ratio_spread | sigma/mean <= 0.1 % | 0.057 % | spread, tt_1v80_27c, 30 samples | extracted core | met |
+| supply_sensitivity | <= 1.0 C | 0.54 C | supply, ff_1v98_125c at 27 C (0.36 C tt, 0.064 C ss) | extracted core | met |
+| opamp_phase_margin | >= 55 deg | 63.1 deg | opamp_ac, ff_1v98_125c at 27 C, both chop states | schematic | met |
+| inaccuracy | <= 2.0 C | 0.77 C | model, ff_1v98_125c (0.75 C tt, 0.50 C ss) | model with the controller, block runs with the extracted core | met |
+| inaccuracy_stretch | <= 1.5 C | 0.77 C | model, ff_1v98_125c | model with the controller | met (stretch, printed only) |
+| model_agreement | <= 0.5 % | 0.035 % | model, ff_1v98_125c (0.0011 % tt, 0.0037 % ss) | model against the whole circuit with the extracted core | met |
+| function_typical | <= 2.0 % | 1.17 % | convert, tt_1v80_27c | extracted core | met |
+| function | <= 3.0 % | 1.86 % | convert, ff_1v98_125c | extracted core | met |
+| bias_startup | <= 5 us | 3.14 us | bias_start, ss_1v62_m40c | schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | logic | RTL with the model, Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | 0, +0.194 ns, +0.126 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 at 105 MHz with a 5 % derate | routed controller, sky130hd | met |
-| floor_switch_drop (project) | <= 0.1 % | 0.066 % | switch_drop, ss_1v62_m40c | extracted core | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0, >= 0 | 0, +0.391 ns, +0.095 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 at 105 MHz with a 5 % derate | routed controller, sky130hd | met |
+| floor_switch_drop (project) | <= 0.1 % | 0.065 % | switch_drop, ss_1v62_m40c | extracted core | met |
 | floor_switch_drop_m (project) | <= 0.1 % | 0.050 % | switch_drop, ff_1v98_125c | extracted core | met |
 | floor_switch_drop_m_low_supply (project) | <= 0.1 % | 0.067 % | switch_drop, ff_1v98_125c at 1.62 V | extracted core | met |
 | first_pair_counted (project) | pair <= 2 | 2 | convert, every corner | extracted core | met |
@@ -90,10 +89,14 @@ rail, phase logic) is always a schematic with estimated wire loads.
 | comparator_delay_typical (project) | <= 10 ns | 5.28 ns | comparator_delay, tt_1v80_27c | schematic | met |
 | comparator_delay (project) | <= 15 ns | 8.23 ns | comparator_delay, ss_1v62_m40c at -40 C | schematic | met (every corner at -40, 27, 125 C) |
 | comparator_recovery (project) | 1 | 1 | comparator_delay, every corner and temperature | schematic | met |
-| ramp_source_flatness (project) | <= 0.05 % | 0.0050 % | source_flat, ss_1v62_m40c | schematic | met |
+| ramp_source_flatness (project) | <= 0.05 % | 0.0051 % | source_flat, ss_1v62_m40c | schematic | met |
 | ramp_source_flatness_low_supply (project) | <= 0.05 % | 0.020 % | source_flat, ff_1v98_125c at 1.62 V | schematic | met |
-| opamp_phase_margin_low_supply (project) | >= 55 deg | 59.3 deg | opamp_ac, ff_1v98_125c at 1.62 V, -40 C | schematic | met |
-| bias_startup_mismatch (project) | <= 5 us | 2.69 us | bias_start, ss_1v62_m40c, 30 samples | schematic | met |
+| opamp_phase_margin_low_supply (project) | >= 55 deg | 61.5 deg | opamp_ac, ff_1v98_125c at 1.62 V, -40 C | schematic | met |
+| bias_startup_mismatch (project) | <= 5 us | 3.36 us | bias_start, ss_1v62_m40c, 30 samples | schematic | met |
+| dem_x_spread (project) | sigma/mean <= 0.3 % | 0.295 % (3.16 % with the state held at 0) | dem_x_spread, tt_1v80_27c at 27 C, 30 samples | schematic | met (aim 0.15 % not reached) |
+| dem_step_settle (project) | <= 0.05 % | 0.0061 % | dem_step_settle, ff_1v98_125c (0.0042 % tt, 0.0041 % ss) | schematic | met |
+| dem_step_window (project) | 0 | 0 | phase_sequence, every corner | schematic | met |
+| dem_states_visited (project) | 0 | 0 | dem_cycle, tt_1v80_27c | schematic | met |
 
 signoff's own status column reads "met on the schematic" for every row, because most
 blocks of each bench are schematics. The comparator input pair sits in the readout
@@ -102,11 +105,11 @@ the comparator on its schematic.
 
 Other figures of the same run at tt_1v80_27c: X = 13.56, T_be = 7.50 us, T_ptat =
 2.21 us, Vbe swing 701 mV, PTAT swing 204 mV. The whole circuit's X at 27 C is 13.561
-(tt), 13.637 (ss) and 13.418 (ff), and the model's 13.560, 13.638 and 13.418. All four
+(tt), 13.637 (ss) and 13.423 (ff), and the model's 13.561, 13.638 and 13.418. All five
 planted faults were caught: the steering fault (plate_to_plate_steering) by
 flip_order, Rs of three units (rs_three_units, only the model sees it) by inaccuracy,
-the controller counting pair 1 (ctrl_counts_pair_one) by logic_bench, and the layout
-fault by lvs. The
+the controller counting pair 1 (ctrl_counts_pair_one) by logic_bench, the rotation's
+clock tied off (rotation_frozen) by dem_step_window, and the layout fault by lvs. The
 rows at 1.62 V on the ff corner hold the crossing of fast devices, 125 C and low supply
 (signoff/crossings/crossings.toml has it as ff_1v62_125c).
 
@@ -168,40 +171,56 @@ it draws nothing.
 
 ## Bench run times
 
-Measured with `make ci-times`: `bash .ci/run` in a fresh clone of commit 5e9e3cf with an
+Measured with `make ci-times`: `bash .ci/run` in a fresh clone of commit ccda97c with an
 empty HOME and CI=true on 8 cores on 2026-12-24, under /usr/bin/time, exit 0, both
-configurations SIGNOFF PASS and all four planted faults caught. The CPU time of each
+configurations SIGNOFF PASS and all five planted faults caught. The CPU time of each
 bench is what scripts/bench_times.tcl read from /proc once a second (up to a second of
 each process is missed), and its wall time is from the first to the last second in
 which a process of the bench was running, counted from the start of the run. The last
-column gives the bench's CPU time in units of one spread sample of the same run (169 s),
+column gives the bench's CPU time in units of one spread sample of the same run (219 s),
 which the host's speed does not move.
 
 | Bench | Runs | CPU time | Wall time | In spread samples |
 |---|---|---|---|---|
-| spread | 30 samples at tt | 5078 s | 10 to 872 s | 30 |
-| supply | 3 corners, 5 short conversions each as separate runs | 2580 s | 731 to 1777 s | 15.2 |
-| model | 3 corners: 5 readout runs and the whole circuit to pair 4, then the error bench in Verilator | 2369 s | 820 to 1682 s | 14.0 |
-| fault rs_three_units | the model bench at 3 corners | 1934 s | 1780 to 2371 s | 11.4 |
-| convert | 3 corners, to pair 7 | 1065 s | 10 to 565 s | 6.3 |
-| flow | once, OpenROAD on 2 threads | 756 s | 874 to 1402 s | 4.5 |
-| phase_sequence | 3 corners | 279 s | 928 to 1233 s | 1.6 |
-| fault plate_to_plate_steering | phase_sequence at 3 corners | 268 s | 1779 to 1940 s | 1.6 |
-| current | tt, ff, to pair 3 and 3 us of power-down | 199 s | 10 to 118 s | 1.2 |
-| comparator_delay | 3 corners at 3 temperatures, and tt alone | 143 s | 1234 to 1398 s | 0.8 |
-| bias_start | 3 corners and 30 samples at ss | 88 s | 865 to 1461 s | 0.5 |
-| fault ctrl_counts_pair_one | logic | 52 s | 1780 to 1831 s | 0.3 |
-| logic | once, Icarus | 45 s | 873 to 918 s | 0.3 |
-| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | 26 s | a few seconds each | 0.2 |
-| layout, tests, fault cap_halves_same_turn | | 5 s | 2 to 9 s | 0 |
-| all benches | | 14,888 s | | 88 |
+| spread | 30 samples at tt | 6584 s | 11 to 1176 s | 30 |
+| supply | 3 corners, 5 short conversions each as separate runs | 3006 s | 978 to 2262 s | 13.7 |
+| fault rs_three_units | the model bench at 3 corners | 2828 s | 2328 to 3229 s | 12.9 |
+| model | 3 corners: 5 readout runs and the whole circuit to pair 4, then the error bench in Verilator | 2792 s | 1136 to 2282 s | 12.7 |
+| convert | 3 corners, to pair 7 | 1588 s | 11 to 749 s | 7.2 |
+| flow | once, OpenROAD on 2 threads | 1218 s | 1185 to 1996 s | 5.5 |
+| current | tt, ff, to pair 3 and 3 us of power-down | 490 s | 11 to 289 s | 2.2 |
+| fault rotation_frozen | phase_sequence at 3 corners | 416 s | 2328 to 2582 s | 1.9 |
+| fault plate_to_plate_steering | phase_sequence at 3 corners | 381 s | 2328 to 2567 s | 1.7 |
+| dem_cycle | the phase logic over a whole cycle, tt | 321 s | 2006 to 2327 s | 1.5 |
+| phase_sequence | 3 corners | 267 s | 1249 to 1542 s | 1.2 |
+| dem_step_settle | 3 corners | 165 s | 1826 to 2005 s | 0.8 |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 130 s | 1544 to 1695 s | 0.6 |
+| bias_start | 3 corners and 30 samples at ss | 95 s | 1177 to 1825 s | 0.4 |
+| dem_x_spread | 30 samples at tt | 70 s | 2007 to 2047 s | 0.3 |
+| logic | once, Icarus | 55 s | 1181 to 1237 s | 0.3 |
+| fault ctrl_counts_pair_one | logic | 46 s | 2328 to 2374 s | 0.2 |
+| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | 41 s | a few seconds each | 0.2 |
+| layout, tests, fault cap_halves_same_turn | | 6 s | 3 to 10 s | 0 |
+| all benches | | 20,499 s | | 93.4 |
 
-The whole run took 2372 s of wall time and 15,141 s of CPU (252 minutes; 253 from the
-kernel's counters), of which the rows of signoff/rumble_flip.toml took 1770 s and the
-planted faults 593 s. Neither aim, 30 minutes and 120 CPU-minutes, was met in this run.
+The whole run took 3230 s of wall time and 20,779 s of CPU (346 minutes, from
+/usr/bin/time), of which the rows of signoff/rumble_flip.toml took 2318 s and the
+planted faults 902 s. Neither aim, 30 minutes and 120 CPU-minutes, was met in this run,
+nor the 150 CPU-minutes that the benches of dynamic element matching may bring it to.
+In units of the run's own spread sample the whole CI cost 94 samples, against 88 to
+97 in the three runs before dynamic element matching (below); its benches and fault
+add about 4.4 samples (dem_cycle, dem_step_settle, dem_x_spread and rotation_frozen).
+dem_x_spread and dem_step_settle took 219 s of wall time together, from the first
+process of dem_step_settle to the last of dem_x_spread, against a budget of 180 s:
+dem_step_settle's three runs (36 s of CPU each on an idle machine, 55 s here) ran
+while the model and supply benches still held the cores. A spread sample cost 219 s
+of CPU in this run against 87 to 169 s in the runs below, so the host ran slower
+still. ci_time stays in signoff/pending with these figures.
 
 The host's speed moved by more than the changes did. The same work took very different
-CPU times in the three fresh-clone runs of these changes on the same day:
+CPU times in the fresh-clone runs on the same day: runs 1 to 3 of the changes that cut
+what CI simulates, before dynamic element matching, and runs 4 and 5 with it (run 4
+ended SIGNOFF FAIL on the controller's setup slack, see doc/design_notes.rst):
 
 | Run | Commit | Wall time | CPU time | One spread sample |
 |---|---|---|---|---|
@@ -209,14 +228,16 @@ CPU times in the three fresh-clone runs of these changes on the same day:
 | 1 | bfb68b0 | 1729 s | 8,453 s (141 min) | 87 s |
 | 2 | b0c90aa | 2136 s | 10,206 s (170 min) | 105 s |
 | 3 | 5e9e3cf | 2372 s | 15,141 s (252 min) | 169 s |
+| 4 | 32403cc | 3398 s | 21,334 s (356 min) | 198 s |
+| 5 | ccda97c | 3230 s | 20,779 s (346 min) | 219 s |
 
 Spread sample 1 run alone on an idle machine, the same deck with the same 16,417 time
 points and 47,958 Newton iterations both times, took 116 s of CPU at 07:44 and 164 s
 at 10:08. In units of each run's own mean spread sample the three runs cost 97, 97 and
 90 samples of CPU (run 1 raised EN 0.2 us after power-down, which was put back; run 3
-also filled idle cores during the faults). So at the host
-speed of run 1 the whole CI takes about 141 CPU-minutes, 70 minutes on 2 cores, and at
-that of run 3 about 252, which on 2 cores would pass the 120-minute limit. The
+also filled idle cores during the faults), and run 5 cost 93. So at the host speed of
+run 1 the whole CI of run 5 would take about 135 CPU-minutes, 68 minutes on 2 cores,
+and at that of run 5 it took 346, which on 2 cores would pass the 120-minute limit. The
 largest shares are the 30 spread samples, the supply bench's 15 runs and the model
 bench with its fault (30 readout runs and 6 whole-circuit runs); each run is a
 transient held to a 1 ns step, which the phase logic needs (doc/design_notes.rst, "CI
