@@ -1,7 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
+comma := ,
 
-.PHONY: sim test logic layout picture flow check clean crossings plots noise sweep sweep-mismatch ci-times
+.PHONY: sim test logic layout picture flow check clean crossings plots noise sweep sweep-mismatch offgrid trim-corners alpha ci-times
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -88,6 +89,25 @@ build/sweep/%.txt:
 sweep-mismatch:
 	signoff sim signoff/rumble_flip.toml model --corner tt_1v80_27c --samples 3 -j 3 \
 		--out build/sweep_mismatch
+
+# The model bench with the whole circuit and x_model at 63.5 C, between the table's
+# points 27 and 100 C, at the three corners (x_error_pct against 0.5 %).
+offgrid: layout
+	signoff sim signoff/rumble_flip.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) \
+		--at agreement_c=63.5 -j 3 --out build/offgrid
+	tclsh scripts/offgrid.tcl build/offgrid
+
+# Both trim rows at the three corners with 30 samples each, and each corner's worst,
+# mean and count of samples over 2.0 C.
+trim-corners: layout
+	signoff sim signoff/rumble_flip.toml dem_x_spread --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) \
+		--samples 30 -j 8 --out build/trim_corners
+	tclsh scripts/trim_corners.tcl build/trim_corners
+
+# alpha fitted from the block-run tables of SWEEP_RUN's model bench, and the shares of
+# the nominal residual after trim.
+alpha:
+	tclsh scripts/alpha.tcl $(SWEEP_RUN)
 
 # CI TIME
 # .ci/run in a fresh clone of HEAD with an empty HOME, timed by /usr/bin/time, and the

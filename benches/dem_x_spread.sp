@@ -11,10 +11,11 @@ dem_x_spread: X over a whole rotation and chop cycle under mismatch
 * averaged over the last TAV of the state. As the controller does, T_be is taken as
 * (VCM - M)/I_R and T_ptat as (VCM - E)/I_R; for each chop state s the eight states'
 * times are summed, X_s = 4 sum(T_be)/sum(T_ptat), and X = 2/(1/X_0 + 1/X_1).
-* x_frozen is X of state 0 alone, the sensor without rotation and chopping. Also
-* printed: each state's swings and I_R, x0 and x1, chop_split_pct (X_0 against X_1,
-* twice the offset over dVbe) and x_state_spread_pct (max - min of the 16 states' X,
-* chop included).
+* x_frozen is X of state 0 alone, the sensor without rotation and chopping. The
+* cycle is run at -40, 0, 27, 100 and 125 C in the same run. Printed: x, x_frozen,
+* chop_split_pct (X_0 against X_1, twice the offset over dVbe) and x_state_spread_pct
+* (max - min of the 16 states' X, chop included), all at 27 C; X at each temperature
+* (x_m40c, x_0c, x_27c, x_100c, x_125c) and x_frozen at the other four.
 *
 * TON and TST are set from a first run at tt_1v80_27c, seed 1, with 4 us a state
 * (9.3 s of CPU): T_be and T_ptat averaged over 0.4 us ending 1.5 us after a step
@@ -105,9 +106,24 @@ save v(vcm) v(m) v(e) i(vir)
 
 * TEMPERATURES
 * One start-up and one cycle per temperature, in the same run so that the mismatch
-* draw holds across them. Only 27 C is run now.
-foreach tc 27
-  option temp = $tc
+* draw holds across them: -40, 0, 27, 100 and 125 C, the trim points among them.
+* Each temperature's X is printed under its own name (x_m40c, x_0c, x_27c, x_100c,
+* x_125c), and x is X at 27 C, which dem_x_spread judges. scripts/trim.tcl, the
+* bench's post, turns the five into readings after the controller's trims.
+let temps = vector(5)
+let temps[0] = -40
+let temps[1] = 0
+let temps[2] = 27
+let temps[3] = 100
+let temps[4] = 125
+let xt = vector(5)
+let xft = vector(5)
+let chop_t = vector(5)
+let spread_t = vector(5)
+let it = 0
+dowhile it < 5
+  let tc = temps[it]
+  option temp = $&tc
   let tstop = ton + 16 * tst
   tran 2n $&tstop 0 20n
 
@@ -129,7 +145,7 @@ foreach tc 27
     meas tran ptat_swing_v avg vpt_sw from=$&t1 to=$&t2
     meas tran i_r_ua avg ir_ua from=$&t1 to=$&t2
     if vbe_swing_v <= 0 or ptat_swing_v <= 0 or i_r_ua <= 0
-      echo "dem_x_spread: state $&k was not measured at $tc C"
+      echo "dem_x_spread: state $&k was not measured at $&tc C"
       quit 1
     end
     let be[k] = vbe_swing_v / i_r_ua
@@ -157,12 +173,31 @@ foreach tc 27
   end
   let x0 = 4 * be0 / pt0
   let x1 = 4 * be1 / pt1
-  let x = 2 / (1 / x0 + 1 / x1)
-  let x_frozen = xs[0]
-  let x_state_spread_pct = 100 * (vecmax(xs) - vecmin(xs)) / mean(xs)
-  let chop_split_pct = 100 * (x0 / x1 - 1)
-  let temp_c = $tc
-  print temp_c x x_frozen x0 x1 chop_split_pct x_state_spread_pct
+  let xt[it] = 2 / (1 / x0 + 1 / x1)
+  let xft[it] = xs[0]
+  let chop_t[it] = 100 * (x0 / x1 - 1)
+  let spread_t[it] = 100 * (vecmax(xs) - vecmin(xs)) / mean(xs)
+  let it = it + 1
 end
+
+* FIGURES
+* x, x_frozen, chop_split_pct (X_0 against X_1, twice the offset over dVbe) and
+* x_state_spread_pct (max - min of the 16 states' X, chop included) at 27 C.
+let x = xt[2]
+let x_frozen = xft[2]
+let chop_split_pct = chop_t[2]
+let x_state_spread_pct = spread_t[2]
+let x_m40c = xt[0]
+let x_0c = xt[1]
+let x_27c = xt[2]
+let x_100c = xt[3]
+let x_125c = xt[4]
+let x_frozen_m40c = xft[0]
+let x_frozen_0c = xft[1]
+let x_frozen_100c = xft[3]
+let x_frozen_125c = xft[4]
+print x x_frozen chop_split_pct x_state_spread_pct
+print x_m40c x_0c x_27c x_100c x_125c
+print x_frozen_m40c x_frozen_0c x_frozen_100c x_frozen_125c
 .endc
 .end

@@ -19,6 +19,7 @@ module error_bench;
     integer pairs = 16;                 // n_pairs, +pairs=N (rounded up to 16, 32, 48 or 64)
     real chop_offset = 0.0;             // Vos/dVbe planted in the model, +chop_offset=R
     real step_c = STEP;                 // +step=C for the longer sweep
+    real agreement_c = 27.0;            // temperature of x_model, +agreement=C
 
     // DEVICE AND CONTROLLER
     logic clk = 1'b0;
@@ -121,11 +122,12 @@ module error_bench;
         void'($value$plusargs("pairs=%d", pairs));
         void'($value$plusargs("step=%f", step_c));
         void'($value$plusargs("chop_offset=%f", chop_offset));
+        void'($value$plusargs("agreement=%f", agreement_c));
         n_pairs = pairs[5:0];
         sensor.chop_offset = chop_offset;
 
         #20 rst_n = 1'b1;
-        sensor.temperature = 27.0;
+        sensor.temperature = agreement_c;
         $display("x_model = %0.6f", sensor.x_exact());
         for (temperature = FIRST; temperature <= LAST + 1e-9; temperature += STEP) begin
             sensor.temperature = temperature;

@@ -1,5 +1,7 @@
 # Model bench: block runs at five temperatures, the model with the controller in
 # Verilator, and the whole circuit at 27 C. Prints error_c and x_error_pct.
+# SIGNOFF_AGREEMENT_C (signoff's --at agreement_c=T) moves the whole circuit and the
+# model's x_model to T, off the table's grid; make offgrid runs it at 63.5 C.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts readout_run.tcl]
@@ -8,16 +10,24 @@ source [file join $root scripts model_figures.tcl]
 source [file join $root scripts runs.tcl]
 
 set temperatures {-40 0 27 100 125}
+set agreement 27
+if {[info exists env(SIGNOFF_AGREEMENT_C)]} {
+    set agreement $env(SIGNOFF_AGREEMENT_C)
+    if {![string is double -strict $agreement] || $agreement < -40 || $agreement > 125} {
+        puts stderr "model: agreement temperature '$agreement' is not a number from -40 to 125"
+        exit 1
+    }
+}
 
 runs::environment model
 set netlist $env(SIGNOFF_NETLIST)
 set directory $env(SIGNOFF_DIR)
 
 # RUNS
-# The whole circuit at 27 C and a readout run at each temperature, each with the
+# The whole circuit at the agreement temperature and a readout run at each temperature, each with the
 # corner's header and netlist and a temperature of its own. A run that exits non-zero
 # or leaves its output missing stops the bench.
-set folders [list [runs::deck whole benches/model/whole.sp [list ".temp 27"]]]
+set folders [list [runs::deck whole benches/model/whole.sp [list ".temp $agreement"]]]
 foreach temperature $temperatures {
     lappend folders [runs::deck readout_$temperature benches/model/readout.sp [list ".temp $temperature"]]
 }
@@ -59,7 +69,7 @@ if {[catch {
     set xTransistor [model::transistor_x [conversion::pairs [waveform::read [file join $directory whole whole.dat]]]]
 
     # MODEL AND CONTROLLER
-    set output [model::error_bench [file join $directory error_bench] [file join $directory parameters.txt] {}]
+    set output [model::error_bench [file join $directory error_bench] [file join $directory parameters.txt] [list +agreement=$agreement]]
     set channel [open [file join $directory error_bench.log] w]
     puts $channel $output
     close $channel
@@ -83,3 +93,4 @@ puts [format "error_c = %.4f" $worst]
 puts [format "x_error_pct = %.4f" [expr {100.0 * abs($figure(x_model) / $xTransistor - 1.0)}]]
 puts [format "x_model = %.5f" $figure(x_model)]
 puts [format "x_transistor = %.5f" $xTransistor]
+puts [format "agreement_c = %.2f" $agreement]
