@@ -156,8 +156,8 @@ A pair's count is quantised to the clock. Where the oscillator's cycle
 T_be + T_ptat is not a whole number of clock periods, the clock's phase walks across
 the pair edges and the error of the sum falls as 1/n_pairs. Where it is a whole
 number of periods, every pair of a type starts at the same clock phase and the error
-does not average: a count of N_be,1 + e and N_ptat,1 - e per pair, with |e| < 1 count.
-X then moves by up to e·(1/N_be,1 + 1/N_ptat,1), and X changes by about 0.63 % per C
+does not average: a count of N_be,1 + e and N_ptat,1 - e per pair, with e under one
+count either way. X then moves by up to e·(1/N_be,1 + 1/N_ptat,1), and X changes by about 0.63 % per C
 at every temperature.
 
 - Timing on both clock edges halves that error, because the two timers see the pair
@@ -262,7 +262,8 @@ at once when EN falls (a fork of the delay and EN's falling edge, then disable f
 which both simulators take; Verilator does not take a disable of the named oscillator
 block from outside it.
 
-x_error_pct is 100·|X_model/X_transistor - 1| at 27 C. X_model comes from the model's
+x_error_pct is 100·abs(X_model/X_transistor - 1) at 27 C, or at the temperature that
+SIGNOFF_AGREEMENT_C sets (``make offgrid``: 63.5 C). X_model comes from the model's
 own pair times. X_transistor is 4·T_3/((T_2 + T_4)/2) from the whole circuit,
 schematic blocks with the extracted core, started from power-down, with pair times
 between PHASE falling edges.
@@ -273,7 +274,14 @@ alpha
 alpha makes mu linear in temperature. With X = Vbe/dVbe, mu = alpha·dVbe/(Vbe +
 alpha·dVbe), so the denominator is a bandgap voltage. alpha is a synthesis parameter,
 set from the model's exact pair times at the three corners for the least error after
-trim. The block-run tables of the model bench gave a best alpha of 11.52, with at most
-0.17 C from the pair times alone (0.12, 0.17 and 0.17 C at tt, ss and ff). ALPHA =
-2944 (alpha = 11.5) is within 0.01 C of that and leaves seven factors of two to cancel
-against 1024, which keeps the divider at 27 bits.
+trim. ``make alpha`` (scripts/alpha.tcl) fits it from the block-run tables of a model
+bench run: the polynomial through the five rows, as the model takes it, X from the
+pair times with the decision terms, and the code in 1/256 steps from 9 to 16 whose
+worst error after the two-point trim over the three corners is least. On the model
+bench's folder of the fresh-clone CI run of da9221a (datasheet, "Error after trim at
+the nominal point") it returns 2944 (alpha = 11.5), the controller's ALPHA, with at
+most 0.18 C from the pair times with the pins' rounding (0.08 C at tt, 0.18 C at ss,
+0.17 C at ff). That is the one set of figures for the residual of alpha; the earlier
+figures of these notes (0.12 to 0.17 C with alpha 11.52, and 0.14 to 0.18 C) came
+from other runs' tables without a committed script and are withdrawn. 2944 leaves
+seven factors of two to cancel against 1024, which keeps the divider at 27 bits.

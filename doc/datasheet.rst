@@ -11,6 +11,15 @@ give X = 4·T_be/T_ptat = Vbe/dVbe, which is free of R, C and the current. A
 synchronous controller times the pairs, forms mu = alpha/(X + alpha), which is linear
 in temperature, and outputs A·mu + B with A and B from a two-point trim.
 
+Inaccuracy after the two-point trim at 0 and 100 C: 0.86 C, the worst figure of any
+run so far, against the 2.0 C limit. It comes from ``make sweep-mismatch`` on commit
+aed150c (model with the controller, mismatch sample 3 of 3 at tt_1v80_27c, before
+dynamic element matching). At the nominal point the worst is 0.797 C (``make sweep``,
+1 C steps, ff), and on 90 mismatch samples of the bias core with dynamic element
+matching 0.47 C without the count quantisation (``make trim-corners``). After a
+one-point trim at 27 C the worst is 1.09 C on the same 90 samples, also without the
+count quantisation.
+
 The IP has two parts:
 
 - rumble_flip, the analog macro: hand-written SPICE on the kit's devices, with the
@@ -208,16 +217,35 @@ conversion's energy. That figure was not taken with a conversion's own activity.
 Trim procedure
 --------------
 
-The trim takes two conversions per part, at two known temperatures near 0 and 100 C.
+mu = mu/2^16 from the output is what either trim reads; trim_a and trim_b do not
+enter mu. After the trim, write trim_a and trim_b (two's complement) before every
+start; reading/64 is then the temperature in C. alpha (11.5, ALPHA = 2944) is fixed in
+the controller; ``make alpha`` fits it again from the block-run tables of a model
+bench run (section "Error after trim at the nominal point").
 
-1. Convert at T1 (near 0 C) and read mu1 = mu/2^16. trim_a and trim_b do not enter mu.
+Two-point trim, two temperature insertions:
+
+1. Convert at T1 (near 0 C) and read mu1.
 2. Convert at T2 (near 100 C) and read mu2.
-3. A = (T2 - T1)/(mu2 - mu1) and B = T1 - A·mu1, about 680 C and -285 C.
-4. Write trim_a = round(64·A) and trim_b = round(64·B) (two's complement) before every
-   later start. reading/64 is then the temperature in C.
+3. A = (T2 - T1)/(mu2 - mu1) and B = T1 - A·mu1, about 670 C and -281 C.
+4. Write trim_a = round(64·A) and trim_b = round(64·B).
 
-alpha (11.5) is fixed in the controller. It was set from the model's pair times at
-the three corners so that mu is linear in temperature to within 0.18 C.
+One-point trim, one temperature insertion at 27 C, offset only:
+
+1. Convert at T1 = 27 C and read mu1.
+2. Write trim_a = 42908 (A = 670.4375 C, fixed) and trim_b = round(64·B) with
+   B = T1 - 11/64 - 670.4375·mu1.
+
+The fixed trim_a is the two-point trim_a of the typical part (the nominal run of
+dem_x_spread at tt_1v80_27c), and -11/64 C is that part's reading at 27 C after its
+two-point trim, less 27 C, so a typical part gets the same pins from either trim.
+``tclsh scripts/trim.tcl --design LOG`` prints both constants from that run's log.
+The slope is not trimmed, so a part's error grows with its distance from 27 C: on 90
+mismatch samples the one-point trim gives at most 1.09 C against 0.47 C for the
+two-point trim (section "Inaccuracy under mismatch"). A gain trim about 0 K (trim_a
+and trim_b scaled together so that the line pivots at -273.15 C) was compared on the
+same 90 samples and gave 1.33 C at tt, 1.25 C at ss and 1.05 C at ff, against 1.09,
+1.05 and 0.91 C for the offset, so the offset is the design's one-point method.
 
 Electrical characteristics
 --------------------------
@@ -232,15 +260,34 @@ Electrical characteristics
      - Limit
      - Source
      - Bench
-   * - Inaccuracy after trim at 0 and 100 C
+   * - Inaccuracy after trim at 0 and 100 C, nominal point
      - -40 to 125 C in 5 C steps, every clock case, n_pairs = 16
      - 0.75 C tt, 0.50 C ss, 0.77 C ff
      - 2.0 C (stretch 1.5 C)
      - model with the controller
      - model
+   * - Inaccuracy after trim at 0 and 100 C, mismatch
+     - -40, 0, 27, 100, 125 C; worst sample of 30 at tt, 20 at ss, 20 at ff; X
+       without count quantisation
+     - 0.469 C tt, 0.453 C ss, 0.422 C ff
+     - 2.0 C (aim 0.5 C)
+     - schematic bias core and legs
+     - dem_x_spread
+   * - Inaccuracy after one-point trim at 27 C, mismatch
+     - as above, trim_a fixed at 42908
+     - 1.094 C tt, 1.047 C ss, 0.781 C ff
+     - 2.0 C (aim 1.0 C)
+     - schematic bias core and legs
+     - dem_x_spread
    * - Model X against the transistors
-     - 27 C
+     - 27 C (a point of the model's table)
      - 0.0011 % tt, 0.0037 % ss, 0.035 % ff
+     - 0.5 %
+     - model; whole circuit, extracted core
+     - model
+   * - Model X against the transistors, off the table's grid
+     - 63.5 C, ``make offgrid`` (not in CI)
+     - 0.0007 % tt, 0.0014 % ss, 0.018 % ff
      - 0.5 %
      - model; whole circuit, extracted core
      - model
@@ -340,6 +387,173 @@ Electrical characteristics
 Values named tt, ss and ff are at the corners tt_1v80_27c, ss_1v62_m40c (R and C high)
 and ff_1v98_125c (R and C low) of process and supply. The model bench runs each corner
 at -40, 0, 27, 100 and 125 C whatever the corner's own temperature.
+
+Inaccuracy under mismatch
+-------------------------
+
+dem_x_spread runs the bias core, the chopped op-amp and the Vbe leg (schematics) once
+per mismatch sample, stepping through the 16 rotation and chop states at -40, 0, 27,
+100 and 125 C inside the one run, so that the sample's draw holds across them, and
+prints X combined as the controller combines it. scripts/trim.tcl then forms mu with
+the controller's rounding and ALPHA, trims each sample on its own (the pins rounded to
+1/64) and takes the worst magnitude of reading - T over the five temperatures. The readout core,
+the comparator and the count quantisation are not in these figures; the model bench's
+figures at the nominal point hold them (section "Error after trim at the nominal
+point").
+
+``make trim-corners`` (30 fixed-seed samples at each corner, scripts/trim_corners.tcl
+for the summary) on the files of commit da9221a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - Corner
+     - Worst
+     - Mean
+     - Samples over 2.0 C
+     - Samples over the aim
+   * - two-point (0 and 100 C)
+     - tt
+     - 0.469 C
+     - 0.391 C
+     - 0 of 30
+     - 0 of 30 (0.5 C)
+   * - two-point
+     - ss
+     - 0.453 C
+     - 0.404 C
+     - 0 of 30
+     - 0 of 30
+   * - two-point
+     - ff
+     - 0.422 C
+     - 0.360 C
+     - 0 of 30
+     - 0 of 30
+   * - one-point (27 C)
+     - tt
+     - 1.094 C
+     - 0.644 C
+     - 0 of 30
+     - 1 of 30 (1.0 C)
+   * - one-point
+     - ss
+     - 1.047 C
+     - 0.626 C
+     - 0 of 30
+     - 2 of 30
+   * - one-point
+     - ff
+     - 0.906 C
+     - 0.522 C
+     - 0 of 30
+     - 0 of 30
+
+Every two-point error is worst at -40 C, where the nominal curvature is too (0.41 C
+at tt for the nominal part on this bench). The one-point trim misses its 1.0 C aim in
+3 of the 90 samples: its slope carries the spread of X, which dynamic element
+matching brings to 0.295 % (tt), 0.288 % (ss) and 0.302 % (ff) sigma/mean at 27 C in
+the same run. The dem_x_spread row (0.3 %) judges only tt; at ff the spread is just
+over its limit, which no row judges there.
+In CI the trim rows judge 30 samples at tt (dem_x_spread's own runs) and 20 at ss and
+ff, the first 20 of the same seeds.
+
+Error after trim at the nominal point
+-------------------------------------
+
+``make alpha`` (scripts/alpha.tcl) on the model bench's folder of the fresh-clone CI
+run of da9221a, whose figures are those of the electrical table, splits the worst
+error after the two-point trim (a model bench run of the same commit at the three
+corners, before the commit, gave the same lines):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X from the swings alone
+     - With the decision terms
+     - With the pins' rounding
+     - Controller, 95 and 105 MHz
+     - Clock coherent at 0 C
+     - Clock coherent at T (error_c)
+   * - tt
+     - 0.230 C (125 C)
+     - 0.069 C (-40 C)
+     - 0.081 C
+     - 0.312 C
+     - 0.328 C
+     - 0.750 C
+   * - ss
+     - 0.240 C (125 C)
+     - 0.177 C (-40 C)
+     - 0.178 C
+     - 0.250 C
+     - 0.422 C
+     - 0.500 C
+   * - ff
+     - 0.176 C (-40 C)
+     - 0.177 C (-40 C)
+     - 0.169 C
+     - 0.375 C
+     - 0.391 C
+     - 0.766 C
+
+The first three columns take the model's exact pair times at 1 C steps. The last three are the model bench's own cases:
+eight clock phases at 95 and 105 MHz, a clock coherent with the oscillator at the
+0 C trim point, and at each temperature a clock coherent there. The shares are then:
+
+- curvature of Vbe against alpha·dVbe with the decision terms: 0.08 C at tt, 0.18 C
+  at ss and ff. The fitted alpha is the controller's 11.5, so alpha leaves no share
+  of its own; the decision terms lower the curvature of the swings alone at tt and ss.
+- the pins' rounding: 0.012 C or less either way.
+- the count quantisation, up to 0.23 C at tt, 0.07 C at ss and 0.21 C at ff with the
+  clock at 95 and 105 MHz, and up to 0.67, 0.32 and 0.60 C with a clock coherent at
+  the converted temperature: the largest share.
+
+A clock whose period divides the oscillator's couple repeats each pair's count error
+(up to one half period, 5 ns, at each edge) in all 16 pairs of a type, so the counts do
+not average. The cut at its cause is a finer time base than the clock's two edges, or
+a dither of the pairs' edges against the clock; each is a new block of the macro or of
+the controller, not a cheap change, and neither is built. The model is noiseless and
+its 16 states are alike. In a part, the comparator's noise (639 uV rms at its input,
+section "Resolution", about 3 ns rms at the ramp's slope) and the pair times that
+differ between the 16 states of a mismatched part both move the edges by a good
+share of a count step; that estimate was not run. The aim of 0.5 C at every corner is
+reached at ss only.
+
+Model off its grid
+------------------
+
+The model interpolates its block-run tables between -40, 0, 27, 100 and 125 C, and
+model_agreement compares it with the whole circuit at 27 C, a point of the table.
+``make offgrid`` runs the model bench with the whole circuit and the model's X at
+63.5 C, midway between 27 and 100 C (signoff's ``--at agreement_c=63.5``, which the
+bench reads as SIGNOFF_AGREEMENT_C), and scripts/offgrid.tcl prints the comparison. On
+the files of commit da9221a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X, whole circuit
+     - X, model
+     - Difference
+   * - tt
+     - 10.93815
+     - 10.93823
+     - 0.0007 %
+   * - ss
+     - 11.00317
+     - 11.00332
+     - 0.0014 %
+   * - ff
+     - 10.83384
+     - 10.83191
+     - 0.018 %
+
+Each is within the 0.5 % of model_agreement. It stays out of CI for its cost
+(about 7 minutes of wall and three cores).
 
 Resolution
 ----------
@@ -485,7 +699,11 @@ Start-up from EN at tt_1v80_27c, from the convert bench (transistors, extracted 
 Limitations
 -----------
 
-- Dynamic element matching of the 7:1 ratio is not built.
+- The inaccuracy under mismatch comes from the bias core and legs alone (schematics,
+  static X); the model bench holds the readout and the count quantisation only at the
+  nominal point.
+- The count quantisation with a clock coherent with the oscillator is the largest
+  share of the error after trim and has no cut.
 - The controller's power was not characterised; the energy above is the analog
   macro's alone.
 - Every block other than the readout core is simulated from its schematic.

@@ -1211,8 +1211,8 @@ ff_1v98_125c, each at -40 C in the case where the clock was coherent with the
 oscillator at the 0 C trim point. The exact pair times alone gave 0.56 C at tt and
 0.85 C at ff with alpha 12.5, so the rest was the count quantisation that design
 review M1 predicted. The controller now times every pair on both clock edges, and
-alpha is 11.5 (ALPHA = 2944), which gives at most 0.18 C from the exact pair times at
-the three corners (0.14, 0.18 and 0.16 C at tt, ss and ff; the best alpha, 11.52, gives 0.17 C).
+alpha is 11.5 (ALPHA = 2944). Its residual from the exact pair times is stated once,
+in doc/conversion.rst ("alpha"), from ``make alpha``.
 
 A deliberate fault and the model
 --------------------------------
@@ -1499,3 +1499,34 @@ state held at 0, whose roles now fall on other units.
   the readout. The macro's wiring has a zero-volt sense in I_R, and the spread bench
   divides each pair's ramp charge (I_R integrated over the pair) by its swing; with a
   constant I_R this is the period ratio (tests/conversion.test, figures-10).
+
+Inaccuracy under mismatch and the one-point trim
+------------------------------------------------
+
+- Judged at the nominal point only. The inaccuracy row runs the model on the nominal
+  block runs of each corner, so a part's own mismatch never reached a trimmed figure.
+  dem_x_spread now sweeps -40, 0, 27, 100 and 125 C inside the run of each sample
+  (``option temp`` in a loop, the draw held), and scripts/trim.tcl trims each sample
+  with the controller's mu, ALPHA and pin rounding. ``make trim-corners`` gave at most
+  0.47 C after the two-point trim in 90 samples, every sample worst at -40 C.
+- One-point trim. Before dynamic element matching, a bias-only deck at tt with 30
+  samples gave up to 5.4 C after a trim of B alone at 27 C with A at the samples'
+  mean: X spread by 3 %, and a slope error of that size reaches several C at 125 C.
+  With rotation and chopping the same trim, A fixed at the typical part's two-point
+  value and B set at 27 C with an offset of -11/64 C, gives at most 1.09 C in 90
+  samples, over its 1.0 C aim in 3 of them. A gain trim about 0 K, the usual choice
+  where Vbe's spread is PTAT, gave 1.33, 1.25 and 1.05 C at tt, ss and ff on the same
+  samples against 1.09, 1.05 and 0.91 C for the offset: after rotation the remaining
+  spread is not of that shape. Pivots of the gain from -1000 to -50 C were tried the
+  same way in a scratch script and none was better than the offset at every corner.
+- The X spread at ff. The same run gave 0.302 % sigma/mean at ff_1v98_125c, just over
+  the 0.3 % of the dem_x_spread row, which judges tt only (0.295 %). It is not cut.
+- alpha's residual. The documents gave two sets of figures for the residual of alpha,
+  from different runs' tables and no committed script. scripts/alpha.tcl now fits
+  alpha from a run's tables with the model's own interpolation and returns the
+  controller's 2944; doc/conversion.rst holds its figures.
+- Count quantisation. The script splits the nominal error after trim: 0.08 to 0.18 C
+  from the exact pair times, and up to 0.67 C more from the count when the clock is
+  coherent with the oscillator at the converted temperature (datasheet, "Error after
+  trim at the nominal point"). Its cut, a finer time base or a dither of the edges,
+  is a new block and is not built.

@@ -10,7 +10,9 @@ was written, which worked its cases by hand and in short scripts with a made-up
 sensor and ran no simulator (M1 to M6). Rows T1 and T2 came from running the project
 as CI does and as a new user would, in a fresh clone with an empty HOME. The plan for
 dynamic element matching and chopping had a review of its own, by reading and hand
-calculation (D1 to D6; D1 came from a mismatch run of the bias blocks). Each row gives the failing
+calculation (D1 to D6; D1 came from a mismatch run of the bias blocks). Rows N1 to N5
+came from reading the inaccuracy's rows and documents against the runs behind them,
+and from a mismatch run of the bias blocks at five temperatures. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none) and the
 test or run that covers it.
 
@@ -370,3 +372,58 @@ test or run that covers it.
      - The spread bench integrates I_R over each pair (a zero-volt sense in the macro's
        wiring) and compares the pairs' ramp charges with their swings.
      - ratio_spread (30 samples)
+   * - N1
+     - The inaccuracy is judged only at the nominal point of each corner, while every
+       part is a mismatched one: the bias core's mismatch moves X by 3.16 % (sigma/mean,
+       state held) before dynamic element matching, and nothing judged what is left of
+       it after a part's own trim.
+     - serious
+     - trim_two_point_mismatch and trim_one_point_mismatch trim each mismatch sample on
+       its own from dem_x_spread's run at -40, 0, 27, 100 and 125 C (one run a sample,
+       the draw held across temperatures and states), with the controller's mu,
+       ALPHA and pin rounding (scripts/trim.tcl). Worst two-point error 0.47 C in 90
+       samples.
+     - trim_two_point_mismatch (30 samples, tt), trim_two_point_mismatch_extremes (20
+       each at ss and ff); make trim-corners (30 at each corner)
+   * - N2
+     - A one-point trim at 27 C, the one insertion a PMIC's test flow affords, gave up
+       to 5.4 C in a bias-only deck at tt with 30 samples before rotation and chopping
+       (B trimmed, A at the samples' mean), over the 2.0 C limit.
+     - serious
+     - Dynamic element matching brings the X spread to 0.30 % or less; trim_a is fixed
+       at the typical part's two-point value (42908) and trim_b is set at 27 C with an
+       offset of -11/64 C (datasheet, "Trim procedure"). A gain trim about 0 K was
+       compared on the same samples and was worse at every corner. Worst 1.09 C in 90
+       samples.
+     - trim_one_point_mismatch (30 samples, tt), trim_one_point_mismatch_extremes (20
+       each at ss and ff); make trim-corners
+   * - N3
+     - model_agreement compares the model with the whole circuit at 27 C, a point of
+       the model's table, so the model gives the run's own values back there and an
+       interpolation fault between the points goes unseen (a planted Rs fault left the
+       row at 0.014 %).
+     - serious
+     - The model bench takes its agreement temperature from SIGNOFF_AGREEMENT_C, and
+       make offgrid runs the whole circuit and the model at 63.5 C at every corner:
+       0.0007 % tt, 0.0014 % ss, 0.018 % ff. The locked row stays at 27 C.
+     - make offgrid (not in CI, for its cost); the Rs fault stays caught by inaccuracy
+   * - N4
+     - alpha (2944/256 = 11.5) had no script, and the documents gave two sets of
+       figures for its residual (0.12 to 0.17 C with a best alpha of 11.52, and 0.14 to
+       0.18 C).
+     - minor
+     - scripts/alpha.tcl fits alpha from a model bench run's block-run tables with the
+       model's interpolation, checks its X against the model's own curve (within 6e-8),
+       and splits the nominal residual into curvature, decision terms, pin rounding and
+       count quantisation. It returns 2944; one set of figures stands in
+       doc/conversion.rst and the datasheet.
+     - make alpha on a model bench run
+   * - N5
+     - The README and datasheet quoted 0.64 C from the model bench's 5 C grid as the
+       inaccuracy, while make sweep at 1 C steps had given 0.797 C at ff and make
+       sweep-mismatch 0.86 C in a mismatch sample: the headline was below the worst
+       known figure.
+     - minor
+     - The headline is the worst figure of any run, naming the run (0.86 C, make
+       sweep-mismatch on aed150c), with the nominal and mismatch figures beside it.
+     - datasheet and README, against the runs they name

@@ -146,6 +146,9 @@ balance capacitor XCPB (98 fF from P to VSS) was added.
 | `make noise` | the .noise estimate behind the datasheet's resolution (signoff/noise/noise.toml, not run by CI) |
 | `make sweep SWEEP_RUN=...` | the model with the controller at 1 C steps and eight clock phases at each corner, from the parameter tables of a signoff run folder, in Verilator (not run by CI) |
 | `make sweep-mismatch` | the model bench with readout mismatch, three samples at tt_1v80_27c (not run by CI) |
+| `make trim-corners` | dem_x_spread with both trims at the three corners, 30 samples each, and a table of each corner's worst, mean and samples over the limit and the aim, with the two one-point methods compared (scripts/trim_corners.tcl, not run by CI) |
+| `make offgrid` | the model bench with the whole circuit and the model's X at 63.5 C, off the table's grid, at the three corners, and their difference against 0.5 % (scripts/offgrid.tcl, not run by CI) |
+| `make alpha SWEEP_RUN=...` | alpha fitted from the block-run tables of a signoff run folder, and the shares of the error after trim at the nominal point (scripts/alpha.tcl, not run by CI) |
 | `make plots SWEEP_RUN=...` | the datasheet's plots from a signoff run folder, with gnuplot (not run by CI) |
 | `make ci-times` | `.ci/run` in a fresh clone of HEAD under build/ci-times with an empty HOME, timed by /usr/bin/time, with the CPU and wall time of each bench from scripts/bench_times.tcl (not run by CI) |
 
