@@ -31,9 +31,10 @@ The IP has two parts:
 Every figure below says whether it comes from the real-number model, from the
 schematic blocks or from the extracted readout core, and names its bench. Unless a
 section names another run, every figure comes from one run: ``bash .ci/run`` in a
-fresh clone of commit ccda97c with an empty HOME on 2026-12-24 (3230 s on 8 cores, exit
+fresh clone of commit 532375e with an empty HOME on 2026-12-25 (3475 s on 8 cores, exit
 0, SIGNOFF PASS on signoff/rumble_flip.toml and signoff/readout_core.toml), with
-dynamic element matching running. The plots, the conversion-time table, the
+dynamic element matching running; every row that the run of ccda97c also judged gave
+the same figure. The plots, the conversion-time table, the
 resolution estimate and the longer sweeps come from the fresh-clone run of 21af41d
 (1798 s, SIGNOFF PASS on both configurations), before dynamic element matching, and
 were not run again; the plots were drawn from its run folder by ``make plots``.
@@ -457,7 +458,9 @@ matching brings to 0.295 % (tt), 0.288 % (ss) and 0.302 % (ff) sigma/mean at 27 
 the same run. The dem_x_spread row (0.3 %) judges only tt; at ff the spread is just
 over its limit, which no row judges there.
 In CI the trim rows judge 30 samples at tt (dem_x_spread's own runs) and 20 at ss and
-ff, the first 20 of the same seeds.
+ff, the first 20 of the same seeds. In the fresh-clone run of 532375e they gave at most
+0.469 C (tt), 0.453 C (ss) and 0.422 C (ff) after the two-point trim, and 1.094, 1.047
+and 0.781 C after the one-point trim, over 1.0 C in one sample at tt and one at ss.
 
 Error after trim at the nominal point
 -------------------------------------

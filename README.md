@@ -45,10 +45,11 @@ Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (
 project). Every row is met. signoff/pending holds only ci_time, the project's aim of a
 CI within 30 minutes and 120 CPU-minutes, which is not held (see "Bench run times").
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit ccda97c
-with an empty HOME on 2026-12-24 (3230 s on 8 cores, exit 0), whose `signoff run
-signoff/rumble_flip.toml` and `signoff run signoff/readout_core.toml` both ended in
-SIGNOFF PASS. The bias core now rotates its units and chops its op-amp, so figures
+Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit 532375e
+with an empty HOME on 2026-12-25 (3475 s on 8 cores, exit 0), whose `signoff run
+signoff/rumble_flip.toml` (37 rows) and `signoff run signoff/readout_core.toml` both
+ended in SIGNOFF PASS. Every figure of the rows that the fresh-clone run of ccda97c also
+judged came out the same. The bias core now rotates its units and chops its op-amp, so figures
 moved against the fresh-clone run of 5e9e3cf before dynamic element matching (old
 figure in brackets): first_pair 7.00 us (6.92), supply_current 24.83 uA (24.82),
 powerdown_current 0.0077 uA (0.0068), ratio_spread 0.057 % (0.059 %),
@@ -97,16 +98,21 @@ always a schematic with estimated wire loads.
 | dem_step_settle (project) | <= 0.05 % | 0.0061 % | dem_step_settle, ff_1v98_125c (0.0042 % tt, 0.0041 % ss) | schematic | met |
 | dem_step_window (project) | 0 | 0 | phase_sequence, every corner | schematic | met |
 | dem_states_visited (project) | 0 | 0 | dem_cycle, tt_1v80_27c | schematic | met |
+| trim_two_point_mismatch (project) | <= 2.0 C | 0.469 C | dem_x_spread, tt_1v80_27c, 30 samples (sample 8) | schematic bias core and legs, static X | met (aim 0.5 C: no sample over it) |
+| trim_two_point_mismatch_extremes (project) | <= 2.0 C | 0.453 C | dem_x_spread, ss_1v62_m40c (0.422 C ff), 20 samples each | schematic bias core and legs, static X | met (no sample over 0.5 C) |
+| trim_one_point_mismatch (project) | <= 2.0 C | 1.094 C | dem_x_spread, tt_1v80_27c, 30 samples (sample 23) | schematic bias core and legs, static X | met (aim 1.0 C: 1 sample of 30 over it) |
+| trim_one_point_mismatch_extremes (project) | <= 2.0 C | 1.047 C | dem_x_spread, ss_1v62_m40c (0.781 C ff), 20 samples each | schematic bias core and legs, static X | met (1 ss sample of 20 over 1.0 C) |
 
 signoff's own status column reads "met on the schematic" for every row, because most
 blocks of each bench are schematics. The comparator input pair sits in the readout
 core, so comparator_delay carries a schematic copy of the pair in the bench and judges
 the comparator on its schematic.
 
-Other figures of the same run at tt_1v80_27c: X = 13.56, T_be = 7.50 us, T_ptat =
+Other figures of the fresh-clone run of ccda97c at tt_1v80_27c (not compared again in
+the run of 532375e): X = 13.56, T_be = 7.50 us, T_ptat =
 2.21 us, Vbe swing 701 mV, PTAT swing 204 mV. The whole circuit's X at 27 C is 13.561
-(tt), 13.637 (ss) and 13.423 (ff), and the model's 13.561, 13.638 and 13.418. All five
-planted faults were caught: the steering fault (plate_to_plate_steering) by
+(tt), 13.637 (ss) and 13.423 (ff), and the model's 13.561, 13.638 and 13.418. In the run
+of 532375e all five planted faults were caught: the steering fault (plate_to_plate_steering) by
 flip_order, Rs of three units (rs_three_units, only the model sees it) by inaccuracy,
 the controller counting pair 1 (ctrl_counts_pair_one) by logic_bench, the rotation's
 clock tied off (rotation_frozen) by dem_step_window, and the layout fault by lvs. The
@@ -174,56 +180,57 @@ it draws nothing.
 
 ## Bench run times
 
-Measured with `make ci-times`: `bash .ci/run` in a fresh clone of commit ccda97c with an
-empty HOME and CI=true on 8 cores on 2026-12-24, under /usr/bin/time, exit 0, both
-configurations SIGNOFF PASS and all five planted faults caught. The CPU time of each
-bench is what scripts/bench_times.tcl read from /proc once a second (up to a second of
-each process is missed), and its wall time is from the first to the last second in
-which a process of the bench was running, counted from the start of the run. The last
-column gives the bench's CPU time in units of one spread sample of the same run (219 s),
-which the host's speed does not move.
+Measured with `make ci-times`: `bash .ci/run` in a fresh clone of commit 532375e with an
+empty HOME and CI=true on 8 cores on 2026-12-25, under /usr/bin/time, exit 0, both
+configurations SIGNOFF PASS and all five planted faults caught. For all but its first
+three minutes the run shared the machine with one other job, the controller's stock
+flow on two threads for a later version of the RTL, so its wall times, and the CPU
+time that each process took for the same work, are high by up to that share. The CPU
+time of each bench is what scripts/bench_times.tcl read from /proc once a second (up
+to a second of each process is missed), and its wall time is from the first to the
+last second in which a process of the bench was running, counted from the start of
+the run. The last column gives the bench's CPU time in units of one spread sample of
+the same run (192 s), which the host's speed does not move.
 
 | Bench | Runs | CPU time | Wall time | In spread samples |
 |---|---|---|---|---|
-| spread | 30 samples at tt | 6584 s | 11 to 1176 s | 30 |
-| supply | 3 corners, 5 short conversions each as separate runs | 3006 s | 978 to 2262 s | 13.7 |
-| fault rs_three_units | the model bench at 3 corners | 2828 s | 2328 to 3229 s | 12.9 |
-| model | 3 corners: 5 readout runs and the whole circuit to pair 4, then the error bench in Verilator | 2792 s | 1136 to 2282 s | 12.7 |
-| convert | 3 corners, to pair 7 | 1588 s | 11 to 749 s | 7.2 |
-| flow | once, OpenROAD on 2 threads | 1218 s | 1185 to 1996 s | 5.5 |
-| current | tt, ff, to pair 3 and 3 us of power-down | 490 s | 11 to 289 s | 2.2 |
-| fault rotation_frozen | phase_sequence at 3 corners | 416 s | 2328 to 2582 s | 1.9 |
-| fault plate_to_plate_steering | phase_sequence at 3 corners | 381 s | 2328 to 2567 s | 1.7 |
-| dem_cycle | the phase logic over a whole cycle, tt | 321 s | 2006 to 2327 s | 1.5 |
-| phase_sequence | 3 corners | 267 s | 1249 to 1542 s | 1.2 |
-| dem_step_settle | 3 corners | 165 s | 1826 to 2005 s | 0.8 |
-| comparator_delay | 3 corners at 3 temperatures, and tt alone | 130 s | 1544 to 1695 s | 0.6 |
-| bias_start | 3 corners and 30 samples at ss | 95 s | 1177 to 1825 s | 0.4 |
-| dem_x_spread | 30 samples at tt | 70 s | 2007 to 2047 s | 0.3 |
-| logic | once, Icarus | 55 s | 1181 to 1237 s | 0.3 |
-| fault ctrl_counts_pair_one | logic | 46 s | 2328 to 2374 s | 0.2 |
-| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | 41 s | a few seconds each | 0.2 |
-| layout, tests, fault cap_halves_same_turn | | 6 s | 3 to 10 s | 0 |
-| all benches | | 20,499 s | | 93.4 |
+| spread | 30 samples at tt | 5752 s | 10 to 1226 s | 30 |
+| supply | 3 corners, 5 short conversions each as separate runs | 2980 s | 968 to 2534 s | 15.5 |
+| model | 3 corners: 5 readout runs and the whole circuit to pair 4, then the error bench in Verilator | 2770 s | 1186 to 2521 s | 14.4 |
+| fault rs_three_units | the model bench at 3 corners | 2252 s | 2683 to 3474 s | 11.7 |
+| dem_x_spread | 30 samples at tt and 20 at each of ss and ff, each swept over five temperatures | 1465 s | 2340 to 2674 s | 7.6 |
+| flow | once, OpenROAD on 2 threads | 1429 s | 1238 to 2410 s | 7.5 |
+| convert | 3 corners, to pair 7 | 1338 s | 10 to 729 s | 7.0 |
+| current | tt, ff, to pair 3 and 3 us of power-down | 397 s | 10 to 256 s | 2.1 |
+| dem_cycle | the phase logic over a whole cycle, tt | 349 s | 2292 to 2682 s | 1.8 |
+| phase_sequence | 3 corners | 325 s | 1333 to 1775 s | 1.7 |
+| dem_step_settle | 3 corners | 281 s | 2255 to 2415 s | 1.5 |
+| fault plate_to_plate_steering | phase_sequence at 3 corners | 280 s | 2683 to 2868 s | 1.5 |
+| fault rotation_frozen | phase_sequence at 3 corners | 280 s | 2683 to 2866 s | 1.5 |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 212 s | 1776 to 2082 s | 1.1 |
+| bias_start | 3 corners and 30 samples at ss | 148 s | 1227 to 2262 s | 0.8 |
+| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | 67 s | a few seconds each | 0.3 |
+| logic | once, Icarus | 63 s | 1236 to 1314 s | 0.3 |
+| fault ctrl_counts_pair_one | logic | 57 s | 2683 to 2746 s | 0.3 |
+| layout, tests, fault cap_halves_same_turn | | 4 s | 3 to 9 s | 0 |
+| all benches | | 20,450 s | | 106.7 |
 
-The whole run took 3230 s of wall time and 20,779 s of CPU (346 minutes, from
-/usr/bin/time), of which the rows of signoff/rumble_flip.toml took 2318 s and the
-planted faults 902 s. Neither aim, 30 minutes and 120 CPU-minutes, was met in this run,
-nor the 150 CPU-minutes that the benches of dynamic element matching may bring it to.
-In units of the run's own spread sample the whole CI cost 94 samples, against 88 to
-97 in the three runs before dynamic element matching (below); its benches and fault
-add about 4.4 samples (dem_cycle, dem_step_settle, dem_x_spread and rotation_frozen).
-dem_x_spread and dem_step_settle took 219 s of wall time together, from the first
-process of dem_step_settle to the last of dem_x_spread, against a budget of 180 s:
-dem_step_settle's three runs (36 s of CPU each on an idle machine, 55 s here) ran
-while the model and supply benches still held the cores. A spread sample cost 219 s
-of CPU in this run against 87 to 169 s in the runs below, so the host ran slower
-still. ci_time stays in signoff/pending with these figures.
+The whole run took 3475 s of wall time and 20,766 s of CPU (346 minutes, from
+/usr/bin/time), of which the rows of signoff/rumble_flip.toml took 2674 s and the
+planted faults 793 s. Neither aim, 30 minutes and 120 CPU-minutes, was met, nor the
+150 CPU-minutes that the benches of dynamic element matching may bring it to. In units
+of the run's own spread sample the whole CI cost 108 samples, against 94 in the run of
+ccda97c; dem_x_spread's trim rows (the samples at ss and ff, and the five
+temperatures in every sample's run) add about 7.3 samples. dem_step_settle and
+dem_x_spread took 419 s of wall time together, from the first process of
+dem_step_settle to the last of dem_x_spread, against a budget of 180 s. ci_time stays
+in signoff/pending with these figures.
 
 The host's speed moved by more than the changes did. The same work took very different
-CPU times in the fresh-clone runs on the same day: runs 1 to 3 of the changes that cut
+CPU times in the fresh-clone runs on 2026-12-24: runs 1 to 3 of the changes that cut
 what CI simulates, before dynamic element matching, and runs 4 and 5 with it (run 4
-ended SIGNOFF FAIL on the controller's setup slack, see doc/design_notes.rst):
+ended SIGNOFF FAIL on the controller's setup slack, see doc/design_notes.rst). Run 6,
+on 2026-12-25, adds the trim rows under mismatch:
 
 | Run | Commit | Wall time | CPU time | One spread sample |
 |---|---|---|---|---|
@@ -233,6 +240,7 @@ ended SIGNOFF FAIL on the controller's setup slack, see doc/design_notes.rst):
 | 3 | 5e9e3cf | 2372 s | 15,141 s (252 min) | 169 s |
 | 4 | 32403cc | 3398 s | 21,334 s (356 min) | 198 s |
 | 5 | ccda97c | 3230 s | 20,779 s (346 min) | 219 s |
+| 6 | 532375e | 3475 s | 20,766 s (346 min) | 192 s (beside a flow run) |
 
 Spread sample 1 run alone on an idle machine, the same deck with the same 16,417 time
 points and 47,958 Newton iterations both times, took 116 s of CPU at 07:44 and 164 s
