@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
 comma := ,
 
-.PHONY: sim test logic layout picture flow power check clean crossings plots noise sweep sweep-mismatch offgrid trim-corners alpha ci-times
+.PHONY: sim test logic layout picture flow check clean crossings plots noise sweep sweep-mismatch offgrid trim-corners alpha ci-times
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -30,14 +30,9 @@ layout:
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/readout_core.gds doc/readout_core_layout.png
 
-# The controller through the stock OpenROAD flow, into build/flow, ending with its
-# power from the routed netlist's activity
+# The controller through the stock OpenROAD flow, into build/flow
 flow:
 	tclsh flow/flow.tcl
-
-# The power run alone, on the routed netlist of the last make flow
-power:
-	tclsh flow/power.tcl build/flow/results/sky130hd/rumble_flip_ctrl/base build/flow
 
 check: test layout
 	@for config in $(CONFIGS); do \

@@ -29,27 +29,23 @@ Ports
    * - start
      - in
      -
-     - asynchronous; a rising edge starts a conversion when the controller is idle.
-       Hold it high until busy rises (three clocks after the first rising edge that
-       sees it high)
+     - a rising edge starts a conversion when the controller is idle
    * - abort
      - in
      -
-     - asynchronous level; ends a conversion with done and no result. Hold it high
-       until busy falls (up to 50 clocks: its synchroniser samples every 16 clocks)
+     - ends a conversion: EN falls on the next clock edge, done pulses, no result
    * - n_pairs[5:0]
      - in
      - integer
-     - pairs timed of each type, 1 to 63, and 0 reads as 64; sampled at start, so
-       hold it from before start until busy rises
+     - pairs timed of each type, 1 to 63, and 0 reads as 64; sampled at start
    * - trim_a[15:0]
      - in
      - U10.6
-     - A in C, unsigned; sampled at start and held for the conversion
+     - A in C, unsigned; sampled at start
    * - trim_b[15:0]
      - in
      - S9.6
-     - B in C, two's complement; sampled at start and held for the conversion
+     - B in C, two's complement; sampled at start
    * - phase, type_be
      - in
      -
@@ -73,105 +69,81 @@ Ports
    * - error
      - out
      -
-     - the last conversion ended on a timeout, a pair budget, an overflow or the two
-       timers' disagreement; cleared at start
+     - the last conversion ended on a timeout, a pair budget or an overflow; cleared at start
    * - x[15:0]
      - out
      - U5.11
-     - X = 4·N_be/N_ptat; 0000h while valid is low
+     - X = 4·N_be/N_ptat
    * - mu[15:0]
      - out
      - U0.16
-     - mu = alpha/(X + alpha); FFFFh while valid is low
+     - mu = alpha/(X + alpha)
    * - reading[15:0]
      - out
      - S9.6
-     - A·mu + B in C, saturated to the format; 7FFFh (+511.98 C) while valid is low
+     - A·mu + B in C, saturated to the format
 
-Every output is a register, reset by rst_n. x, mu and reading change together: to
-the result on the clock that sets valid, and to the values with no result on the
-clock that takes start. Reset, an abort and an error leave them with no result. The
-values with no result are the hottest of each format (X falls and mu rises with
-temperature), so a thermal monitor that reads the reading without valid acts as if
-the die were hot.
+Every output is a register, reset by rst_n.
 
 Sequence
 --------
 
-start and abort pass two-flop synchronisers. PHASE passes a two-flop synchroniser on
-each edge of the clock, and a rising-edge flop retimes the falling-edge
-synchroniser; the half-period path into that flop, with no logic, is the only one
-shorter than a whole period. Each pair is timed twice, by one timer on each synchronised
-PHASE, and the two timers see the same pair ends half a period apart. The two counts
-of a pair add, so N_be and N_ptat are in half periods of the clock. A 15-bit time
-base counts the clock through the run, and each timer takes it at its pair ends; a
-pair's count is the difference. The steps below hold for each timer.
+PHASE passes a two-flop synchroniser on each edge of the clock. A rising-edge flop
+retimes the falling-edge synchroniser, so every later register runs on the rising
+edge, and the half-period path into that flop is the only one in the design. TYPE is
+synchronised on the rising edges and read by both timers. Each pair is timed twice, by
+one timer on each synchronised PHASE, and the two timers see the same pair ends half a
+period apart. The two counts of a pair add, so N_be and N_ptat are in half periods of
+the clock. The steps below hold for each timer.
 
-1. On start it samples n_pairs and the trims, clears valid and error, sets the
-   outputs to the values with no result, and raises EN. The sensor holds its plates
-   until its ready signal is set, then runs pair 1 (PTAT) from VSS.
-2. For the first 16 clocks of a run the timers take no PHASE edge. Between
-   conversions the core clock stops, and the PHASE synchronisers keep what they held
-   when it stopped: after an abort, PHASE high from the aborted run. A start taken on
-   the clock after the abort would otherwise see that level fall as the end of
-   pair 1 and count the real pair 1 as a PTAT pair (3.8 % low in X at tt, 27 C). The
-   sensor's first PHASE edge comes microseconds after EN.
-3. Pair 1 ends at the first synchronised PHASE falling edge that follows a
-   synchronised rising edge after those 16 clocks, and is discarded. Every later
-   falling edge ends a pair.
-4. A pair's type is TYPE at the synchronised PHASE rising edge inside the pair, read
-   from its pin into the timer's type flop. TYPE has then been stable for a whole U
-   phase, because the sensor changes it only on the falling edge that opens a pair.
-5. Counts add into N_be or N_ptat. A pair of a type that already has n_pairs counts is
+1. On start it samples n_pairs, clears valid and error, and raises EN. The sensor holds
+   its plates until its ready signal is set, then runs pair 1 (PTAT) from VSS.
+2. Pair 1 ends at the first synchronised PHASE falling edge that follows a
+   synchronised rising edge after the start, and is discarded. PHASE can still be
+   high in the synchronisers from an aborted conversion, and its late fall must not
+   end pair 1. Every later falling edge ends a pair, and the clock edges counted since
+   the previous falling edge are that pair's count.
+3. A pair's type is TYPE as synchronised at the PHASE rising edge inside the pair.
+   TYPE has then been stable for a whole U phase, because the sensor changes it only
+   on the falling edge that opens a pair.
+4. Counts add into N_be or N_ptat. A pair of a type that already has n_pairs counts is
    not added. Pair 2 is PTAT, so n_pairs of each type need 2·n_pairs pairs after
    pair 1.
-6. A pair is added on the clock after the timer sees its end, and the sums and counts
+5. A pair is added on the clock after the timer sees its end, and the sums and counts
    are judged on the clock after that. EN falls when both timers have n_pairs of each
    type, three clocks after the later timer sees the last pair end. The later timer
-   is at most one clock behind the first.
-7. The two timers' sums are checked against each other: a pair's two counts differ
-   by one at most, so for each type the difference of the timers' sums lies within
-   n_pairs counts (rounded up to a whole cycle). A PHASE edge that one synchroniser
-   sees and the other misses, or any other cause of the timers taking different
-   pairs, moves it by a whole pair and ends the conversion in error. The sums are
-   then added, the multiplier, divider and product take 142 clocks, then valid (or
-   error) is set and done pulses, 145 clocks after EN falls.
+   is at most one clock behind the first. The two timers' sums are then added in one
+   clock, the division and the product take about 75 clocks, then valid (or error) is
+   set and done pulses.
 
 A conversion ends with error set and EN low when
 
-- no synchronised PHASE edge arrives at either timer for 513 steps of the time
-  base's upper bits, 8193 to 8208 clocks (78 us at 105 MHz; the longest legitimate
-  wait is EN to the end of the first U phase, under 10 us, and the longest phase is
-  a Vbe U phase under 8 us at every corner),
+- no synchronised PHASE edge arrives at either timer for 8192 clocks (78 us at
+  105 MHz; the longest legitimate wait is EN to the end of the first U phase, under
+  10 us, and the longest phase is a Vbe U phase under 8 us at every corner),
 - either timer passes 2·n_pairs + 4 pairs without filling both types (TYPE stuck), or
-- an accumulator of either timer would pass 2^20 - 1 counts, or
-- the two timers' sums of a type differ by more than n_pairs counts.
+- an accumulator of either timer would pass 2^20 - 1 counts.
 
-A start request while busy is ignored. Abort drops EN within 50 clocks and rst_n
-drops it at once. The synchronisers are cleared by rst_n only, and the timers on
-every clock that the controller is idle.
+A start request while busy is ignored. Abort drops EN on the next clock edge and
+rst_n drops it at once. The synchronisers and edge detectors are cleared by rst_n
+only, and the timers are cleared whenever no conversion runs.
 
 Number formats and arithmetic
 -----------------------------
 
-Each timer keeps a sum for each type and chop state, 19 bits with an overflow bit
-above. A sum holds 32 pairs at most (n_pairs 64): at 105 MHz and the longest Vbe pair
-(T_be under 16 us at ss, -40 C) it reaches about 53800 against 2^19, a margin of
-nine. B_s and P_s, the Vbe and PTAT sums of chop state s, add the two timers' sums
-and are in half periods of the clock, 20 bits each. The mean of 1/X over the two chop
-states cancels the op-amp's offset (the controller's header comment, "CHOP STATES"):
+Each timer has two 20-bit accumulators. At 105 MHz, 64 pairs and the longest Vbe
+pair (T_be under 16 us at ss, -40 C) one reaches 107500, so the format has a margin of
+nine. N_be and N_ptat are the sums of the two timers' accumulators, 21 bits each.
 
-- X = round(2^11·8·B0·B1 / S) with S = P0·B1 + P1·B0, saturated at 2^16 - 1 (X < 32).
-- mu = round(2^16·ALPHA·S / (2048·B0·B1 + ALPHA·S)), with ALPHA = 256·alpha as a
-  synthesis parameter (mu < 1).
+- X = round(4·2^11·N_be / N_ptat), saturated at 2^16 - 1 (X < 32).
+- mu = round(ALPHA·N_ptat·2^16 / (1024·N_be + ALPHA·N_ptat)), with ALPHA = 256·alpha
+  as a synthesis parameter (mu < 1).
 - reading = sat(round(trim_a·mu / 2^16) + trim_b).
 
-One shift-and-add multiplier forms S (20 steps, P0 and P1 stepped together), B0·B1
-(20 steps), ALPHA_ODD·S (41 steps, ALPHA_ODD = ALPHA/2^7 = 23 for ALPHA = 2944) and
-trim_a·mu (16 steps). One non-restoring divider, one bit per clock, forms mu and X
-with the quotient bits of restoring division, and one more quotient bit rounds. For
-ALPHA = 2944 the divisor has 47 bits; the factors of two that ALPHA shares with 2048
-cancel, against 54 bits without.
+Both quotients come from one non-restoring divider, one bit per clock, which gives the
+quotient bits of restoring division. Rounding adds half of the divisor to the shifted
+dividend. The product is a shift-and-add over the 16 bits of mu. For ALPHA = 2944 the
+divisor has 27 bits.
 
 Quantisation of the arithmetic, as temperature: X's LSB is 0.004 % of X at X = 13
 (0.01 C), mu's LSB times A (about 600 C) is 0.009 C and the reading's LSB is
@@ -199,72 +171,6 @@ at every temperature.
   about 40 ns per C, so at 100 MHz a coherent point lies every 0.25 C.
 - n_pairs = 16 by default. A conversion then lasts about 161 us at 25 C and tt (start
   to done, 95 MHz), and the macro draws 24.8 uA, so about 7.2 nJ from VDDA.
-
-Clocks and power
-----------------
-
-Only the pair timers need the 100 MHz clock: a timing error of 1 ns in every PTAT
-pair (2.21 us at tt, 27 C) moves X by 0.045 %, about 0.07 C. Everything else runs on
-gated clocks from the kit's latch-based gate sky130_fd_sc_hd__dlclkp_1, instantiated
-in the RTL:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Clock
-     - Runs
-     - Registers
-   * - clk
-     - always
-     - start synchroniser, the core clock's gate
-   * - core_clk
-     - from start to done
-     - PHASE synchronisers on both edges, the retiming flop, the time base's four
-       low bits
-   * - tb_clk (under core_clk)
-     - every 16th clock, and idle
-     - the time base's upper bits, the abort synchroniser, the arming and the timeout
-   * - pair_clk (under core_clk)
-     - on a synchronised PHASE edge and the clock after a pair ends
-     - the two timers: pair ends, types, the selected sum
-   * - sum_clk (under core_clk)
-     - on the clock after a pair ends
-     - the sums of each type and chop state, counts, pair budget
-   * - ctrl_clk (under core_clk)
-     - outside the timing, and on the events that end it
-     - the sequence, the multiplier
-   * - word_clk, div_clk, hold_clk (under ctrl_clk)
-     - on the states that write them
-     - operand words, divider, outputs and held inputs
-
-tb_clk, pair_clk and sum_clk also run on the clock that takes start, when the
-controller is still idle, which clears the time base, the timers and the sums; between
-conversions the core clock is stopped. A timer does not need every clock: it takes the
-time base at its two pair ends and subtracts, so the 15-bit time base is the only
-counter on the fast clock, and of it only the four low bits see every edge.
-
-Measured by the flow's power run (flow/power.tcl: the routed netlist simulated in
-Icarus around the sensor's model at tt, 27 C, 100 MHz and n_pairs 16, its activity read
-by OpenSTA with the routed parasitics at the tt Liberty, 1.80 V, 25 C), in the flow
-run before the commit: 183.1 uW over the 161.9 us from the clock before start to the clock
-after done, so 29.65 nJ a conversion; 10.96 uW idle with the clock running; 36.8 nW of
-leakage with it stopped. The clock's share idle is the start synchroniser's two flops
-and the core clock's gate. In a conversion the nine registers on the core clock, its
-gate and the gates under it take most of it, and the routed wires about a quarter
-(131.7 uW read without the parasitics). Before the gates the synthesis netlist drew
-3.16 mW in a conversion. tests/power.test shows, on a flop behind a gate held off,
-that the measurement reads no clock power there, and that a dump which leaves pins
-without activity stops the run instead of giving them OpenSTA's default.
-
-The arithmetic is serial already: one shift-and-add multiplier and one non-restoring
-divider for the whole conversion. The area is held by the registers, about 770
-flip-flops (about 19,300 um2 of cell area; the whole controller is 75,445 um2 after the
-flow, most of the rest the kept prefix adders and the clock gates' trees): the sums of each type,
-chop state and timer (160 bits), the timers' pair ends and selected sums (100 bits),
-the operand and product words (144 bits) and the divider (113 bits). A narrower
-sum loses the margin against 64 pairs, and the product's and divider's widths are set
-by B0·B1 and ALPHA_ODD·S. Below 15,000 um2 the flip-flops alone would not fit, so the
-aim is not reached.
 
 Model
 -----

@@ -2,11 +2,9 @@ rumble-flip datasheet
 =====================
 
 rumble-flip is a die-temperature sensor for power-management chips on SKY130. It runs
-from 1.62 to 1.98 V over -40 to 125 C and is woken for one conversion at a time.
-Between conversions the analog macro draws under 10 nA (7.7 nA at ff, 1.98 V, 125 C),
-and the controller 10.96 uW with its 100 MHz clock running or 36.8 nW of leakage with
-it stopped (tt, 1.80 V, 25 C; the flow's power run). A relaxation oscillator ramps one
-split MIM capacitor with one PTAT current, through Vbe and through 4·dVbe in alternate pairs of
+from 1.62 to 1.98 V over -40 to 125 C, is woken for one conversion at a time and
+draws under 10 nA between conversions. A relaxation oscillator ramps one split MIM
+capacitor with one PTAT current, through Vbe and through 4·dVbe in alternate pairs of
 phases, and flips the capacitor about a common-mode level after every phase, so the
 comparator's offset cancels over each pair and no reset is needed. The pair times
 give X = 4·T_be/T_ptat = Vbe/dVbe, which is free of R, C and the current. A
@@ -112,9 +110,7 @@ Pins
    * - start, abort
      - in
      -
-     - asynchronous to clk. start: a rising edge starts a conversion; hold it high
-       until busy rises (three clocks). abort: a level that ends a conversion with
-       done and no result; hold it high until busy falls (up to 50 clocks)
+     - start a conversion on a rising edge; abort drops EN on the next clock
    * - n_pairs[5:0]
      - in
      - integer
@@ -123,8 +119,7 @@ Pins
    * - trim_a[15:0], trim_b[15:0]
      - in
      - U10.6, S9.6
-     - A and B in C, sampled when busy rises and held for the conversion; with
-       n_pairs, keep them steady from before start until busy rises
+     - A and B in C, held from the start request
    * - phase, type_be
      - in
      -
@@ -136,15 +131,12 @@ Pins
    * - busy, done, valid, error
      - out
      -
-     - conversion running; one-clock end pulse; result valid; timeout, pair budget,
-       overflow or the two timers' disagreement
+     - conversion running; one-clock end pulse; result valid; timeout, pair budget or
+       overflow
    * - x[15:0], mu[15:0], reading[15:0]
      - out
      - U5.11, U0.16, S9.6
-     - X, mu and A·mu + B in C, changing together with valid. While valid is low
-       (after reset, start, an abort or an error) they hold 0000h, FFFFh and 7FFFh
-       (+511.98 C), the hottest value of each format, so a thermal monitor that
-       reads the reading alone acts as for a hot die
+     - X, mu and A·mu + B in C
 
 doc/conversion.rst gives the controller's sequence, error rules and arithmetic.
 
@@ -171,7 +163,7 @@ Conversion
 A start request raises EN. The macro holds its plates until VCM is above E by two
 dVbe, then runs pair 1 (PTAT) from VSS, pair 2 (PTAT) and then Vbe and PTAT pairs in
 turn. The controller discards pair 1, times n_pairs pairs of each type on both clock
-edges, drops EN and computes X, mu and the reading in 145 clocks. done then pulses
+edges, drops EN and computes X, mu and the reading in 144 clocks. done then pulses
 with valid set.
 
 Dynamic element matching. Inside the macro a state of 16 steps once per couple, at
@@ -215,17 +207,13 @@ tests/cases/model_tt.txt). Rounded n_pairs of 32, 48 and 64 take about 423, 632 
 840 us at tt, -40 C and 223, 331 and 439 us at 125 C (estimated from the model's pair
 times, not run).
 
-A conversion lasts t_r + T_1 + n_pairs·(T_be + T_ptat) plus about 150 clocks (start's
-synchroniser, the last pair's add and 145 clocks from EN falling to done), where
+A conversion lasts t_r + T_1 + n_pairs·(T_be + T_ptat) plus about 147 clocks, where
 t_r is the ready time after EN (0.84 us at tt, 27 C, and 1.23 us at ss) and pair 1
 lasts a little longer than a PTAT pair. At tt,
 1.80 V and 25 C the macro draws 24.8 uA for 161 us, so 7.2 nJ from VDDA. The
-controller takes 29.65 nJ for the same conversion (183.1 uW over 161.9 us from its
-routed netlist's own activity, tt, 1.80 V, 25 C, 100 MHz), so 36.9 nJ in all, over the
-20 nJ that its row allows the controller (signoff/pending). With the resolution's
-.noise estimate of 0.12 C rms (section "Resolution", an estimate, not a transient
-figure), the resolution figure of merit E·(0.12 K)^2 is 0.53 nJ·K^2 for the whole IP
-and 0.10 nJ·K^2 for the macro alone.
+controller's flow report gives 6.8 mW at the slow corner with its default switching
+activity, which would make the controller, not the macro, the larger share of a
+conversion's energy. That figure was not taken with a conversion's own activity.
 
 Trim procedure
 --------------
@@ -719,7 +707,7 @@ Limitations
   nominal point.
 - The count quantisation with a clock coherent with the oscillator is the largest
   share of the error after trim and has no cut.
-- The controller's energy per conversion, 29.65 nJ, is over its 20 nJ row and four
-  times the macro's; its clock-gated registers and their wires hold most of it.
+- The controller's power was not characterised; the energy above is the analog
+  macro's alone.
 - Every block other than the readout core is simulated from its schematic.
 - The resolution is an estimate from .noise.

@@ -1530,109 +1530,3 @@ Inaccuracy under mismatch and the one-point trim
   coherent with the oscillator at the converted temperature (datasheet, "Error after
   trim at the nominal point"). Its cut, a finer time base or a dither of the edges,
   is a new block and is not built.
-
-Controller power and clock gating
----------------------------------
-
-- The ungated clock. All of the controller's flip-flops ran on the free 100 MHz clock,
-  in IDLE too. The synthesis netlist of da9221a, simulated in Icarus around the
-  sensor's model and read by OpenSTA at the tt Liberty without a clock tree, drew
-  3.16 mW in a conversion (512 nJ) and 3.11 mW idle, against the macro's 7.2 nJ. Only
-  the start synchroniser and the core clock's gate now see clk between conversions,
-  and the kit's latch-based gates run the rest when it has work (doc/conversion.rst,
-  "Clocks and power").
-- A restart after an abort took a stale PHASE level. With the core clock stopped
-  between conversions, the PHASE synchronisers keep what they held when it stopped;
-  a start taken on the clock after an abort saw PHASE high from the aborted run fall
-  as the end of pair 1. The timers now take no edge in the first 16 clocks of a run,
-  and the two timers' sums are checked against each other before the arithmetic
-  (design review, P1; tests/faults/restart_stale_phase.patch brings the fault back).
-- The timeout first counted 512 ticks of 16 clocks. The bench's overflow case runs
-  phases of 8192 clocks, the longest that the sums are sized for, and that timeout
-  ended it as a timeout on its first phase. It is 513 ticks, 8193 to 8208 clocks
-  after the last edge.
-- Gates under gates and the clock tree's balancing. The first layout had the timers'
-  sums and the operand words on gates under the pair and control gates. The clock
-  tree's latency balancing then put 13 delay buffers, about 4 ns at the slow corner,
-  ahead of the registers on the core clock, which form the gates' enables, and the
-  gating check on the pair clock's gate missed by 2.79 ns (after the clock tree,
-  slow corner). With ``-no_insertion_delay`` on the same RTL no delay buffers were
-  put in, but the sums' clock, two gates deep, then came about half a nanosecond
-  after the operand words' and a path from the sums to the operand words missed by
-  1.81 ns (after the clock tree, not routed). ``-delay_buffer_derate 0`` put in 52
-  delay buffers and was not taken further.
-  Every gate then went on the core clock, one level down.
-- The timeout's subtract on the gates' enables. With one level of gates, the path
-  from the time base through the timeout's 11-bit subtract and compare into the
-  control gate's enable missed by 2.97 ns after the clock tree. The timeout is now
-  registered on the tick that reaches 513 ticks, from the count before it, which
-  gives the same clock as the combinational flag.
-- The cross-check on the sums' adders. Forming the timers' difference on the adders
-  that merge their sums put the state's decode and an operand inversion ahead of
-  every adder bit, and that path missed by 1.67 ns after the clock tree. The
-  differences have four subtractors of their own.
-- The falling-edge synchroniser read straight into the timers. The balancing put the
-  registers on every clock edge 1.1 ns behind the timers' clock, and the half-period
-  path from the falling-edge synchroniser through the timers' edge logic ended the
-  routed flow at -0.392 ns at the slow corner. A rising-edge flop retimes it again,
-  as before the gating, so the later timer sees an edge up to one clock after the
-  first.
-- The clock tree's own power. The routed layout with every gate on the core clock
-  (setup slack -0.674 ns at the slow corner, on the pair add) gave ctrl_energy_nj
-  158.6 and ctrl_idle_uw 453.3 in the flow's power run. Per instance, 25 delay
-  buffers of the latency balancing (clkbuf_16, on clk ahead of the start synchroniser
-  and on the core clock ahead of its registers) took 534 uW of the conversion's
-  980 uW, and the clkbuf_16 trees 312 uW. The same RTL to the clock tree, with
-  netlists written from each clock-tree database and read without wire parasitics in
-  a scratch copy of flow/power.tcl (not committed), gave 46.8 nJ and 71.5 uW with
-  ``-no_insertion_delay``, 37.2 nJ and 46.4 uW with clkbuf_2 to clkbuf_8 only, and
-  22.2 nJ and 10.8 uW with trees built only under the gates and no dummy loads. The
-  last is flow/config.mk's setting. The gates that run only inside another's work
-  then went back under it, so that their clock pins do not toggle on every core
-  clock (the sums' gate later returned to the core clock, below).
-- The core clock's gate unbuffered. With trees only under the gates,
-  sky130_fd_sc_hd__dlclkp_1 drove the core clock's twelve sinks with a 2.33 ns edge
-  and 1.9 ns of delay at the slow corner, which spread the gated clocks and put a
-  path from the sums to the operand words at -0.86 ns after the clock tree. The core
-  clock's gate is now sky130_fd_sc_hd__dlclkp_4.
-- The sums under the pair clock's gate. The layout with the core clock's gate of size
-  4 ended global routing at -1.066 ns at the slow corner on the path that merges the
-  sums into the operand words: under the pair clock's gate and its 16-buffer tree, the
-  sums' clock came 0.65 ns after the operand words'. The sums' gate is back on the
-  core clock. The path into the sums, which that move shortens by the same amount, now
-  forms the pair's count and the new sum in one carry-propagate add from four words
-  (two rows of carry-save adders ahead of the prefix adder) instead of two adds in a
-  row, one of which ended the routed flow at -0.674 ns before.
-- The arithmetic's adders as carry chains. With the sums' gate back on the core
-  clock, the routed flow ended at -1.150 ns at the slow corner, and the failing
-  endpoints were all arithmetic: the divisor (-1.15 ns), mu's register (-0.77 ns on
-  B0 + B1, inside one gated clock), the remainder, the product and the quotient. The
-  20-bit B0 + B1 took 8.8 ns in about 20 cells, one a bit: the prefix adder was a
-  function, and ABC rebuilt its logic into carry chains. ABC_CLOCK_PERIOD_IN_PS set
-  to 4300 and then 3500 gave the same netlist (the flow's ABC script takes no delay
-  target) and was taken out. The adder is now a module whose generate and propagate
-  levels are kept, so that each level is mapped on its own; the worst slack of the
-  synthesis netlist at the slow corner, with ideal clocks and no wires, rose from
-  +0.19 to +2.67 ns, for 31,000 um2 more cell area (84,150 against 53,020 um2). mu's
-  divisor is also added in two halves on two clocks (state LOW_SUM), one clock more
-  for the arithmetic.
-- The routed flow of that RTL ended at -0.914 ns, on the two timers' check: the
-  differences' verdict reached the sequence's registers through the check's compare
-  and the state logic, from the operand words' clock to the control clock, 1.7 ns
-  earlier. The verdict is now registered in MERGE on the operand words' clock and
-  acted on in PAIR_SUM.
-- Energy against the row. The same run gave ctrl_energy_nj 28.47, ctrl_idle_uw 10.96
-  and ctrl_leakage_nw 37.7, against 22.72, 10.95 and 28.9 before the kept adders (run
-  at -1.150 ns). Read without the routed parasitics, the conversion's power is
-  131.7 uW against 175.8 uW with them, so the routed wires' switching is a quarter
-  of it; which nets carry most of it was not measured (the core clock, unbuffered
-  across a larger layout, and the time base's low bits are the candidates).
-  controller_energy is not met in these three recorded
-  attempts (158.6, 22.72 and 28.47 nJ).
-- With the verdict registered, the routed flow (before the commit, 1436 s on
-  two threads beside a CI run) met timing: setup +0.439 ns at the slow corner and
-  +1.605 ns at the fast one, hold +0.159 and +0.069 ns, no route violation, cell area
-  75,445 um2. Its power run gave ctrl_energy_nj 29.65, ctrl_idle_uw 10.96 and
-  ctrl_leakage_nw 36.8: controller_idle_power is met, and controller_energy is not,
-  after four recorded attempts (158.6, 22.72, 28.47 and 29.65 nJ); it is pending with
-  those figures.

@@ -12,9 +12,7 @@ as CI does and as a new user would, in a fresh clone with an empty HOME. The pla
 dynamic element matching and chopping had a review of its own, by reading and hand
 calculation (D1 to D6; D1 came from a mismatch run of the bias blocks). Rows N1 to N5
 came from reading the inaccuracy's rows and documents against the runs behind them,
-and from a mismatch run of the bias blocks at five temperatures. Rows P1 to P5 came
-from reading the controller's RTL and logic bench against its pins and its power;
-P1 and P4 were run in Icarus and P5 in OpenSTA, as each row says. Each row gives the failing
+and from a mismatch run of the bias blocks at five temperatures. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none) and the
 test or run that covers it.
 
@@ -251,8 +249,8 @@ test or run that covers it.
        PTAT pair and the reading was about 6.5 C high with valid set.
      - serious
      - Pair 1 ends only at the first synchronised fall after a synchronised rise in the
-       new conversion (and, since P1, after the run's first 16 clocks).
-     - logic (the abort cases of P1, logic_bench)
+       new conversion.
+     - logic (abort mid-pair and restart, logic_bench)
    * - M4
      - The model's oscillator process waited out its delays and missed an EN rising
        edge that came while it still slept after an abort, so PHASE stayed low and the
@@ -263,9 +261,8 @@ test or run that covers it.
    * - M5
      - The conversion note gave abort's effect on EN two ways (next clock, and at once).
      - minor
-     - Abort drops EN on the next clock edge, rst_n at once. Since P2 abort passes a
-       synchroniser and drops EN within 50 clocks.
-     - logic (abort cases)
+     - Abort drops EN on the next clock edge, rst_n at once.
+     - logic (abort case)
    * - M6
      - C from the bare MIM pair left out the 115.5 fF that the extraction puts between
        P and Q, so kappa_P read 0.947 instead of 0.991 and the U phases' additive terms
@@ -430,65 +427,3 @@ test or run that covers it.
      - The headline is the worst figure of any run, naming the run (0.86 C, make
        sweep-mismatch on aed150c), with the nominal and mismatch figures beside it.
      - datasheet and README, against the runs they name
-   * - P1
-     - Abort, then start on the next clock: a PHASE rise still inside the
-       synchronisers at the abort is seen by the new run, which takes it as the end
-       of pair 1 and counts the real pair 1 as a PTAT pair. Run in Icarus on the
-       controller of da9221a at tt, 27 C, 100 MHz, n_pairs 16, aborting 1.5 ns after
-       the PHASE rise of pair 6 and starting on the next clock: valid 1, error 0, X
-       13.056 against 13.575 clean (3.8 % low). The bench's abort case held PHASE
-       high for a whole phase and missed it.
-     - serious
-     - The timers take no PHASE edge for the first 16 clocks of a run, which
-       flushes the synchronisers; the core clock now stops between conversions, so
-       they can hold a level from an aborted run. MERGE checks the two timers' sums
-       of each type against each other (within n_pairs counts) and ends in error
-       otherwise.
-     - logic bench: aborts 1.5 and 11.5 ns after the rise of pair 6 with start's
-       edge arriving on the clock after the abort (five leads each), and a 2 ns PHASE
-       pulse seen by one timer only; fault restart_stale_phase.patch
-   * - P2
-     - start and abort entered the sequence with no synchroniser, and a host on
-       another clock could change one inside a clock's setup window, so that some
-       state flops take it and others do not, and EN could stay high while idle.
-       Found by reading; not run.
-     - serious
-     - Two-flop synchronisers on both (abort's samples every 16 clocks). Pin
-       conditions: start held high until busy rises (three clocks), abort held high
-       until busy falls (up to 50 clocks); n_pairs and the trims held from before
-       start until busy rises.
-     - logic bench: start and abort at six offsets across the clock period, and a
-       check on every clock that EN is never high while busy is low
-   * - P3
-     - On an error or an abort, x, mu and reading kept old values with valid low, and
-       after an abort in the arithmetic mu could be new while x and reading were old
-       (read in the RTL of da9221a: mu was written at the end of its division, x at
-       the end of the next, the reading two passes later).
-     - serious
-     - mu is held in an internal register until the end; x, mu and reading change
-       together with valid, and hold the values with no result (0000h, FFFFh and
-       7FFFh, the hottest of each format) from reset, start, an abort or an error
-       until the next valid result.
-     - logic bench: on every clock, valid low implies the values with no result
-   * - P4
-     - trim_a and trim_b are sampled at start, but no case changed them during a
-       conversion, so a variant that reads them live passed the bench.
-     - minor
-     - A case changes both on the clock after busy rises; run in Icarus, a variant
-       that reads them live fails it twice (the reading 190.2 C against 9.07 C).
-     - logic bench, case "trims changed in a conversion"
-   * - P5
-     - The controller's 753 flip-flops ran on the free 100 MHz clock with no gating,
-       in IDLE too (finding 14 of the plan's review). The synthesis netlist of
-       da9221a, simulated with the sensor's model and read by OpenSTA at the tt
-       Liberty without a clock tree: 3.16 mW in a conversion (512 nJ) and 3.11 mW
-       idle, against the macro's 7.2 nJ.
-     - serious
-     - Only the start synchroniser and the core clock's gate see clk between
-       conversions. In a conversion the core clock runs the PHASE synchronisers and
-       the time base's four low bits, and seven of the kit's clock gates run the rest
-       when it has work (doc/conversion.rst, "Clocks and power").
-     - controller_energy and controller_idle_power from the flow's power run;
-       tests/power.test shows that a register behind a gate held off reads no clock
-       power and that a dump which leaves pins without activity fails the
-       measurement

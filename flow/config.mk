@@ -33,17 +33,6 @@ export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.05
 
-# CLOCK TREE
-# Trees are built only under the clock gates. clk drives the core clock's gate and
-# the start synchroniser, and the core clock nine registers and four gates, all
-# unbuffered. The stock settings balanced every register against the deepest gated
-# tree, which put about 25 delay buffers on clk and the core clock, and with the tree
-# and its dummy loads the controller drew 453 uW idle and 159 nJ a conversion (routed,
-# RTL before the gates under gates; doc/design_notes.rst, "Controller power and
-# clock gating").
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
-  -dont_use_dummy_load -clk_nets {tb_clk pair_clk sum_clk ctrl_clk word_clk div_clk hold_clk}
-
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60

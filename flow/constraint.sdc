@@ -17,20 +17,18 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_load 0.01 [all_outputs]
 
 # HOST INPUTS
-# n_pairs and the trim words come from host registers and hold from before start
-# until busy rises, so they are quiet when the clock that takes start samples them.
-# They are still timed as single-cycle inputs, which is stricter than they need and
-# leaves no exception to prove.
-set host_inputs [get_ports {n_pairs[*] trim_a[*] trim_b[*]}]
+# start, abort, n_pairs and the trim words come from host registers on clk and
+# change only between conversions. They are still timed as single-cycle inputs,
+# which is stricter than they need and leaves no exception to prove.
+set host_inputs [get_ports {start abort n_pairs[*] trim_a[*] trim_b[*]}]
 set_input_delay -max [expr {0.25 * $period}] -clock clk $host_inputs
 set_input_delay -min 0.2 -clock clk $host_inputs
 
-# ASYNCHRONOUS INPUTS
-# start, abort and phase are asynchronous to clk and end on the first stage of
-# their synchronisers. type_be ends on the timers' type flops, which sample it at a
-# synchronised PHASE rise, a U phase after it last changed. They keep a short setup
-# bound so that the first stage is placed near its pin, and have no hold check.
-set sensor_inputs [get_ports {start abort phase type_be}]
+# SENSOR INPUTS
+# phase and type_be are asynchronous to clk and end on the first stage of their
+# synchronisers. They keep a short setup bound so that the first stage is placed
+# near its pin, and have no hold check.
+set sensor_inputs [get_ports {phase type_be}]
 set_input_delay 0 -clock clk $sensor_inputs
 set_max_delay 2.0 -ignore_clock_latency -from $sensor_inputs
 set_false_path -hold -from $sensor_inputs

@@ -39,16 +39,3 @@ report_checks -path_delay min -fields {slew cap input_pins} -digits 3
 puts "figure setup [sta::time_sta_ui [sta::worst_slack_cmd max]]"
 puts "figure hold [sta::time_sta_ui [sta::worst_slack_cmd min]]"
 puts "figure antenna [check_antennas]"
-
-# CELL AREA
-# Every instance but the fill, tap and decoupling cells, which hold no logic.
-set block [ord::get_db_block]
-set dbu [$block getDbUnitsPerMicron]
-set area 0.0
-foreach inst [$block getInsts] {
-  set master [$inst getMaster]
-  if {[regexp {__(fill|tapvpwrvgnd|decap)_} [$master getName]]} continue
-  set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
-}
-report_design_area
-puts "figure area [format %.0f $area]"

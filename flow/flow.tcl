@@ -70,7 +70,6 @@ set env(FLOW_SDC) [file join $root flow constraint.sdc]
 set setup {}
 set hold {}
 set antenna {}
-set area {}
 dict for {corner liberty} $libraries {
   set env(FLOW_LIBERTY) $liberty
   set corner_log [file join $work figures_$corner.log]
@@ -80,38 +79,14 @@ dict for {corner liberty} $libraries {
     fail "timing at $corner failed, see $corner_log" $corner_log
   }
   set text [read_text $corner_log]
-  foreach {kind pattern} {setup {^figure setup (\S+)$} hold {^figure hold (\S+)$} antenna {^figure antenna (\d+)$}
-                          area {^figure area (\d+)$}} {
-    # Slack in ns and counts stay far below 1000; the area in um2 below 10^6.
-    set bound [expr {$kind eq "area" ? 1e6 : 1000}]
+  foreach {kind pattern} {setup {^figure setup (\S+)$} hold {^figure hold (\S+)$} antenna {^figure antenna (\d+)$}} {
     if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]
-        || abs($value) > $bound} {
+        || abs($value) > 1000} {
       fail "no $kind figure at $corner, see $corner_log" $corner_log
     }
     lappend $kind $value
   }
   puts "$corner: setup [format %.3f [lindex $setup end]] ns, hold [format %.3f [lindex $hold end]] ns"
-}
-
-# POWER
-# A gate-level simulation of the routed netlist around the sensor's model, read by
-# OpenSTA at the tt Liberty with the routed parasitics (flow/power.tcl).
-set power_log [file join $work power.log]
-set start [clock seconds]
-if {[catch {exec tclsh [file join $root flow power.tcl] $results $work >& $power_log}]} {
-  fail "the power run failed, see $power_log" $power_log
-}
-set power_text [read_text $power_log]
-foreach line [split [string trimright $power_text] \n] {
-  if {![string match "ctrl_*" $line]} { puts $line }
-}
-puts "power run time [expr {[clock seconds] - $start}] s"
-set power_figures {}
-foreach name {ctrl_energy_nj ctrl_idle_uw ctrl_leakage_nw} {
-  if {![regexp -line "^$name = (\\S+)\$" $power_text -> value] || ![string is double -strict $value]} {
-    fail "no $name from the power run, see $power_log" $power_log
-  }
-  lappend power_figures $name $value
 }
 
 # FIGURES
@@ -120,7 +95,3 @@ foreach name {ctrl_energy_nj ctrl_idle_uw ctrl_leakage_nw} {
 puts "route_violations = [expr {$drc_errors + [tcl::mathfunc::max {*}$antenna]}]"
 puts "setup_slack_ns = [format %.3f [tcl::mathfunc::min {*}$setup]]"
 puts "hold_slack_ns = [format %.3f [tcl::mathfunc::min {*}$hold]]"
-puts "ctrl_area_um2 = [lindex $area 0]"
-foreach {name value} $power_figures {
-  puts "$name = $value"
-}

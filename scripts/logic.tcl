@@ -49,27 +49,18 @@ proc figure {log name} {
 }
 
 # BENCHES
-# The controller instantiates the kit's clock-gating cell, so the kit's functional
-# cell models are compiled with it.
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set kit [list [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v]]
-foreach file $kit {
-    if {![file exists $file]} { give_up "missing the kit's cell model $file" }
-}
 set rtl [file join $root rtl rumble_flip_ctrl.sv]
 set model [file join $root model rumble_flip_model.sv]
 set benches [list \
-    ctrl_bench failures [list [file join $root tests logic ctrl_bench.sv] $rtl $model {*}$kit] \
-    reset_test unknown_outputs [list [file join $root tests logic reset_test.sv] $rtl {*}$kit]]
+    ctrl_bench failures [list [file join $root tests logic ctrl_bench.sv] $rtl $model] \
+    reset_test unknown_outputs [list [file join $root tests logic reset_test.sv] $rtl]]
 
 set figures {}
 foreach {bench name sources} $benches {
     set image [file join $directory $bench.vvp]
     set log [file join $directory $bench.log]
     file delete $image $log
-    if {[run [file join $directory $bench.compile.log] iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
-             -s $bench -o $image {*}$sources] != 0} {
+    if {[run [file join $directory $bench.compile.log] iverilog -g2012 -o $image {*}$sources] != 0} {
         give_up "$bench does not compile, see [file join $directory $bench.compile.log]"
     }
     set status [run $log vvp -n $image]

@@ -85,23 +85,14 @@ proc model::worst_error {output} {
 # gave the same lines for the same table. A build or run that fails raises an error.
 proc model::error_bench {folder table arguments} {
     variable root
-    global env
     file delete -force $folder
     file mkdir $folder
-    # The controller instantiates the kit's clock-gating cell, whose functional model
-    # comes from the kit's cell library.
-    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-    set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-    set kit [list [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v]]
-    foreach file $kit {
-        if {![file exists $file]} { error "model: missing the kit's cell model $file" }
-    }
     # ZERODLY: the bench's clock and the model's phases wait for delays set at run time.
     if {[catch {
         exec verilator --binary --timing -j 1 -Wno-ZERODLY --top-module error_bench \
-            -Mdir $folder -GPARAMETERS=\"$table\" -DFUNCTIONAL -DUNIT_DELAY=#1 \
+            -Mdir $folder -GPARAMETERS=\"$table\" \
             [file join $root model error_bench.sv] [file join $root model rumble_flip_model.sv] \
-            [file join $root rtl rumble_flip_ctrl.sv] {*}$kit >& [file join $folder build.log]
+            [file join $root rtl rumble_flip_ctrl.sv] >& [file join $folder build.log]
     } message]} {
         error "model: the error bench did not build, see [file join $folder build.log]"
     }

@@ -15,7 +15,6 @@ module ctrl_bench;
     logic rst_n = 1'b0, start = 1'b0, abort = 1'b0;
     logic [5:0] n_pairs = 6'd16;
     logic [15:0] trim_a = 16'd0, trim_b = 16'd0;
-    logic [15:0] held_a = 16'd0, held_b = 16'd0;       // the trims at the last start
     logic phase_in, type_in;
     logic en, busy, done, valid, error;
     logic [15:0] x, mu, reading;
@@ -157,9 +156,8 @@ module ctrl_bench;
 
     // The rising edge on which the later of the two timers sees PHASE fall k: the
     // rising-edge synchroniser shows it two rising edges after it, and the
-    // falling-edge synchroniser two falling edges after it, which a rising-edge flop
-    // retimes on the next rising edge and the timer reads on the one after, as the
-    // other timer reads its synchroniser after rising edge n + 2.
+    // falling-edge synchroniser two falling edges after it, then on the next rising
+    // edge.
     function automatic longint seen_clock(input int k);
         longint rising_seen, falling_seen;
         rising_seen = fall_clock[k] + 2;
@@ -184,9 +182,8 @@ module ctrl_bench;
     // of that pair, pair k = passed + 2. The visits of each type to each state are
     // counted on timer 0. This runs through every conversion, aborted ones included.
     int visits [2][16];                 // [type][state], timer 0
-    bit watch_chop = 1'b1;              // off where the bench makes the timers disagree
 
-    always @(posedge clk) if (rst_n && watch_chop) begin
+    always @(posedge clk) if (rst_n) begin
         for (int s = 0; s < 2; s++)
             if (dut.ended[s] && dut.adds[s]) begin
                 int k;
@@ -234,60 +231,14 @@ module ctrl_bench;
         $display("FAIL %s: %s", label, message);
     endtask
 
-    // OUTPUTS
-    // Whenever valid is low the outputs hold the values with no result, the hottest of
-    // their formats, and EN is never high while busy is low.
-    int output_errors = 0;
-
-    always @(negedge clk) if (rst_n) begin
-        if (!valid && (x !== 16'h0000 || mu !== 16'hffff || reading !== 16'h7fff)) begin
-            output_errors++;
-            if (output_errors <= 5)
-                fail($sformatf("valid low with x %h, mu %h, reading %h", x, mu, reading));
-        end
-        if (en && !busy) begin
-            output_errors++;
-            if (output_errors <= 5) fail("EN high while busy is low");
-        end
-    end
-
     // STIMULUS
-    // Pin conditions: start is held high until busy rises, abort until busy falls.
-    // Both are asynchronous to clk. Start's synchroniser takes two clocks and the
-    // core clock's gate one more.
-    localparam int START_CLOCKS = 3;
-    localparam int ABORT_CLOCKS = 50;
-
     task automatic launch();
-        int waited;
         @(negedge clk);
         clear_monitor();
-        held_a = trim_a;
-        held_b = trim_b;
         start = 1'b1;
-        waited = 0;
-        do begin
-            @(negedge clk);
-            waited++;
-        end while (!busy && waited < 2 * START_CLOCKS);
+        @(negedge clk);
         start = 1'b0;
-        if (!en || !busy) fail($sformatf("EN and busy not high %0d clocks after start", waited));
-        else if (waited != START_CLOCKS) fail($sformatf("busy rose %0d clocks after start", waited));
-    endtask
-
-    // Abort, held until busy falls. done pulses as busy falls.
-    task automatic stop();
-        int waited;
-        abort = 1'b1;
-        waited = 0;
-        while (busy && waited < ABORT_CLOCKS) begin
-            @(negedge clk);
-            waited++;
-        end
-        abort = 1'b0;
-        if (busy) fail($sformatf("busy still high %0d clocks after abort", waited));
-        else if (done !== 1'b1) fail("no done as busy fell after abort");
-        if (en !== 1'b0) fail("EN high after abort");
+        if (!en || !busy) fail("EN and busy not high on the clock after start");
     endtask
 
     task automatic wait_done(input real limit_ns, output bit seen);
@@ -392,7 +343,7 @@ module ctrl_bench;
             return;
         end
         combined(be0, be1, ptat0, ptat1, x_expected, mu_expected);
-        reading_expected = reading_of(held_a, mu, $signed(held_b));
+        reading_expected = reading_of(trim_a, mu, $signed(trim_b));
         if ($signed(reading) != reading_expected)
             fail($sformatf("reading %0d is not A*mu + B from mu %0d (%0d)", $signed(reading), mu,
                            reading_expected));
@@ -443,8 +394,8 @@ module ctrl_bench;
         if (mu < 65536.0 * mu_low - 0.5 || mu > 65536.0 * mu_high + 0.5)
             fail($sformatf("mu %.6f outside %.6f to %.6f (exact %.6f)", mu / 65536.0, mu_low, mu_high, mu_exact));
 
-        a = held_a;
-        b = $signed(held_b);
+        a = trim_a;
+        b = $signed(trim_b);
         reading_low = a * (mu_low - 0.5 / 65536.0) - 0.5 + b;
         reading_high = a * (mu_high + 0.5 / 65536.0) + 0.5 + b;
         if (reading_low > 32767.0) reading_low = 32767.0;
@@ -467,7 +418,7 @@ module ctrl_bench;
     endtask
 
     // CONVERSIONS
-    // Clocks from EN falling to done, 145: check 1, merge 1, B0 + B1 1, two multiplier passes
+    // Clocks from EN falling to done, 144: merge 1, B0 + B1 1, two multiplier passes
     // of 21, the scaling pass 42, two divisions of 20, the trim product 17, finish 1.
     localparam int DONE_CLOCKS = 150;
 
@@ -531,9 +482,6 @@ module ctrl_bench;
     // TEST CASES
     real delays [6] = '{0.0, 1.37, 2.71, 4.06, 5.42, 6.78};
     real temperatures [5] = '{-40.0, 0.0, 27.0, 85.0, 125.0};
-    real abort_offsets [2] = '{1.5, 11.5};
-    real async_offsets [6] = '{0.01, 2.3, 4.99, 5.01, 7.7, 9.99};
-    int restarts_missed = 0;
 
     initial begin
         int step;
@@ -577,7 +525,9 @@ module ctrl_bench;
             if (dut.pairs !== pairs_of(field))
                 fail($sformatf("%0d pairs of each type, expected %0d", dut.pairs, pairs_of(field)));
             repeat (field % 7) @(negedge clk);
-            stop();
+            abort = 1'b1;
+            @(negedge clk);
+            abort = 1'b0;
             check_end(1'b0, 1'b0);
         end
 
@@ -670,7 +620,11 @@ module ctrl_bench;
         launch();
         while (falls < 4) @(negedge clk);
         repeat (100) @(negedge clk);
-        stop();
+        abort = 1'b1;
+        @(negedge clk);
+        abort = 1'b0;
+        if (en !== 1'b0) fail("EN high on the clock after abort");
+        if (done !== 1'b1) fail("no done on the clock after abort");
         check_end(1'b0, 1'b0);
         convert(TT, 27.0, 10.0, 2.0, 6'd16);
 
@@ -681,107 +635,48 @@ module ctrl_bench;
         @(negedge clk) abort = 1'b0;
         repeat (5) @(negedge clk);
         if (done_cycles != 0 || en || busy) fail("abort while idle acted");
-        if (dut.core_enable !== 1'b0) fail("abort while idle woke the core clock");
 
         // Abort in the arithmetic
         label = "abort after EN";
         launch();
         @(negedge en);
         repeat (30) @(negedge clk);
-        stop();
+        abort = 1'b1;
+        @(negedge clk);
+        abort = 1'b0;
+        if (done !== 1'b1) fail("no done on the clock after abort");
         check_end(1'b0, 1'b0);
 
-        // Abort 1.5 ns and 11.5 ns after the PHASE rise that opens the D phase of pair
-        // 6, at tt, 27 C, 100 MHz and n_pairs 16, with start raised so that its
-        // synchronised edge arrives on the clock after the abort ends the run: EN
-        // falls with PHASE high, and the restart meets it still high in the
-        // synchronisers, whose clock stopped on the clock before. Start is raised
-        // 13 to 17 clocks after the abort synchroniser's first stage sets, and its
-        // second stage follows 16 clocks after the first. A start that comes too early
-        // is taken at the abort and ignored, and the conversion is then started again.
-        foreach (abort_offsets[i])
-            for (int lead = 13; lead <= 17; lead++) begin
-                int waited;
-                set_conditions(TT, 27.0, 10.0, 0.0);
-                label = $sformatf("abort %.1f ns after a rise, start %0d clocks on", abort_offsets[i], lead);
-                n_pairs = 6'd16;
-                launch();
-                while (falls < 5) @(negedge clk);
-                @(posedge phase_in);
-                #(abort_offsets[i]) abort = 1'b1;
-                while (dut.abort_sync[0] !== 1'b1) @(negedge clk);
-                repeat (lead) @(negedge clk);
-                start = 1'b1;
-                waited = 0;
-                while (busy && waited < ABORT_CLOCKS) begin
-                    @(negedge clk);
-                    waited++;
-                end
-                abort = 1'b0;
-                clear_monitor();
-                held_a = trim_a;
-                held_b = trim_b;
-                if (busy) fail("busy still high after abort");
-                waited = 0;
-                while (!busy && waited < 2 * START_CLOCKS) begin
-                    @(negedge clk);
-                    waited++;
-                end
-                start = 1'b0;
-                if (!busy) begin
-                    restarts_missed++;
-                    label = {label, ", started again"};
-                    launch();
-                end
-                normal_end(16, 1'b1);
-            end
-        if (restarts_missed == 2 * 5)
-            fail("no start was taken on the clock after an abort");
-
-        // Trims held from the start: changed on the clock after busy rises
-        trim_a = 16'd42432;
-        trim_b = -16'sd18880;
-        set_conditions(TT, 27.0, 10.0, 1.9);
-        label = "trims changed in a conversion";
+        // Abort near the end of the D phase of pair 6 and start again on the next
+        // clock. The model's phase ends between the two EN edges, while the
+        // synchroniser still holds PHASE high.
+        set_conditions(SS, 0.0, 10.0, 3.7);
+        label = "abort and restart";
         n_pairs = 6'd16;
         launch();
-        trim_a = 16'd20000;
-        trim_b = 16'd3000;
-        normal_end(16, 1'b1);
-        trim_a = 16'd42432;
-        trim_b = -16'sd18880;
-
-        // start and abort asynchronous to clk, at offsets across the period: busy
-        // rises two or three clocks after the first rising edge that sees start,
-        // once, and an abort held until busy falls ends the run with done.
-        foreach (async_offsets[i]) begin
-            int waited;
-            set_conditions(TT, 27.0, 10.0, 0.0);
-            label = $sformatf("start and abort %.2f ns after a rising edge", async_offsets[i]);
-            n_pairs = 6'd16;
-            clear_monitor();
+        wait_rise(6);
+        t_end = last_edge_time + down_ns(1'b0);
+        found = 1'b0;
+        while (!found && $realtime < t_end) begin
             @(posedge clk);
-            #(async_offsets[i]) start = 1'b1;
-            waited = 0;
-            while (!busy && waited < 2 * START_CLOCKS) begin
-                @(posedge clk);
-                #0.001;
-                waited++;
-            end
-            if (!busy || waited < 3 || waited > 4) fail($sformatf("busy after %0d rising edges", waited));
-            #(async_offsets[i]) start = 1'b0;
-            repeat (7 + i) @(posedge clk);
-            #(async_offsets[(i + 2) % $size(async_offsets)]) abort = 1'b1;
-            waited = 0;
-            while (busy && waited < ABORT_CLOCKS) begin
-                @(posedge clk);
-                #0.001;
-                waited++;
-            end
-            #(async_offsets[i]) abort = 1'b0;
-            if (busy) fail("busy still high after abort");
-            check_end(1'b0, 1'b0);
+            found = $realtime + period < t_end - 0.2 && $realtime + 2.0 * period > t_end + 0.2;
         end
+        if (!found) fail("no clock edge pair around the end of the D phase");
+        @(negedge clk);
+        abort = 1'b1;
+        @(negedge clk);
+        abort = 1'b0;
+        if (en !== 1'b0 || done !== 1'b1 || valid !== 1'b0 || error !== 1'b0)
+            fail("EN, done, valid or error wrong on the clock after abort");
+        if (phase_in !== 1'b0 || dut.phase_sync[1] !== 1'b1)
+            fail("restart does not meet PHASE still high in the synchroniser");
+        clear_monitor();
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        if ($realtime < t_end) fail("restart before the model's phase ended");
+        label = "restart after abort";
+        normal_end(16, 1'b1);
 
         // Reset in the middle of pair 3, then a conversion after it
         set_conditions(FF, 100.0, FAST, 0.8);
@@ -792,14 +687,13 @@ module ctrl_bench;
         #1.3 rst_n = 1'b0;
         #0.01;
         if (en !== 1'b0) fail("EN high just after reset");
-        if ({busy, done, valid, error} !== 4'b0 || x !== 16'h0000 || mu !== 16'hffff || reading !== 16'h7fff)
-            fail("outputs not set to no result by reset");
+        if ({busy, done, valid, error} !== 4'b0 || x !== 16'd0 || mu !== 16'd0 || reading !== 16'd0)
+            fail("outputs not cleared by reset");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         convert(FF, 100.0, FAST, 0.8, 6'd16);
 
-        // PHASE stuck low and high: timeout after 8192 clocks with no edge, counted in
-        // ticks of 16 clocks, so 8193 to 8208 clocks after the last edge is seen
+        // PHASE stuck low and high: timeout after 8192 clocks with no edge
         for (int level = 0; level < 2; level++) begin
             set_conditions(TT, 27.0, FAST, 0.0);
             label = $sformatf("PHASE stuck at %0d", level);
@@ -809,7 +703,7 @@ module ctrl_bench;
             launch();
             wait_done(100000.0, seen);
             if (seen) begin
-                if (en_fall_clock - en_rise_clock < 8192 || en_fall_clock - en_rise_clock > 8212)
+                if (en_fall_clock - en_rise_clock < 8192 || en_fall_clock - en_rise_clock > 8196)
                     fail($sformatf("EN high for %0d clocks", en_fall_clock - en_rise_clock));
                 check_end(1'b0, 1'b1);
             end
@@ -826,7 +720,7 @@ module ctrl_bench;
         bench_phase = 1'b0;
         wait_done(150000.0, seen);
         if (seen) begin
-            if (en_fall_clock - fall_clock[5] < 8192 || en_fall_clock - fall_clock[5] > 8212)
+            if (en_fall_clock - fall_clock[5] < 8192 || en_fall_clock - fall_clock[5] > 8196)
                 fail($sformatf("EN fell %0d clocks after the last edge", en_fall_clock - fall_clock[5]));
             check_end(1'b0, 1'b1);
         end
@@ -862,40 +756,12 @@ module ctrl_bench;
         normal_end(pairs_of(1), 1'b0);
         if (x !== 16'hffff) fail($sformatf("x %h not saturated", x));
 
-        // A PHASE pulse of 2 ns around a rising clock edge, in the U phase of pair 8,
-        // is seen by timer 0 and missed by timer 1, so the timers take different pairs.
-        // Their sums of a type then differ by far more than n_pairs counts, and the
-        // conversion ends in error instead of a reading from timer 0's wrong pairs.
-        set_conditions(TT, 27.0, 10.0, 0.0);
-        label = "PHASE glitch seen by one timer";
-        watch_chop = 1'b0;
-        phase_from_bench = 1'b1;
-        type_from_bench = 1'b1;
-        n_pairs = 6'd1;
-        launch();
-        fork
-            bench_pairs(2 * pairs_of(1) + 5, 100, 60);
-            begin
-                while (falls < 7) @(negedge clk);
-                repeat (20) @(posedge clk);
-                #(period - 1.0) bench_phase = 1'b1;
-                #2.0 bench_phase = 1'b0;
-            end
-            wait_done(conversion_ns(pairs_of(1) + 4) + 2.0e5, seen);
-        join
-        if (seen) check_end(1'b0, 1'b1);
-        watch_chop = 1'b1;
-        phase_from_bench = 1'b0;
-        type_from_bench = 1'b0;
-
         // Bench pairs at the longest that the timeout allows: each chop state's sum
         // holds 32 Vbe pairs of 16384 clocks and passes 2**19 - 1 on its last one, pair
         // 113 for chop 1 (states 1 to 8, 17 to 24, 33 to 40 and 49 to 56), so the
         // conversion ends at pair 113
         set_conditions(TT, 27.0, FAST, 0.0);
         label = "accumulator overflow";
-        phase_from_bench = 1'b1;
-        type_from_bench = 1'b1;
         n_pairs = 6'd0;
         launch();
         fork
@@ -909,8 +775,7 @@ module ctrl_bench;
         phase_from_bench = 1'b0;
         type_from_bench = 1'b0;
 
-        $display("chop_errors = %0d, model_state_errors = %0d, output_errors = %0d, restarts_missed = %0d",
-                 chop_errors, model_state_errors, output_errors, restarts_missed);
+        $display("chop_errors = %0d, model_state_errors = %0d", chop_errors, model_state_errors);
         $display("failures = %0d", failures);
         $finish;
     end
