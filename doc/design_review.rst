@@ -427,3 +427,30 @@ test or run that covers it.
      - The headline is the worst figure of any run, naming the run (0.86 C, make
        sweep-mismatch on aed150c), with the nominal and mismatch figures beside it.
      - datasheet and README, against the runs they name
+
+Findings of the plans' review that are not built yet, and so have no covering run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Test or run that will cover it
+   * - 14
+     - The controller's registers run on the free 100 MHz clock, in idle too; a 5 uW
+       idle limit would conflict with synchronising start.
+     - serious
+     - Not built: the controller is ungated. Listed in signoff/pending
+       (controller_power).
+     - controller_energy, controller_idle_power and a check that a register held
+       gated reads no clock power
+   * - 15
+     - A drawn leaf inside a listed parent hides its layout, so benches would simulate
+       schematics while the documents claim drawn blocks.
+     - serious
+     - Not built: no block of the bias core is drawn. Listed in signoff/pending
+       (drawn_bias_core).
+     - each drawn leaf's analog configuration, and the README's table of which
+       blocks each row held drawn
