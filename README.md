@@ -42,8 +42,10 @@ datasheet, doc/conversion.rst the controller's and the model's design note.
 ## Results
 
 Rows of signoff/rumble_flip.limits.toml and of the project's own configuration (marked
-project). Every row is met. signoff/pending holds only ci_time, the project's aim of a
-CI within 30 minutes and 120 CPU-minutes, which is not held (see "Bench run times").
+project). Every row is met. signoff/pending holds ci_time, the project's aim of a CI
+within 30 minutes and 120 CPU-minutes, which is not held (see "Bench run times"), and
+two findings of the plans' review that are not built: the controller's clock gating and
+power rows (finding 14) and the drawn bias core (finding 15).
 
 Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit 532375e
 with an empty HOME on 2026-12-25 (3475 s on 8 cores, exit 0), whose `signoff run
