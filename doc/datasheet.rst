@@ -2,14 +2,16 @@ rumble-flip datasheet
 =====================
 
 rumble-flip is a die-temperature sensor for power-management chips on SKY130. It runs
-from 1.62 to 1.98 V over -40 to 125 C, is woken for one conversion at a time and
-draws under 10 nA between conversions. A relaxation oscillator ramps one split MIM
-capacitor with one PTAT current, through Vbe and through 4·dVbe in alternate pairs of
-phases, and flips the capacitor about a common-mode level after every phase, so the
-comparator's offset cancels over each pair and no reset is needed. The pair times
-give X = 4·T_be/T_ptat = Vbe/dVbe, which is free of R, C and the current. A
-synchronous controller times the pairs, forms mu = alpha/(X + alpha), which is linear
-in temperature, and outputs A·mu + B with A and B from a two-point trim.
+from 1.62 to 1.98 V over -40 to 125 C and is woken for one conversion at a time.
+Between conversions its analog blocks draw under 10 nA from VDDA, and its phase logic
+leaks 84 nA from VDDD at the fast corner, 1.98 V and 125 C (section "Electrical
+characteristics"). A relaxation oscillator ramps one split MIM capacitor with one PTAT
+current, through Vbe and through 4·dVbe in alternate pairs of phases, and flips the
+capacitor about a common-mode level after every phase, so the comparator's offset
+cancels over each pair and no reset is needed. The pair times give X = 4·T_be/T_ptat =
+Vbe/dVbe, which is free of R, C and the current. A synchronous controller times the
+pairs, forms mu = alpha/(X + alpha), which is linear in temperature, and outputs A·mu
++ B with A and B from a two-point trim.
 
 Inaccuracy after the two-point trim at 0 and 100 C: 0.86 C, the worst figure of any
 run so far, against the 2.0 C limit. It comes from ``make sweep-mismatch`` on commit
@@ -86,7 +88,9 @@ Pins
      -
    * - EN
      - in
-     - 1 runs the sensor, 0 is power-down with every node at a rail
+     - 1 runs the sensor, 0 is power-down with every node at a rail. The bias starts
+       on a rising edge of EN, so EN must rise with VDDA already within 1.62 to
+       1.98 V: EN tied high leaves the sensor off (section "Conversion")
    * - PHASE
      - out
      - 0 in U phases, 1 in D phases; each falling edge ends a pair
@@ -166,6 +170,14 @@ turn. The controller discards pair 1, times n_pairs pairs of each type on both c
 edges, drops EN and computes X, mu and the reading in 144 clocks. done then pulses
 with valid set.
 
+The bias starts on a rising edge of EN, so EN must rise with VDDA already within 1.62
+to 1.98 V. The start-up timer in ptat_core is reset only while EN is low with VDDA
+up; EN held high while VDDA comes up leaves the bias in its zero-current state. If
+VDDA falls out of range while EN is high, the bias may stay off until EN falls and
+rises again. The controller does this after its timeout (8192 clocks without a PHASE
+edge), with error set, so the next start request converts. Every bench raises EN with
+VDDA and VDDD already up, and none ramps a supply with EN high.
+
 Dynamic element matching. Inside the macro a state of 16 steps once per couple, at
 the PHASE fall that opens a Vbe pair, while I_R is on its dump and both plates float:
 pairs 1 and 2 are in state 0, and Vbe pair 2j+1 and PTAT pair 2j+2 share state j
@@ -209,11 +221,11 @@ times, not run).
 
 A conversion lasts t_r + T_1 + n_pairs·(T_be + T_ptat) plus about 147 clocks, where
 t_r is the ready time after EN (0.84 us at tt, 27 C, and 1.23 us at ss) and pair 1
-lasts a little longer than a PTAT pair. At tt,
-1.80 V and 25 C the macro draws 24.8 uA for 161 us, so 7.2 nJ from VDDA. The
-controller's flow report gives 6.8 mW at the slow corner with its default switching
-activity, which would make the controller, not the macro, the larger share of a
-conversion's energy. That figure was not taken with a conversion's own activity.
+lasts a little longer than a PTAT pair. At tt, 1.80 V and 25 C the macro draws 24.8 uA
+from VDDA and VDDD together for 161 us, so 7.2 nJ. The controller's flow report gives
+6.8 mW at the slow corner with its default switching activity, which would make the
+controller, not the macro, the larger share of a conversion's energy. That figure was
+not taken with a conversion's own activity.
 
 Trim procedure
 --------------
@@ -317,17 +329,23 @@ Electrical characteristics
      - extracted core
      - convert
    * - Supply current, enabled
-     - tt, 1.80 V, 27 C
+     - VDDA and VDDD together, tt, 1.80 V, 27 C
      - 24.8 uA
      - 40 uA
      - extracted core
      - current
-   * - Power-down current
-     - ff, 1.98 V, 125 C
+   * - Power-down current, VDDA
+     - VDDA alone (analog blocks), EN low, ff, 1.98 V, 125 C
      - 7.7 nA
      - 1 uA
      - extracted core
      - current
+   * - Power-down current, VDDD
+     - VDDD alone (phase logic), EN low, RDY and CMP low, ff, 1.98 V, 125 C
+     - 83.7 nA
+     -
+     - schematic
+     - phase_sequence
    * - T_be/T_ptat spread, sigma/mean
      - 27 C, 30 mismatch samples, before trim
      - 0.057 % (0.17 % at 3 sigma)
@@ -388,6 +406,15 @@ Electrical characteristics
 Values named tt, ss and ff are at the corners tt_1v80_27c, ss_1v62_m40c (R and C high)
 and ff_1v98_125c (R and C low) of process and supply. The model bench runs each corner
 at -40, 0, 27, 100 and 125 C whatever the corner's own temperature.
+
+The specification's power-down limit is for the analog blocks, which draw from VDDA
+alone; the phase logic draws from VDDD and has no limit of its own, so a budget
+between conversions takes both rows. The VDDD row is the phase_sequence bench's
+idd_off_na, 0.8 to 1.0 us after EN falls, with the logic's inputs RDY and CMP low, from
+``signoff sim signoff/rumble_flip.toml phase_sequence --corner ff_1v98_125c`` on
+commit b0b2188 on 2026-12-25, whose circuits and benches are those of 532375e. The
+same command's run of the current bench gave the VDDA row again (7.69 nA), so the two
+supplies draw 91 nA together at that corner with EN low.
 
 Inaccuracy under mismatch
 -------------------------

@@ -427,6 +427,12 @@ test or run that covers it.
      - The headline is the worst figure of any run, naming the run (0.86 C, make
        sweep-mismatch on aed150c), with the nominal and mismatch figures beside it.
      - datasheet and README, against the runs they name
+   * - N6
+     - In supply-ramp runs outside the benches, EN held high while VDDA ramped or
+       dipped left the bias off.
+     - serious
+     - Datasheet: EN must rise with VDDA in range.
+     - no bench; datasheet EN row and "Conversion"
 
 Findings of the plans' review that are not built yet, and so have no covering run:
 
