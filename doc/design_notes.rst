@@ -390,6 +390,21 @@ offset, which adds straight to dVbe across R, so the spread is op-amp offset and
 second DC solution. The ratio X does not depend on the current, but the same offset
 enters VCM - E and so X itself before trim.
 
+Start-up with EN high through power-up
+--------------------------------------
+
+Supply-ramp runs outside the project's benches held EN high while VDDA came up from
+0 V, or dipped to 0 V for 1 us, and the bias core stayed in its zero-current state.
+The timer node T is reset only by XMTR, whose gate ENB needs VDDA, and XMCT carries T
+up with the supply, so SU never asserts. With EN raised after VDDA every such case
+started.
+
+- Fix: none in the circuit. The datasheet requires EN to rise with VDDA already in
+  range (the EN pin and the section "Conversion"). The controller recovers on its own,
+  because its timeout drops EN with error set and the next start works.
+- Not run here: no bench ramps a supply with EN high, and a reset of T from a VDDA
+  power-on detector is not built.
+
 Crossing corners
 ----------------
 
