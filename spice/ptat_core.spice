@@ -225,6 +225,8 @@ XMCBS CB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=
 * the op-amp output stage on against it.
 XMST T PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ timer unit, charges T with one unit current
 XMCT VDDA T VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 0.8 pF timer capacitor, inverted while T is low
+* T is reset only while EN is low with VDDA up, so EN must rise after VDDA is in
+* range. EN held high through power-up leaves SU low and the core at zero current.
 XMTR T ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ timer reset
 XMSP1 SN T VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum NOR
 XMSP2 SU ENB SN VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum NOR
