@@ -10,7 +10,9 @@ was written, which worked its cases by hand and in short scripts with a made-up
 sensor and ran no simulator (M1 to M6). Rows T1 and T2 came from running the project
 as CI does and as a new user would, in a fresh clone with an empty HOME. The plan for
 dynamic element matching and chopping had a review of its own, by reading and hand
-calculation (D1 to D6; D1 came from a mismatch run of the bias blocks). Rows N1 to N5
+calculation (D1 to D6; D1 came from a mismatch run of the bias blocks). Rows D2, D3,
+D4 and D5 are that review's findings 11, 12, 13 and 16, and rows 14 and 15 keep its
+numbers. Rows N1 to N5
 came from reading the inaccuracy's rows and documents against the runs behind them,
 and from a mismatch run of the bias blocks at five temperatures. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none) and the
