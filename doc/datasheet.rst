@@ -171,12 +171,11 @@ edges, drops EN and computes X, mu and the reading in 144 clocks. done then puls
 with valid set.
 
 The bias starts on a rising edge of EN, so EN must rise with VDDA already within 1.62
-to 1.98 V. The start-up timer in ptat_core is reset only while EN is low with VDDA
-up; EN held high while VDDA comes up leaves the bias in its zero-current state. If
-VDDA falls out of range while EN is high, the bias may stay off until EN falls and
-rises again. The controller does this after its timeout (8192 clocks without a PHASE
-edge), with error set, so the next start request converts. Every bench raises EN with
-VDDA and VDDD already up, and none ramps a supply with EN high.
+to 1.98 V. EN held high while VDDA comes up leaves the bias off. If VDDA falls out of
+range while EN is high, the bias may stay off until EN falls and rises again. The
+controller does this after its timeout (8192 clocks without a PHASE edge), with error
+set, so the next start request converts. Every bench raises EN with VDDA and VDDD
+already up, and none ramps a supply with EN high.
 
 Dynamic element matching. Inside the macro a state of 16 steps once per couple, at
 the PHASE fall that opens a Vbe pair, while I_R is on its dump and both plates float:
