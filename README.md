@@ -47,11 +47,12 @@ within 30 minutes and 120 CPU-minutes, which is not held (see "Bench run times")
 two findings of the plans' review that are not built: the controller's clock gating and
 power rows (finding 14) and the drawn bias core (finding 15).
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit 532375e
-with an empty HOME on 2026-12-25 (3475 s on 8 cores, exit 0), whose `signoff run
-signoff/rumble_flip.toml` (37 rows) and `signoff run signoff/readout_core.toml` both
-ended in SIGNOFF PASS. Every figure of the rows that the fresh-clone run of ccda97c also
-judged came out the same. The bias core now rotates its units and chops its op-amp, so figures
+Every figure below comes from one run: `bash .ci/run` in a fresh clone of commit c6fe279
+with an empty HOME on 2026-12-25 (`make ci-times`, 3939 s on 8 cores, exit 0), whose
+`signoff run signoff/rumble_flip.toml` (37 rows) and `signoff run
+signoff/readout_core.toml` both ended in SIGNOFF PASS. Every figure came out as in the
+fresh-clone run of 532375e, and the rows that the run of ccda97c also judged as in that
+run. The bias core now rotates its units and chops its op-amp, so figures
 moved against the fresh-clone run of 5e9e3cf before dynamic element matching (old
 figure in brackets): first_pair 7.00 us (6.92), supply_current 24.83 uA (24.82),
 powerdown_current 0.0077 uA (0.0068), ratio_spread 0.057 % (0.059 %),
@@ -111,10 +112,10 @@ core, so comparator_delay carries a schematic copy of the pair in the bench and 
 the comparator on its schematic.
 
 Other figures of the fresh-clone run of ccda97c at tt_1v80_27c (not compared again in
-the run of 532375e): X = 13.56, T_be = 7.50 us, T_ptat =
+the runs of 532375e and c6fe279): X = 13.56, T_be = 7.50 us, T_ptat =
 2.21 us, Vbe swing 701 mV, PTAT swing 204 mV. The whole circuit's X at 27 C is 13.561
 (tt), 13.637 (ss) and 13.423 (ff), and the model's 13.561, 13.638 and 13.418. In the run
-of 532375e all five planted faults were caught: the steering fault (plate_to_plate_steering) by
+of c6fe279 all five planted faults were caught: the steering fault (plate_to_plate_steering) by
 flip_order, Rs of three units (rs_three_units, only the model sees it) by inaccuracy,
 the controller counting pair 1 (ctrl_counts_pair_one) by logic_bench, the rotation's
 clock tied off (rotation_frozen) by dem_step_window, and the layout fault by lvs. The
@@ -182,57 +183,59 @@ it draws nothing.
 
 ## Bench run times
 
-Measured with `make ci-times`: `bash .ci/run` in a fresh clone of commit 532375e with an
+Measured with `make ci-times`: `bash .ci/run` in a fresh clone of commit c6fe279 with an
 empty HOME and CI=true on 8 cores on 2026-12-25, under /usr/bin/time, exit 0, both
-configurations SIGNOFF PASS and all five planted faults caught. For all but its first
-three minutes the run shared the machine with one other job, the controller's stock
-flow on two threads for a later version of the RTL, so its wall times, and the CPU
-time that each process took for the same work, are high by up to that share. The CPU
-time of each bench is what scripts/bench_times.tcl read from /proc once a second (up
-to a second of each process is missed), and its wall time is from the first to the
-last second in which a process of the bench was running, counted from the start of
-the run. The last column gives the bench's CPU time in units of one spread sample of
-the same run (192 s), which the host's speed does not move.
+configurations SIGNOFF PASS and all five planted faults caught. Nothing else ran on the
+machine but a few short git and editor commands. The CPU time of each bench is what
+scripts/bench_times.tcl read from /proc once a second (up to a second of each process
+is missed), and its wall time is from the first to the last second in which a process
+of the bench was running, counted from the start of the run. The last column gives the
+bench's CPU time in units of one spread sample of the same run (320 s), which the
+host's speed moves less than the seconds.
 
 | Bench | Runs | CPU time | Wall time | In spread samples |
 |---|---|---|---|---|
-| spread | 30 samples at tt | 5752 s | 10 to 1226 s | 30 |
-| supply | 3 corners, 5 short conversions each as separate runs | 2980 s | 968 to 2534 s | 15.5 |
-| model | 3 corners: 5 readout runs and the whole circuit to pair 4, then the error bench in Verilator | 2770 s | 1186 to 2521 s | 14.4 |
-| fault rs_three_units | the model bench at 3 corners | 2252 s | 2683 to 3474 s | 11.7 |
-| dem_x_spread | 30 samples at tt and 20 at each of ss and ff, each swept over five temperatures | 1465 s | 2340 to 2674 s | 7.6 |
-| flow | once, OpenROAD on 2 threads | 1429 s | 1238 to 2410 s | 7.5 |
-| convert | 3 corners, to pair 7 | 1338 s | 10 to 729 s | 7.0 |
-| current | tt, ff, to pair 3 and 3 us of power-down | 397 s | 10 to 256 s | 2.1 |
-| dem_cycle | the phase logic over a whole cycle, tt | 349 s | 2292 to 2682 s | 1.8 |
-| phase_sequence | 3 corners | 325 s | 1333 to 1775 s | 1.7 |
-| dem_step_settle | 3 corners | 281 s | 2255 to 2415 s | 1.5 |
-| fault plate_to_plate_steering | phase_sequence at 3 corners | 280 s | 2683 to 2868 s | 1.5 |
-| fault rotation_frozen | phase_sequence at 3 corners | 280 s | 2683 to 2866 s | 1.5 |
-| comparator_delay | 3 corners at 3 temperatures, and tt alone | 212 s | 1776 to 2082 s | 1.1 |
-| bias_start | 3 corners and 30 samples at ss | 148 s | 1227 to 2262 s | 0.8 |
-| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | 67 s | a few seconds each | 0.3 |
-| logic | once, Icarus | 63 s | 1236 to 1314 s | 0.3 |
-| fault ctrl_counts_pair_one | logic | 57 s | 2683 to 2746 s | 0.3 |
-| layout, tests, fault cap_halves_same_turn | | 4 s | 3 to 9 s | 0 |
-| all benches | | 20,450 s | | 106.7 |
+| spread | 30 samples at tt | 9614 s | 14 to 1749 s | 30 |
+| supply | 3 corners, 5 short conversions each as separate runs | 3465 s | 1467 to 2930 s | 10.8 |
+| fault rs_three_units | the model bench at 3 corners | 3222 s | 2997 to 3939 s | 10.1 |
+| model | 3 corners: 5 readout runs and the whole circuit to pair 4, then the error bench in Verilator | 3057 s | 1650 to 2920 s | 9.5 |
+| convert | 3 corners, to pair 7 | 2405 s | 14 to 1141 s | 7.5 |
+| dem_x_spread | 30 samples at tt and 20 at each of ss and ff, each swept over five temperatures | 1399 s | 2657 to 2984 s | 4.4 |
+| flow | once, OpenROAD on 2 threads | 1327 s | 1741 to 2619 s | 4.1 |
+| current | tt, ff, to pair 3 and 3 us of power-down | 707 s | 14 to 424 s | 2.2 |
+| phase_sequence | 3 corners | 395 s | 1762 to 2193 s | 1.2 |
+| fault plate_to_plate_steering | phase_sequence at 3 corners | 395 s | 2997 to 3244 s | 1.2 |
+| fault rotation_frozen | phase_sequence at 3 corners | 392 s | 2997 to 3244 s | 1.2 |
+| dem_cycle | the phase logic over a whole cycle, tt | 357 s | 2638 to 2995 s | 1.1 |
+| dem_step_settle | 3 corners | 226 s | 2561 to 2709 s | 0.7 |
+| comparator_delay | 3 corners at 3 temperatures, and tt alone | 171 s | 2194 to 2392 s | 0.5 |
+| bias_start | 3 corners and 30 samples at ss | 133 s | 1666 to 2560 s | 0.4 |
+| opamp_ac, switch_drop, source_flat | 3 corners and the 1.62 V rows | 56 s | a few seconds each | 0.2 |
+| logic | once, Icarus | 59 s | 1682 to 1740 s | 0.2 |
+| fault ctrl_counts_pair_one | logic | 55 s | 2997 to 3050 s | 0.2 |
+| layout, tests, fault cap_halves_same_turn | | 8 s | 3 to 13 s | 0 |
+| all benches | | 27,442 s | | 85.6 |
 
-The whole run took 3475 s of wall time and 20,766 s of CPU (346 minutes, from
-/usr/bin/time), of which the rows of signoff/rumble_flip.toml took 2674 s and the
-planted faults 793 s. Neither aim, 30 minutes and 120 CPU-minutes, was met, nor the
-150 CPU-minutes that the benches of dynamic element matching may bring it to. In units
-of the run's own spread sample the whole CI cost 108 samples, against 94 in the run of
-ccda97c; dem_x_spread's trim rows (the samples at ss and ff, and the five
-temperatures in every sample's run) add about 7.3 samples. dem_step_settle and
-dem_x_spread took 419 s of wall time together, from the first process of
-dem_step_settle to the last of dem_x_spread, against a budget of 180 s. ci_time stays
-in signoff/pending with these figures.
+The whole run took 3939 s of wall time and 27,777 s of CPU (463 minutes, from
+/usr/bin/time), of which the rows of signoff/rumble_flip.toml took 2983 s and the
+planted faults 944 s. Neither aim, 30 minutes and 120 CPU-minutes, was met, nor the
+150 CPU-minutes that the benches of dynamic element matching may bring it to, and on a
+machine of two cores the run would take about 230 minutes, past the 120-minute limit.
+In units of the run's own spread sample the whole CI cost 87 samples. dem_step_settle
+and dem_x_spread took 423 s of wall time together, from the first process of
+dem_step_settle to the last of dem_x_spread, against a budget of 180 s. The model and
+supply commands run with doubled time-outs (patience = 2 in signoff/rumble_flip.toml),
+because in run 7 below they passed 30 minutes at tt and ss. ci_time stays in
+signoff/pending with these figures.
 
 The host's speed moved by more than the changes did. The same work took very different
 CPU times in the fresh-clone runs on 2026-12-24: runs 1 to 3 of the changes that cut
 what CI simulates, before dynamic element matching, and runs 4 and 5 with it (run 4
 ended SIGNOFF FAIL on the controller's setup slack, see doc/design_notes.rst). Run 6,
-on 2026-12-25, adds the trim rows under mismatch:
+on 2026-12-25, adds the trim rows under mismatch. Runs 7 and 8, later that day, differ
+from run 6 in documents, a comment and the time-outs only. Run 7 ended SIGNOFF FAIL
+on the time-outs named above, which also left the fault rs_three_units with nothing to
+catch. Run 8 had the time-outs doubled and passed:
 
 | Run | Commit | Wall time | CPU time | One spread sample |
 |---|---|---|---|---|
@@ -243,6 +246,8 @@ on 2026-12-25, adds the trim rows under mismatch:
 | 4 | 32403cc | 3398 s | 21,334 s (356 min) | 198 s |
 | 5 | ccda97c | 3230 s | 20,779 s (346 min) | 219 s |
 | 6 | 532375e | 3475 s | 20,766 s (346 min) | 192 s (beside a flow run) |
+| 7 | 6764538 | 5605 s | 36,681 s (611 min) | 366 s (wall, under load) |
+| 8 | c6fe279 | 3939 s | 27,777 s (463 min) | 320 s |
 
 Spread sample 1 run alone on an idle machine, the same deck with the same 16,417 time
 points and 47,958 Newton iterations both times, took 116 s of CPU at 07:44 and 164 s
