@@ -36,7 +36,8 @@ section names another run, every figure comes from one run: ``bash .ci/run`` in 
 fresh clone of commit 532375e with an empty HOME on 2026-12-25 (3475 s on 8 cores, exit
 0, SIGNOFF PASS on signoff/rumble_flip.toml and signoff/readout_core.toml), with
 dynamic element matching running; every row that the run of ccda97c also judged gave
-the same figure. The plots, the conversion-time table, the
+the same figure, and the fresh-clone run of c6fe279 (3939 s, SIGNOFF PASS on both)
+gave every row's figure again. The plots, the conversion-time table, the
 resolution estimate and the longer sweeps come from the fresh-clone run of 21af41d
 (1798 s, SIGNOFF PASS on both configurations), before dynamic element matching, and
 were not run again; the plots were drawn from its run folder by ``make plots``.
